@@ -1,0 +1,21 @@
+LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
+LOGIC_BUILD := build/logic
+
+.PHONY: all logic test clean
+
+all: logic
+
+logic: $(LOGIC_BUILD)/arrow_taper_logic.vvp $(LOGIC_BUILD)/gain_rom.spice
+
+$(LOGIC_BUILD)/arrow_taper_logic.vvp: $(LOGIC_SOURCES)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s arrow_taper_logic -o $@ $(LOGIC_SOURCES)
+
+$(LOGIC_BUILD)/gain_rom.spice: $(LOGIC_SOURCES) tools/print_rom.py tools/print_rom_tb.sv
+	python3 tools/print_rom.py --build $(LOGIC_BUILD)
+
+test: logic
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(LOGIC_BUILD)

@@ -1,0 +1,47 @@
+`timescale 1ns / 1ps
+
+module arrow_taper_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] gain,
+    input  logic       comp,
+    output logic [4:0] trim,
+    output logic [5:0] code,
+    output logic       cal_done,
+    output logic       cal_error
+);
+  logic       rst_sync_n;
+  logic [3:0] gain_word;
+  logic [5:0] rom_code;
+
+  reset_sync u_reset (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .rst_sync_n(rst_sync_n)
+  );
+
+  // gain word and code registers
+  // code 0 (lowest gain) is held in reset, and the code pins change only on a clock edge
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      gain_word <= 4'd0;
+      code      <= 6'd0;
+    end else begin
+      gain_word <= gain;
+      code      <= rom_code;
+    end
+
+  gain_rom u_rom (
+      .word(gain_word),
+      .code(rom_code)
+  );
+
+  cal_sar u_cal (
+      .clk      (clk),
+      .rst_n    (rst_sync_n),
+      .comp     (comp),
+      .trim     (trim),
+      .cal_done (cal_done),
+      .cal_error(cal_error)
+  );
+endmodule

@@ -1,0 +1,92 @@
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    output logic [4:0] trim,
+    output logic       cal_done,
+    output logic       cal_error
+);
+  typedef enum logic [1:0] {
+    WAIT,
+    ARM,
+    SEARCH,
+    DONE
+  } state_t;
+
+  state_t     state;
+  logic [4:0] count;
+  logic [4:0] mask;
+  logic       settled;
+  logic       retried;
+  logic       comp_sample;
+  logic [4:0] decided;
+  logic       at_end;
+
+  // the comparator evaluates on the rising edge and its latch holds through the
+  // high phase, so comp is only read on the falling edge
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) comp_sample <= 1'b0;
+    else        comp_sample <= comp;
+
+  // replica above reference: the bit under test is too large
+  assign decided = comp_sample ? trim & ~mask : trim;
+  assign at_end  = decided == 5'd0 || decided == 5'd31;
+
+  // settled marks the second clock at a new trim, when comp_sample holds the
+  // decision taken one full clock after the trim changed
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= WAIT;
+      count     <= 5'd0;
+      trim      <= 5'd16;
+      mask      <= 5'b10000;
+      settled   <= 1'b0;
+      retried   <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_error <= 1'b0;
+    end else begin
+      case (state)
+        WAIT: begin
+          count <= count + 5'd1;
+          if (count == 5'd31) begin
+            state   <= ARM;
+            trim    <= 5'd31;
+            settled <= 1'b0;
+          end
+        end
+
+        // hold the top code until the replica is seen above the reference
+        ARM:
+          if (!settled) settled <= 1'b1;
+          else if (comp_sample) begin
+            state   <= SEARCH;
+            trim    <= 5'b10000;
+            mask    <= 5'b10000;
+            settled <= 1'b0;
+          end
+
+        SEARCH:
+          if (!settled) settled <= 1'b1;
+          else begin
+            settled <= 1'b0;
+            if (!mask[0]) begin
+              trim <= decided | (mask >> 1);
+              mask <= mask >> 1;
+            end else if (at_end && !retried) begin
+              retried <= 1'b1;
+              trim    <= 5'b10000;
+              mask    <= 5'b10000;
+            end else begin
+              state     <= DONE;
+              trim      <= decided;
+              cal_done  <= 1'b1;
+              cal_error <= at_end;
+            end
+          end
+
+        default: ;
+      endcase
+    end
+endmodule
