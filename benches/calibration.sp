@@ -1,0 +1,69 @@
+arrow_taper start-up calibration at one supply corner
+.include $ROOT/circuits/rf_core.spice
+.include $ROOT/circuits/arrow_taper.spice
+.include $ROOT/benches/lib/whole_harness.spice
+
+vrf_src rf_s 0 dc 0
+
+* gain word held at the highest gain
+vgain3 gain3 0 {vddd}
+vgain2 gain2 0 {vddd}
+vgain1 gain1 0 {vddd}
+vgain0 gain0 0 {vddd}
+
+.param t_stop = 8.5u
+.csparam t_stop = {t_stop}
+.csparam iref_target = {iref_target}
+.csparam level = {vddd / 2}
+
+.control
+set num_threads = 1
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_error) v(xdut.sense_rep) v(xdut.sense_ref)
++ v(vcc_bias) i(vvga_meter) i(viref_meter) v(xdut.vbn)
+tran 1n $&t_stop
+let window = t_stop - 300n
+let final = t_stop - 10n
+
+* tail and reference, averaged once settled
+meas tran tail_avg avg i(vvga_meter) from=$&window to=$&t_stop
+meas tran iref_avg avg i(viref_meter) from=$&window to=$&t_stop
+let tail = tail_avg
+let reference = iref_avg
+let tail_error_pct = abs(tail / (16 * reference) - 1) * 100
+
+* replica as the sense pair sees it
+let sense_rep_drop = v(vcc_bias) - v(xdut.sense_rep)
+let sense_ref_drop = v(vcc_bias) - v(xdut.sense_ref)
+meas tran drop_rep avg sense_rep_drop from=$&window to=$&t_stop
+meas tran drop_ref avg sense_ref_drop from=$&window to=$&t_stop
+let replica = reference * drop_rep / drop_ref
+let tail_over_replica_pct = (tail / (16 * replica) - 1) * 100
+
+* tracking against the design ratio, because the replica is drawn 715.2/720 of 9 units on purpose
+let replica_tracking_pct = (tail * (715.2 / 720) / (16 * replica) - 1) * 100
+
+* the logic holds trim at 16 in reset; a vvp that failed to load leaves every output at 0,
+* and this measure then fails and voids the run
+meas tran logic_alive when v(trim4)=$&level rise=1
+
+* final trim code and flags
+meas tran b4 find v(trim4) at=$&final
+meas tran b3 find v(trim3) at=$&final
+meas tran b2 find v(trim2) at=$&final
+meas tran b1 find v(trim1) at=$&final
+meas tran b0 find v(trim0) at=$&final
+meas tran done find v(cal_done) at=$&final
+meas tran error find v(cal_error) at=$&final
+let code = 16 * (b4 gt level) + 8 * (b3 gt level) + 4 * (b2 gt level) + 2 * (b1 gt level) + (b0 gt level)
+let cal_done = (done gt level) * (logic_alive gt 0)
+let cal_error = error gt level
+
+echo "tail_error_pct = $&tail_error_pct"
+echo "code = $&code"
+echo "cal_done = $&cal_done"
+echo "cal_error = $&cal_error"
+echo "tail_over_replica_pct = $&tail_over_replica_pct"
+echo "replica_tracking_pct = $&replica_tracking_pct"
+echo "tail_ma = $&tail"
+.endc
+.end

@@ -1,0 +1,58 @@
+* arrow_taper biased from dc supplies, gain word and trim held by the bench
+
+.param word = 15
+.param trim_word = 14
+.param iref_target = 0.5m
+.param supply_step = 0
+.param t_supply_step = 50p
+.param code = {gain_rom(word)}
+
+.func bit(value, k) {floor(value / 2 ** k) - 2 * floor(value / 2 ** (k + 1))}
+
+* supplies through their board resistance
+vcc_src vcc_s 0 pwl(0 {vdd} {t_supply_step} {vdd} {t_supply_step + 2p} {vdd + supply_step})
+vin_meter vcc_s vcc_in_s 0
+vvga_meter vcc_s vcc_vga_s 0
+vout_meter vcc_s vcc_out_s 0
+vbias_meter vcc_s vcc_bias_s 0
+rin_supply vcc_in_s vcc_in 0.05
+rvga_supply vcc_vga_s vcc_vga 0.05
+rout_supply vcc_out_s vcc_out 0.05
+rbias_supply vcc_bias_s vcc_bias 0.05
+vddd_src vddd_s 0 {vddd}
+rddd vddd_s vddd 0.1
+
+* logic outputs as static levels through 50 ohm
+vcode5 code5_s 0 {vddd * bit(code, 5)}
+vcode4 code4_s 0 {vddd * bit(code, 4)}
+vcode3 code3_s 0 {vddd * bit(code, 3)}
+vcode2 code2_s 0 {vddd * bit(code, 2)}
+vcode1 code1_s 0 {vddd * bit(code, 1)}
+vcode0 code0_s 0 {vddd * bit(code, 0)}
+rcode5 code5_s code5 50
+rcode4 code4_s code4 50
+rcode3 code3_s code3 50
+rcode2 code2_s code2 50
+rcode1 code1_s code1 50
+rcode0 code0_s code0 50
+vtrim4 trim4_s 0 {vddd * bit(trim_word, 4)}
+vtrim3 trim3_s 0 {vddd * bit(trim_word, 3)}
+vtrim2 trim2_s 0 {vddd * bit(trim_word, 2)}
+vtrim1 trim1_s 0 {vddd * bit(trim_word, 1)}
+vtrim0 trim0_s 0 {vddd * bit(trim_word, 0)}
+rtrim4 trim4_s trim4 50
+rtrim3 trim3_s trim3 50
+rtrim2 trim2_s trim2 50
+rtrim1 trim1_s trim1 50
+rtrim0 trim0_s trim0 50
+
+* comparator idle
+rclk clk 0 50
+rrst rst_n 0 50
+
+* bench reference sink
+viref_meter iref iref_s 0
+iref_sink iref_s 0 {iref_target}
+
+xdut rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd 0 iref clk rst_n comp
++ code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 arrow_taper

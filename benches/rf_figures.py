@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""Figures of the sparam and noise benches, from the files that their decks write.
+
+usage: rf_figures.py sparam|noise [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, else the current one)
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+WORDS = 16
+BAND = (57e9, 64e9)
+SPAN = (1e9, 100e9)
+SPOT = 60e9
+PORT_OHMS = 50.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+REL = 1e-6
+
+
+class FigureError(Exception):
+    pass
+
+
+def sparam_file(folder, word):
+    return os.path.join(folder, f"sparam_word{word:02d}.txt")
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != columns:
+                raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise FigureError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise FigureError(f"{path}: fewer than two rows")
+    return np.array(rows)
+
+
+def read_sparam(path):
+    """One word's wrdata of S_1_1 S_2_1 S_1_2 S_2_2: each vector as frequency, real, imaginary."""
+    table = read_table(path, 12)
+    frequency = table[:, 0]
+    for column in (3, 6, 9):
+        if not np.allclose(table[:, column], frequency, rtol=REL, atol=0):
+            raise FigureError(f"{path}: frequency columns differ")
+    if np.any(np.diff(frequency) <= 0):
+        raise FigureError(f"{path}: frequency not increasing")
+    names = ("s11", "s21", "s12", "s22")
+    return frequency, {name: table[:, 1 + 3 * i] + 1j * table[:, 2 + 3 * i] for i, name in enumerate(names)}
+
+
+def covers(frequency, low, high):
+    return frequency[0] <= low * (1 + REL) and frequency[-1] >= high * (1 - REL)
+
+
+def within(frequency, low, high):
+    return (frequency >= low * (1 - REL)) & (frequency <= high * (1 + REL))
+
+
+def spot_index(frequency, where, path):
+    index = int(np.argmin(abs(frequency - where)))
+    if abs(frequency[index] - where) > where * REL:
+        raise FigureError(f"{path}: no point at {where / 1e9:g} GHz")
+    return index
+
+
+def db(values):
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise FigureError("zero magnitude")
+    return 20 * np.log10(magnitude)
+
+
+def rollett_k(s):
+    delta = s["s11"] * s["s22"] - s["s12"] * s["s21"]
+    loop = 2 * np.abs(s["s12"] * s["s21"])
+    numerator = 1 - np.abs(s["s11"]) ** 2 - np.abs(s["s22"]) ** 2 + np.abs(delta) ** 2
+    with np.errstate(divide="ignore"):
+        k = np.where(loop > 0, numerator / np.where(loop > 0, loop, 1), np.inf)
+    # a two-port with no reverse path is stable only if it is passive at both ports
+    k[(loop == 0) & (numerator <= 0)] = -np.inf
+    return k
+
+
+def phase_rms(s21):
+    """RMS over the words of each word's phase about their mean, in degrees, at each frequency.
+
+    Phases are taken against the first word before averaging, so a wrap at 180 degrees does not count.
+    """
+    relative = np.angle(s21 / s21[0])
+    deviation = relative - relative.mean(axis=0)
+    return np.degrees(np.sqrt((deviation ** 2).mean(axis=0)))
+
+
+def sparam_figures(folder):
+    words = []
+    for word in range(WORDS):
+        words.append(read_sparam(sparam_file(folder, word)))
+    frequency = words[0][0]
+    for word, (other, _) in enumerate(words):
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=REL, atol=0):
+            raise FigureError(f"word {word}: frequency grid differs from word 0")
+    if not covers(frequency, *BAND) or not covers(frequency, *SPAN):
+        raise FigureError("the sweep does not cover 1 to 100 GHz")
+    band = within(frequency, *BAND)
+    span = within(frequency, *SPAN)
+    if band.sum() < 2:
+        raise FigureError("fewer than two points from 57 to 64 GHz")
+    spot = spot_index(frequency, SPOT, sparam_file(folder, 0))
+    s = {name: np.array([parameters[name] for _, parameters in words]) for name in ("s11", "s21", "s12", "s22")}
+
+    highest = WORDS - 1
+    k = np.array([rollett_k({name: s[name][word] for name in s}) for word in range(WORDS)])
+    return {
+        "s21_max_db": db(s["s21"][highest][band]).min(),
+        "gain_range_db": db(s["s21"][highest][spot]) - db(s["s21"][0][spot]),
+        "phase_rms_deg": phase_rms(s["s21"][:, band]).max(),
+        "s11_max_db": db(s["s11"][:, band]).max(),
+        "s22_max_db": db(s["s22"][:, band]).max(),
+        "k_min": k[:, span].min(),
+    }
+
+
+def noise_figures(folder):
+    """nf_db from the input-referred noise of a deck whose source resistor is noiseless.
+
+    The source's own noise is then added at 290 K, so the reading does not follow the corner temperature.
+    """
+    path = os.path.join(folder, "noise.txt")
+    table = read_table(path, 2)
+    frequency, input_noise = table[:, 0], table[:, 1]
+    if np.any(input_noise < 0):
+        raise FigureError(f"{path}: negative noise density")
+    index = spot_index(frequency, SPOT, path)
+    source = 4 * BOLTZMANN * T0 * PORT_OHMS
+    return {"nf_db": 10 * math.log10(1 + input_noise[index] ** 2 / source)}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("sparam", "noise"):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = sparam_figures(folder) if argv[1] == "sparam" else noise_figures(folder)
+    except FigureError as error:
+        print(f"rf_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            # K is infinite only when no reverse path exists anywhere, which a real amplifier never shows
+            print(f"rf_figures: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

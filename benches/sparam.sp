@@ -1,0 +1,44 @@
+arrow_taper S-parameters from 1 to 100 GHz in all 16 gain words
+.include $ROOT/build/logic/gain_rom.spice
+.include $ROOT/circuits/rf_core.spice
+.include $ROOT/circuits/arrow_taper.spice
+.include $ROOT/benches/lib/static_harness.spice
+
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads = 1
+let drain_min = 10
+
+* each word rebuilds the circuit, so its dc point follows the new code
+foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam word = $word
+  reset
+  op
+  let drains = vector(10)
+  let drains[0] = v(xdut.xcore.tail_main)
+  let drains[1] = v(xdut.xcore.tail_steer)
+  let drains[2] = v(xdut.xcore.xdac.d0)
+  let drains[3] = v(xdut.xcore.xdac.d1)
+  let drains[4] = v(xdut.xcore.xdac.d2)
+  let drains[5] = v(xdut.xcore.xdac.d3)
+  let drains[6] = v(xdut.xcore.xdac.d4)
+  let drains[7] = v(xdut.xcore.xdac.d5)
+  let drains[8] = v(xdut.xcore.xdac.main_d)
+  let drains[9] = v(xdut.xcore.xdac.steer_d)
+  let word_min = minimum(drains)
+  if word_min < drain_min
+    let drain_min = word_min
+  end
+  sp lin 199 1e9 100e9
+  if $word < 10
+    wrdata sparam_word0{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
+  else
+    wrdata sparam_word{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
+  end
+  destroy all
+end
+echo "dac_drain_min_v = $&drain_min"
+.endc
+.end

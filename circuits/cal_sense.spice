@@ -1,0 +1,24 @@
+.subckt cal_sense vbn vb2 iref sense_rep sense_ref vcc vddd vss
+
+* replica source, 9 dac units made 0.66% narrow (fingers of 9.934u against 10u)
+* a replica that is half a code small turns the sar's truncation into rounding
+xmn_rep rep_drain vbn vss vss sg13_hv_nmos w=715.2u l=2u ng=72 ad=136p as=139p pd=743u ps=763u
+
+* on-state copy of a dac switch, 9 units of w=8u
+xsw_rep rep_tail vddd rep_drain vss sg13_lv_nmos w=72u l=0.13u ng=18 ad=13.7p as=14.9p pd=78.8u ps=87.4u
+
+* Nx=1 at 0.5 mA matches a gain-stage device's current density at the highest code
+xq_rep rep_collector vb2 rep_tail vss npn13G2 Nx=1
+
+* reference through a matched npn, so both resistors carry alpha times their emitter current
+* alpha is 0.996 at slow_hot, enough to skew the comparison by 0.4% without this
+xq_ref ref_collector vb2 iref vss npn13G2 Nx=1
+
+* sense resistors, rppd w=7u l=16u (112 um2, about 600 ohm, 0.3 V at 0.5 mA)
+xr_rep vcc rep_collector vss rppd w=7u l=16u
+xr_ref vcc ref_collector vss rppd w=7u l=16u
+
+* equal series taps to the comparator, so kickback sees the same impedance on both sides
+xr_tap_rep rep_collector sense_rep vss rppd w=1u l=2u
+xr_tap_ref ref_collector sense_ref vss rppd w=1u l=2u
+.ends cal_sense

@@ -1,0 +1,128 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "rf")
+SCRIPT = os.path.join(ROOT, "benches", "rf_figures.py")
+sys.path.insert(0, CASES)
+
+import sparam_cases  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def figures(mode, folder):
+    done = subprocess.run([sys.executable, SCRIPT, mode, str(folder)], capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return done.returncode, values
+
+
+def check(values, expected):
+    assert set(values) == set(expected)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-4, abs=1e-4), name
+
+
+@pytest.mark.parametrize("case", ["ordered", "reversed", "pad"])
+def test_sparam_known_answers(tmp_path, case):
+    sparam_cases.write_case(tmp_path, case)
+    code, values = figures("sparam", tmp_path)
+    assert code == 0
+    check(values, {"ordered": sparam_cases.ORDERED, "reversed": sparam_cases.REVERSED, "pad": sparam_cases.PAD}[case])
+
+
+def test_sparam_reads_signoff_dir(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    done = subprocess.run([sys.executable, SCRIPT, "sparam"], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), cwd=ROOT)
+    assert done.returncode == 0
+    assert "s21_max_db = 21" in done.stdout
+
+
+def test_sparam_missing_word(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    os.remove(tmp_path / "sparam_word07.txt")
+    code, values = figures("sparam", tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("damage", ["letters", "short", "nan", "empty"])
+def test_sparam_garbled(tmp_path, damage):
+    sparam_cases.write_case(tmp_path, "ordered")
+    path = tmp_path / "sparam_word03.txt"
+    lines = path.read_text().splitlines()
+    if damage == "letters":
+        lines[58] = lines[58].replace("e", "x", 1)
+    elif damage == "short":
+        lines[58] = " ".join(lines[58].split()[:-1])
+    elif damage == "nan":
+        fields = lines[58].split()
+        fields[4] = "nan"
+        lines[58] = " ".join(fields)
+    else:
+        lines = []
+    path.write_text("\n".join(lines) + "\n")
+    code, values = figures("sparam", tmp_path)
+    assert code != 0 and not values
+
+
+def test_sparam_narrow_sweep(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    for word in range(16):
+        path = tmp_path / f"sparam_word{word:02d}.txt"
+        path.write_text("\n".join(path.read_text().splitlines()[:90]) + "\n")
+    code, values = figures("sparam", tmp_path)
+    assert code != 0 and not values
+
+
+def write_noise(folder, density):
+    lines = [f"{f:.6e} {density:.6e}" for f in (59e9, 60e9, 61e9)]
+    (folder / "noise.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_known_answer(tmp_path):
+    # input-referred noise of 3 kT0 R on top of the source: F = 4
+    write_noise(tmp_path, math.sqrt(3 * 4 * BOLTZMANN * 290 * 50))
+    code, values = figures("noise", tmp_path)
+    assert code == 0
+    assert values["nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-3)
+
+
+def test_noise_missing(tmp_path):
+    code, values = figures("noise", tmp_path)
+    assert code != 0 and not values
+
+
+def test_noise_garbled(tmp_path):
+    (tmp_path / "noise.txt").write_text("5.9e10 1e-9\n6.0e10 1e-9 7\n6.1e10 1e-9\n")
+    code, values = figures("noise", tmp_path)
+    assert code != 0 and not values
+
+
+def test_noise_without_60ghz(tmp_path):
+    (tmp_path / "noise.txt").write_text("5.9e10 1e-9\n6.1e10 1e-9\n")
+    code, values = figures("noise", tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 105])
+def test_pad_noise_figure_in_ngspice(tmp_path, celsius):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    deck = open(os.path.join(CASES, "pad_noise.sp")).read().replace(".temp 27", f".temp {celsius}")
+    (tmp_path / "pad.sp").write_text(deck)
+    done = subprocess.run([ngspice, "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    code, values = figures("noise", tmp_path)
+    assert code == 0
+    loss = 4.0
+    expected = 10 * math.log10(1 + (loss - 1) * (celsius + 273.15) / 290)
+    assert values["nf_db"] == pytest.approx(expected, abs=0.1)
