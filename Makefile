@@ -1,7 +1,7 @@
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 LOGIC_BUILD := build/logic
 
-.PHONY: all logic test clean
+.PHONY: all logic test whole flow signoff clean
 
 all: logic
 
@@ -16,6 +16,15 @@ $(LOGIC_BUILD)/gain_rom.spice: $(LOGIC_SOURCES) tools/print_rom.py tools/print_r
 
 test: logic
 	python3 -m pytest -q tests
+
+whole: logic
+	signoff sim signoff/arrow_taper.toml whole --corner tt
+
+flow:
+	python3 flow/run_flow.py
+
+signoff: logic
+	signoff run signoff/arrow_taper.toml
 
 clean:
 	rm -rf $(LOGIC_BUILD)

@@ -11,9 +11,11 @@ vgain2 gain2 0 {vddd}
 vgain1 gain1 0 {vddd}
 vgain0 gain0 0 {vddd}
 
-.param t_stop = 8.5u
+* a late supply moves the whole sequence, so the stop time follows it
+.param t_stop = {9u + vcc_delay}
 .csparam t_stop = {t_stop}
 .csparam iref_target = {iref_target}
+.csparam reference_on = {iref_on}
 .csparam level = {vddd / 2}
 
 .control
@@ -29,18 +31,23 @@ meas tran tail_avg avg i(vvga_meter) from=$&window to=$&t_stop
 meas tran iref_avg avg i(viref_meter) from=$&window to=$&t_stop
 let tail = tail_avg
 let reference = iref_avg
-let tail_error_pct = abs(tail / (16 * reference) - 1) * 100
+let tail_error_pct = abs(tail / (16 * iref_target) - 1) * 100
 
-* replica as the sense pair sees it
+* replica as the sense pair sees it, where a reference flows at all
 let sense_rep_drop = v(vcc_bias) - v(xdut.sense_rep)
 let sense_ref_drop = v(vcc_bias) - v(xdut.sense_ref)
 meas tran drop_rep avg sense_rep_drop from=$&window to=$&t_stop
 meas tran drop_ref avg sense_ref_drop from=$&window to=$&t_stop
-let replica = reference * drop_rep / drop_ref
-let tail_over_replica_pct = (tail / (16 * replica) - 1) * 100
-
-* tracking against the design ratio, because the replica is drawn 715.2/720 of 9 units on purpose
-let replica_tracking_pct = (tail * (715.2 / 720) / (16 * replica) - 1) * 100
+if drop_ref gt 10m
+  let replica = reference * drop_rep / drop_ref
+  let tail_over_replica_pct = (tail / (16 * replica) - 1) * 100
+  * tracking against the design ratio, because the replica is drawn 715.2/720 of 9 units on purpose
+  let replica_tracking_pct = (tail * (715.2 / 720) / (16 * replica) - 1) * 100
+  echo "tail_over_replica_pct = $&tail_over_replica_pct"
+  echo "replica_tracking_pct = $&replica_tracking_pct"
+else
+  echo "calibration: no reference current, so no replica figures"
+end
 
 * the logic holds trim at 16 in reset; a vvp that failed to load leaves every output at 0,
 * and this measure then fails and voids the run
@@ -62,8 +69,6 @@ echo "tail_error_pct = $&tail_error_pct"
 echo "code = $&code"
 echo "cal_done = $&cal_done"
 echo "cal_error = $&cal_error"
-echo "tail_over_replica_pct = $&tail_over_replica_pct"
-echo "replica_tracking_pct = $&replica_tracking_pct"
 echo "tail_ma = $&tail"
 .endc
 .end

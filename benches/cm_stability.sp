@@ -19,6 +19,7 @@ tran 0.2p 2n 0 0.5p
 
 * late against early peak slew of each common-mode voltage
 * slew rather than level, so that the slow settling of the base bias is not read as ringing
+let worst = 0
 foreach node c1 c2 c3 b1 b2 b3
   let common = (v(xdut.{$node}_p) + v(xdut.{$node}_n)) / 2
   let slew = abs(deriv(common))
@@ -26,6 +27,10 @@ foreach node c1 c2 c3 b1 b2 b3
   meas tran late max slew from=1.5n to=1.9n
   let ratio = late / early
   echo "cm_ring_{$node} = $&ratio"
+  if ratio gt worst
+    let worst = ratio
+  end
 end
+echo "cm_ring_max = $&worst"
 .endc
 .end

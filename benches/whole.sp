@@ -4,20 +4,25 @@ arrow_taper whole circuit, calibration then the 16 gain words and a 60 GHz tone
 .include $ROOT/benches/lib/whole_harness.spice
 
 * gain word counts up 0..15 from t_words, 200 ns a word, then wraps to 0
+* the logic takes two clocks to pass a word to the dac, so each figure is read late in its slot
 .param t_words = 8u
 .param t_word = 200n
-vgain0 gain0 0 pulse(0 {vddd} {t_words + t_word} 1n 1n {t_word - 1n} {2 * t_word})
-vgain1 gain1 0 pulse(0 {vddd} {t_words + 2 * t_word} 1n 1n {2 * t_word - 1n} {4 * t_word})
-vgain2 gain2 0 pulse(0 {vddd} {t_words + 4 * t_word} 1n 1n {4 * t_word - 1n} {8 * t_word})
-vgain3 gain3 0 pulse(0 {vddd} {t_words + 8 * t_word} 1n 1n {8 * t_word - 1n} {16 * t_word})
+vgain0 gain0_s 0 pulse(0 {vddd} {t_words + t_word} 1n 1n {t_word - 1n} {2 * t_word})
+vgain1 gain1_s 0 pulse(0 {vddd} {t_words + 2 * t_word} 1n 1n {2 * t_word - 1n} {4 * t_word})
+vgain2 gain2_s 0 pulse(0 {vddd} {t_words + 4 * t_word} 1n 1n {4 * t_word - 1n} {8 * t_word})
+vgain3 gain3_s 0 pulse(0 {vddd} {t_words + 8 * t_word} 1n 1n {8 * t_word - 1n} {16 * t_word})
+rgain0 gain0_s gain0 50
+rgain1 gain1_s gain1 50
+rgain2 gain2_s gain2 50
+rgain3 gain3_s gain3 50
 
-* 60 GHz tone, -30 dBm available, in two windows of 72 periods: word 15, then word 0
+* 60 GHz tone, -50 dBm available, far under compression, in two windows of 72 periods: word 15, then word 0
 * each window is a sine switched on and a sine of opposite sign switched on 72 periods later
-.param tone_emf = 20m
+.param tone_emf = 2m
 .param tone_periods = 72
 .param tone_length = {tone_periods / 60g}
-.param tone_high = {t_words + 15.5 * t_word}
-.param tone_low = {t_words + 16.5 * t_word}
+.param tone_high = {t_words + 15.8 * t_word}
+.param tone_low = {t_words + 16.8 * t_word}
 vtone_high_on rf_s tone_1 sin(0 {tone_emf} 60g {tone_high} 0 0)
 vtone_high_off tone_1 tone_2 sin(0 {-tone_emf} 60g {tone_high + tone_length} 0 0)
 vtone_low_on tone_2 tone_3 sin(0 {tone_emf} 60g {tone_low} 0 0)
@@ -35,19 +40,19 @@ vtone_low_off tone_3 0 sin(0 {-tone_emf} 60g {tone_low + tone_length} 0 0)
 .control
 set num_threads = 1
 save v(rfout) v(vcc_s) v(vddd_s) i(vin_meter) i(vvga_meter) i(vout_meter) i(vbias_meter) i(vddd_src)
-+ v(cal_done) v(cal_error)
++ v(cal_done) v(cal_error) v(trim4)
 tran 1n $&t_stop
 
 * the logic holds trim at 16 in reset; a vvp that failed to load leaves every output at 0,
 * and this measure then fails and voids the run
 meas tran logic_alive when v(trim4)=$&level rise=1
 
-* power in each word, second half of its slot
+* power in each word, last fifth of its slot
 let power = v(vcc_s) * (i(vin_meter) + i(vvga_meter) + i(vout_meter) + i(vbias_meter)) - v(vddd_s) * i(vddd_src)
 let power_mw = 0
 let word = 0
 while word < 16
-  let from = t_words + (word + 0.5) * t_word
+  let from = t_words + (word + 0.8) * t_word
   let to = t_words + (word + 1) * t_word
   meas tran word_power avg power from=$&from to=$&to
   if word_power * 1000 gt power_mw

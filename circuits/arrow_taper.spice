@@ -1,4 +1,4 @@
-.subckt arrow_taper rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd vss iref clk rst_n comp
+.subckt arrow_taper rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd vss iref clk rst_n comp bias_ready
 + code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
 
 * signal path
@@ -18,6 +18,7 @@ xtrim iptat tgate4 tgate3 tgate2 tgate1 tgate0 vbn iref1 iref3 vcc_bias vddd vss
 xstage_bias iref1 iref3 vb1 vb3 vcc_bias vss stage_bias
 xsense vbn vb2 iref sense_rep sense_ref vcc_bias vddd vss cal_sense
 xcomp sense_ref sense_rep clk_buf rst_buf comp_raw vddd vss comparator
+xmonitor vcc_bias vddd vss bias_ready iptat supply_monitor
 
 * logic to analog gates
 xbuf_code5 gate5 code5 vddd vss sg13g2_buf_2

@@ -26,5 +26,8 @@ set_output_delay -min 0.0 -clock clk [all_outputs]
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# bias_ready comes from the supply monitor and enters through a two-stage synchroniser
+set_false_path -from [get_ports bias_ready]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -5,6 +5,7 @@ module arrow_taper_logic (
     input  logic       rst_n,
     input  logic [3:0] gain,
     input  logic       comp,
+    input  logic       bias_ready,
     output logic [4:0] trim,
     output logic [5:0] code,
     output logic       cal_done,
@@ -37,11 +38,12 @@ module arrow_taper_logic (
   );
 
   cal_sar u_cal (
-      .clk      (clk),
-      .rst_n    (rst_sync_n),
-      .comp     (comp),
-      .trim     (trim),
-      .cal_done (cal_done),
-      .cal_error(cal_error)
+      .clk       (clk),
+      .rst_n     (rst_sync_n),
+      .comp      (comp),
+      .bias_ready(bias_ready),
+      .trim      (trim),
+      .cal_done  (cal_done),
+      .cal_error (cal_error)
   );
 endmodule

@@ -4,6 +4,7 @@ module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       bias_ready,
     output logic [4:0] trim,
     output logic       cal_done,
     output logic       cal_error
@@ -18,11 +19,19 @@ module cal_sar (
   state_t     state;
   logic [4:0] count;
   logic [4:0] mask;
+  logic [1:0] settle;
   logic       settled;
   logic       retried;
+  logic       bias_meta;
+  logic       bias_ok;
   logic       comp_sample;
   logic [4:0] decided;
   logic       at_end;
+
+  // bias_ready synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {bias_ok, bias_meta} <= 2'b00;
+    else        {bias_ok, bias_meta} <= {bias_meta, bias_ready};
 
   // the comparator evaluates on the rising edge and its latch holds through the
   // high phase, so comp is only read on the falling edge
@@ -34,43 +43,53 @@ module cal_sar (
   assign decided = comp_sample ? trim & ~mask : trim;
   assign at_end  = decided == 5'd0 || decided == 5'd31;
 
-  // settled marks the second clock at a new trim, when comp_sample holds the
-  // decision taken one full clock after the trim changed
+  // vbn needs about 150 ns after a trim step, so the comparator decides two clocks
+  // after the change and comp_sample is used on the third
+  assign settled = settle == 2'd2;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state     <= WAIT;
       count     <= 5'd0;
       trim      <= 5'd16;
       mask      <= 5'b10000;
-      settled   <= 1'b0;
+      settle    <= 2'd0;
       retried   <= 1'b0;
       cal_done  <= 1'b0;
       cal_error <= 1'b0;
+    end else if (state != DONE && !bias_ok) begin
+      // supply below the regulation level: start over with a full wait
+      state   <= WAIT;
+      count   <= 5'd0;
+      trim    <= 5'd16;
+      mask    <= 5'b10000;
+      settle  <= 2'd0;
+      retried <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
           count <= count + 5'd1;
           if (count == 5'd31) begin
-            state   <= ARM;
-            trim    <= 5'd31;
-            settled <= 1'b0;
+            state  <= ARM;
+            trim   <= 5'd31;
+            settle <= 2'd0;
           end
         end
 
         // hold the top code until the replica is seen above the reference
         ARM:
-          if (!settled) settled <= 1'b1;
+          if (!settled) settle <= settle + 2'd1;
           else if (comp_sample) begin
-            state   <= SEARCH;
-            trim    <= 5'b10000;
-            mask    <= 5'b10000;
-            settled <= 1'b0;
+            state  <= SEARCH;
+            trim   <= 5'b10000;
+            mask   <= 5'b10000;
+            settle <= 2'd0;
           end
 
         SEARCH:
-          if (!settled) settled <= 1'b1;
+          if (!settled) settle <= settle + 2'd1;
           else begin
-            settled <= 1'b0;
+            settle <= 2'd0;
             if (!mask[0]) begin
               trim <= decided | (mask >> 1);
               mask <= mask >> 1;

@@ -10,14 +10,15 @@ module print_rom_tb;
   logic       cal_error;
 
   arrow_taper_logic dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .gain     (gain),
-      .comp     (1'b0),
-      .trim     (trim),
-      .code     (code),
-      .cal_done (cal_done),
-      .cal_error(cal_error)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .gain      (gain),
+      .comp      (1'b0),
+      .bias_ready(1'b0),
+      .trim      (trim),
+      .code      (code),
+      .cal_done  (cal_done),
+      .cal_error (cal_error)
   );
 
   always #50 clk = ~clk;

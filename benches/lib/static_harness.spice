@@ -54,5 +54,5 @@ rrst rst_n 0 50
 viref_meter iref iref_s 0
 iref_sink iref_s 0 {iref_target}
 
-xdut rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd 0 iref clk rst_n comp
+xdut rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd 0 iref clk rst_n comp bias_ready
 + code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 arrow_taper

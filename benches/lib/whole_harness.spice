@@ -33,13 +33,13 @@ bref iref_s 0 i = {iref_target * iref_on} * (1 - exp(-max(v(iref_s), 0) / 0.01))
 rrf_src rf_s rfin 50
 rrf_load rfout 0 50
 
-xdut rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd 0 iref clk rst_n comp
+xdut rfin rfout vcc_in vcc_vga vcc_out vcc_bias vddd 0 iref clk rst_n comp bias_ready
 + code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 arrow_taper
 
 * logic in icarus, fed through the gain word pins
-aadc [clk rst_n gain3 gain2 gain1 gain0 comp] [clk_d rst_d gain3_d gain2_d gain1_d gain0_d comp_d] logic_in
+aadc [clk rst_n gain3 gain2 gain1 gain0 comp bias_ready] [clk_d rst_d gain3_d gain2_d gain1_d gain0_d comp_d ready_d] logic_in
 .model logic_in adc_bridge(in_low = {vddd / 2} in_high = {vddd / 2} rise_delay = 10p fall_delay = 10p)
-alogic [clk_d rst_d gain3_d gain2_d gain1_d gain0_d comp_d]
+alogic [clk_d rst_d gain3_d gain2_d gain1_d gain0_d comp_d ready_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d code5_d code4_d code3_d code2_d code1_d code0_d done_d error_d] logic
 .model logic d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/logic/arrow_taper_logic.vvp"] delay = 10p
 adac [trim4_d trim3_d trim2_d trim1_d trim0_d code5_d code4_d code3_d code2_d code1_d code0_d done_d error_d]

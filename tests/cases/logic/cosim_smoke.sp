@@ -1,21 +1,23 @@
 d_cosim smoke test of the calibration logic
 * Rising clock edges fall at 50 ns + k*100 ns and the logic reads comp on the falling
-* edges between them. Reset is released at 237 ns, so the top code is read at 3.7 us
-* and the five decisions at 3.9, 4.1, 4.3, 4.5 and 4.7 us. The pattern 1 1 0 0 1 0
-* leaves trim at 13. The gain word moves from 9 to 4 during the search.
+* edges between them. Reset is released at 237 ns and bias_ready rises at 1.013 us, so
+* the top code is read at 4.6 us and the five decisions at 4.9, 5.2, 5.5, 5.8 and 6.1 us.
+* The pattern 1 1 0 0 1 0 leaves trim at 13. The gain word moves from 1 to 4 during the
+* search.
 
 vclk clk 0 pulse(0 1.2 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 237n 0 238n 1.2)
 vg3 g3 0 0
-vg2 g2 0 pwl(0 0 4.0u 0 4.001u 1.2)
+vg2 g2 0 pwl(0 0 5.3u 0 5.301u 1.2)
 vg1 g1 0 0
-vg0 g0 0 pwl(0 1.2 4.0u 1.2 4.001u 0)
-vcomp comp 0 pwl(0 1.2 3.96u 1.2 3.961u 0 4.36u 0 4.361u 1.2 4.56u 1.2 4.561u 0)
+vg0 g0 0 pwl(0 1.2 5.3u 1.2 5.301u 0)
+vcomp comp 0 pwl(0 1.2 5.06u 1.2 5.061u 0 5.66u 0 5.661u 1.2 5.96u 1.2 5.961u 0)
+vready bias_ready 0 pwl(0 0 1.013u 0 1.014u 1.2)
 
-aadc [clk rst_n g3 g2 g1 g0 comp] [clk_d rst_n_d g3_d g2_d g1_d g0_d comp_d] to_digital
+aadc [clk rst_n g3 g2 g1 g0 comp bias_ready] [clk_d rst_n_d g3_d g2_d g1_d g0_d comp_d ready_d] to_digital
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 
-alogic [clk_d rst_n_d g3_d g2_d g1_d g0_d comp_d]
+alogic [clk_d rst_n_d g3_d g2_d g1_d g0_d comp_d ready_d]
 + [t4_d t3_d t2_d t1_d t0_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["../../../build/logic/arrow_taper_logic.vvp"] delay=1p
 
@@ -25,8 +27,8 @@ adac [t4_d t3_d t2_d t1_d t0_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d]
 
 .control
 set num_threads=1
-tran 1n 5.5u
-meas tran done_early find v(cal_done) at=4.6u
+tran 1n 7u
+meas tran done_early find v(cal_done) at=6.1u
 let last = length(time) - 1
 let trim_code = 16*(v(trim4)[last] gt 0.6) + 8*(v(trim3)[last] gt 0.6) + 4*(v(trim2)[last] gt 0.6) + 2*(v(trim1)[last] gt 0.6) + (v(trim0)[last] gt 0.6)
 let gain_code = 32*(v(code5)[last] gt 0.6) + 16*(v(code4)[last] gt 0.6) + 8*(v(code3)[last] gt 0.6) + 4*(v(code2)[last] gt 0.6) + 2*(v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)

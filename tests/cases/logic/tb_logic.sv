@@ -4,38 +4,45 @@ module tb_logic;
   localparam realtime PERIOD = 100.0;
   localparam realtime EVALUATE = 5.0;
   localparam realtime HOLD = 2.0;
-  localparam realtime SETTLE = 80.0;
+  localparam realtime SETTLE = 180.0;
+  localparam int RESET_CLOCKS = 2;
+  localparam int SYNC_CLOCKS = 2;
   localparam int WAIT_CLOCKS = 32;
-  localparam int SEARCH_CLOCKS = 2 + 5 * 2;
+  localparam int STEP_CLOCKS = 3;
+  localparam int SAR_CLOCKS = 5 * STEP_CLOCKS;
+  localparam int NORMAL_CLOCKS = RESET_CLOCKS + SYNC_CLOCKS + WAIT_CLOCKS + STEP_CLOCKS + SAR_CLOCKS;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic [3:0] gain = 4'd0;
   logic       comp = 1'bx;
+  logic       bias_ready = 1'b1;
   wire  [4:0] trim;
   wire  [5:0] code;
   wire        cal_done;
   wire        cal_error;
 
   arrow_taper_logic dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .gain     (gain),
-      .comp     (comp),
-      .trim     (trim),
-      .code     (code),
-      .cal_done (cal_done),
-      .cal_error(cal_error)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .gain      (gain),
+      .comp      (comp),
+      .bias_ready(bias_ready),
+      .trim      (trim),
+      .code      (code),
+      .cal_done  (cal_done),
+      .cal_error (cal_error)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator model
   // It decides on the rising edge from the trim of that moment, which must have been
-  // steady for most of a clock (vbn settling), and drives X from just after the falling
+  // steady for 180 ns (vbn settling), and drives X from just after the falling
   // edge until its next decision, so a read on the wrong edge or too early shows up.
   // The replica current scales as (63.6 + trim), the trim mirror's offset, and rises
-  // linearly over ramp_time from alive_at when the supply is still coming up.
+  // linearly over ramp_time from alive_at when the supply is still coming up. While
+  // bias_ready is low the supply sags and the current is 20% short.
   int      threshold = 13;
   realtime alive_at = 0.0;
   realtime ramp_time = 0.0;
@@ -44,9 +51,11 @@ module tb_logic;
   always @(trim) trim_changed = $realtime;
 
   function automatic real supply_scale();
+    real sag;
+    sag = bias_ready ? 1.0 : 0.8;
     if ($realtime < alive_at) return 0.0;
-    if ($realtime >= alive_at + ramp_time) return 1.0;
-    return ($realtime - alive_at) / ramp_time;
+    if ($realtime >= alive_at + ramp_time) return sag;
+    return sag * ($realtime - alive_at) / ramp_time;
   endfunction
 
   always @(posedge clk) begin : evaluate
@@ -67,7 +76,9 @@ module tb_logic;
   int  late_targets[3] = '{13, 22, 2};
   realtime ramp_times[2] = '{500.0, 1000.0};
   int  seed = 7;
+  int  result_clocks;
   realtime released_at;
+  realtime ready_at;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -137,6 +148,7 @@ module tb_logic;
     int clocks;
     logic [4:0] final_trim;
     wait_done(limit, clocks);
+    result_clocks = clocks;
     check(clocks > 0, $sformatf("%s: cal_done did not rise in %0d clocks", name, limit));
     if (clocks <= 0) return;
     check(clocks >= min_clocks,
@@ -161,8 +173,18 @@ module tb_logic;
 
   // the top code is set after the wait, never before
   realtime top_code_at;
+  realtime done_at;
   always @(trim)
     if (trim === 5'd31 && rst_n) top_code_at = $realtime;
+  always @(posedge cal_done) done_at = $realtime;
+
+  // the wait starts again from a rise of bias_ready
+  task automatic check_wait_from_ready(input string name);
+    realtime waited;
+    waited = top_code_at - ready_at;
+    check(waited >= WAIT_CLOCKS * PERIOD && waited <= (WAIT_CLOCKS + SYNC_CLOCKS) * PERIOD,
+          $sformatf("%s: top code set %0.0f ns after bias_ready rose", name, waited));
+  endtask
 
   // scenarios
   initial begin
@@ -195,7 +217,9 @@ module tb_logic;
       threshold = target;
       restart();
       expect_result($sformatf("threshold %0d", target), target, target == 0,
-                    WAIT_CLOCKS + SEARCH_CLOCKS + (target == 0 ? 10 : 0), 200);
+                    NORMAL_CLOCKS + (target == 0 ? SAR_CLOCKS : 0), 200);
+      check(result_clocks == NORMAL_CLOCKS + (target == 0 ? SAR_CLOCKS : 0),
+            $sformatf("threshold %0d: cal_done after %0d clocks", target, result_clocks));
       check(top_code_at - released_at >= WAIT_CLOCKS * PERIOD,
             $sformatf("threshold %0d: top code set %0.0f ns after release", target, top_code_at - released_at));
     end
@@ -213,7 +237,7 @@ module tb_logic;
     // iref open: comp always 1
     threshold = -1;
     restart();
-    expect_result("iref open", 0, 1'b1, WAIT_CLOCKS + SEARCH_CLOCKS + 10, 200);
+    expect_result("iref open", 0, 1'b1, NORMAL_CLOCKS + SAR_CLOCKS, 200);
 
     // supply up 5 us after reset release
     foreach (late_targets[index]) begin
@@ -221,17 +245,17 @@ module tb_logic;
       restart();
       alive_at = released_at + 5000.0;
       expect_result($sformatf("late supply, threshold %0d", threshold), threshold, 1'b0,
-                    50 + SEARCH_CLOCKS, 400);
+                    50 + SAR_CLOCKS, 500);
       alive_at = 0.0;
     end
 
     // replica current still rising when the wait ends
-    // A rise slower than the search itself (1.2 us) can end at a wrong code without
+    // A rise slower than the search itself (1.5 us) can end at a wrong code without
     // cal_error, so the sequence relies on the bias settling within about 1 us.
     foreach (ramp_times[index]) begin
       threshold = 6;
       restart();
-      alive_at = released_at + 3000.0;
+      alive_at = released_at + 3500.0;
       ramp_time = ramp_times[index];
       expect_result($sformatf("current rising over %0.0f ns", ramp_time), 6, 1'b0, 0, 400);
       ramp_time = 0.0;
@@ -279,10 +303,90 @@ module tb_logic;
     // reset in the middle of a search
     threshold = 9;
     restart();
-    repeat (WAIT_CLOCKS + 8) @(posedge clk);
+    wait_trim(5'd31, 200, "reset during search");
+    wait_trim(5'd16, 20, "reset during search");
+    repeat (4) @(posedge clk);
     assert_reset();
     release_reset();
-    expect_result("reset during search", 9, 1'b0, WAIT_CLOCKS + SEARCH_CLOCKS, 200);
+    expect_result("reset during search", 9, 1'b0, NORMAL_CLOCKS, 200);
+
+    // bias never ready: no search, trim held at 16
+    threshold = 13;
+    bias_ready = 1'b0;
+    restart();
+    clocks = 0;
+    repeat (300) begin
+      @(posedge clk);
+      #1 if (trim !== 5'd16 || cal_done !== 1'b0) clocks++;
+    end
+    check(clocks == 0, $sformatf("bias never ready: trim or cal_done moved on %0d clocks", clocks));
+
+    // bias ready 2 us after reset release
+    threshold = 22;
+    restart();
+    #2041 bias_ready = 1'b1;
+    ready_at = $realtime;
+    expect_result("late bias ready", 22, 1'b0, 0, 300);
+    check_wait_from_ready("late bias ready");
+
+    // bias lost in the middle of a search, back 3 us later
+    threshold = 21;
+    restart();
+    wait_trim(5'd31, 200, "bias lost during search");
+    wait_trim(5'd16, 20, "bias lost during search");
+    repeat (7) @(posedge clk);
+    #(PERIOD * 0.21) bias_ready = 1'b0;
+    repeat (SYNC_CLOCKS + 1) @(posedge clk);
+    #1 check(trim == 5'd16 && !cal_done,
+             $sformatf("bias lost during search: trim %0d cal_done %b after the fall", trim, cal_done));
+    clocks = 0;
+    repeat (30) begin
+      @(posedge clk);
+      #1 if (trim !== 5'd16 || cal_done !== 1'b0) clocks++;
+    end
+    check(clocks == 0, $sformatf("bias lost during search: trim or cal_done moved on %0d clocks", clocks));
+    #(PERIOD * 0.45) bias_ready = 1'b1;
+    ready_at = $realtime;
+    expect_result("bias lost during search", 21, 1'b0, 0, 300);
+    check_wait_from_ready("bias lost during search");
+
+    // bias lost after cal_done: the result holds
+    #(PERIOD * 0.3) bias_ready = 1'b0;
+    clocks = 0;
+    repeat (50) begin
+      @(posedge clk);
+      #1 if (trim !== 5'd21 || cal_done !== 1'b1 || cal_error !== 1'b0) clocks++;
+    end
+    bias_ready = 1'b1;
+    repeat (50) begin
+      @(posedge clk);
+      #1 if (trim !== 5'd21 || cal_done !== 1'b1 || cal_error !== 1'b0) clocks++;
+    end
+    check(clocks == 0, $sformatf("bias lost after cal_done: result moved on %0d clocks", clocks));
+
+    // bias lost during the repeated search: the next run repeats again
+    threshold = -1;
+    restart();
+    wait_trim(5'd1, 200, "bias lost during the repeat");
+    wait_trim(5'd16, 20, "bias lost during the repeat");
+    repeat (4) @(posedge clk);
+    #(PERIOD * 0.33) bias_ready = 1'b0;
+    repeat (5) @(posedge clk);
+    #(PERIOD * 0.2) bias_ready = 1'b1;
+    ready_at = $realtime;
+    expect_result("bias lost during the repeat", 0, 1'b1, 0, 300);
+    check(done_at - ready_at >= (NORMAL_CLOCKS - RESET_CLOCKS + SAR_CLOCKS - 1) * PERIOD,
+          $sformatf("bias lost during the repeat: cal_done %0.0f ns after bias_ready rose", done_at - ready_at));
+
+    // bias_ready low for one clock in the wait
+    threshold = 13;
+    restart();
+    repeat (20) @(posedge clk);
+    #(PERIOD * 0.6) bias_ready = 1'b0;
+    #(PERIOD) bias_ready = 1'b1;
+    ready_at = $realtime;
+    expect_result("bias glitch in the wait", 13, 1'b0, 0, 200);
+    check_wait_from_ready("bias glitch in the wait");
 
     $display("logic bench: %0d checks, %0d failed, %0d unknown outputs", checks, failures, unknowns);
     $display("failures = %0d", failures);

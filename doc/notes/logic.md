@@ -8,6 +8,7 @@
 | rst_n | in | 1 | reset, asserted low, released through a two-stage synchroniser |
 | gain | in | 4 | gain word, 15 is the highest gain |
 | comp | in | 1 | comparator latch, 1 when the replica is above iref |
+| bias_ready | in | 1 | supply monitor, high while VCC is high enough for the bias to regulate, asynchronous, two-stage synchroniser |
 | trim | out | 5 | tail mirror trim |
 | code | out | 6 | tail DAC code, 0 in reset |
 | cal_done | out | 1 | calibration finished |
@@ -25,29 +26,37 @@ The case table in the RTL is the only copy. `make logic` prints it by simulating
 
 ## Calibration
 
-The comparator evaluates on the rising edge and comp is read on the falling edge. Counted from the clock edge that releases the synchronised reset, the sequence is:
+The comparator evaluates on the rising edge and comp is read on the falling edge. vbn carries about 60 pF of gate and needs about 150 ns to settle within 0.01 code after the MSB step, so every trim change is followed by two clocks before the comparator decision that is used. Counted from the clock edge that releases the synchronised reset, with bias_ready already high, the sequence is:
 
 | Clocks | Step |
 |---|---|
-| 32 | wait, trim 16 |
-| 2 or more | trim 31 until a read gives comp = 1 |
-| 10 | five SAR steps, MSB first: set the bit, let vbn settle for a clock, clear the bit if comp = 1 |
-| 10 | the search again, only if its result was 0 or 31 |
+| 2 | bias_ready synchroniser, trim 16 |
+| 32 | wait while the synchronised bias_ready is high, trim 16 |
+| 3 or more | trim 31 until a read gives comp = 1 |
+| 15 | five SAR steps, MSB first: set the bit, let vbn settle for two clocks, clear the bit if comp = 1 |
+| 15 | the search again, only if its result was 0 or 31 |
 
-A normal calibration ends 44 clocks after the synchronised release (4.4 µs), and one with a repeated search ends after 54. A second result of 0 or 31 raises cal_error together with cal_done. If comp never reads 1 at trim 31 (no VCC, or a current that the trim cannot reach), cal_done stays low. trim holds after cal_done until the next reset, and a gain word change has no effect on the calibration.
+A normal calibration ends 52 clocks after the synchronised release (5.2 µs), and one with a repeated search ends after 67. Counted from the rising edge of rst_n, the reset synchroniser adds two clocks (54 and 69). A second result of 0 or 31 raises cal_error together with cal_done. If comp never reads 1 at trim 31 (no VCC, or a current that the trim cannot reach), cal_done stays low. trim holds after cal_done until the next reset, and a gain word change has no effect on the calibration.
 
-The search assumes that the replica current is settled once it first exceeds iref at trim 31. If the current is still rising then and settles more slowly than the search (1.2 µs), the search can end above the right code without cal_error. A linear rise of 2 µs starting 3 µs after reset release ended at code 16 for thresholds 0, 6 and 12, and a rise of the current over the whole 10 µs of a supply ramp ended at 24 for thresholds 0 to 18. A rise within 1 µs is covered by the logic bench. The supply ramp must be checked against this in the whole-circuit calibration bench.
+The wait counts only while the synchronised bias_ready is high and starts again from zero whenever it is low. A fall of bias_ready during the top-code check or the search returns the logic to the wait with trim 16 and clears the repeat flag, so a search is never completed on a falling or interrupted supply. When bias_ready rises after the release, trim 31 is set 33 to 34 clocks later and a normal calibration ends 51 to 52 clocks after the rise. bias_ready is ignored once cal_done is high.
+
+The search assumes that the replica current has settled 32 clocks after bias_ready rises. A current that is still rising during the search ends above the right code without cal_error. With bias_ready high from the release, a linear rise over the first 10 µs ended at 16, 20 or 24 for thresholds 0 to 18, while rises over 0.5 and 1 µs from the end of the wait and over 2 µs starting 3 µs after the release ended at the right code. On a slow supply ramp the search runs close to the trip of the supply monitor, and the rise of the replica from there to the full supply is not corrected by the logic.
 
 ## Verification
 
-`python3 tools/logic_bench.py` compiles `tests/cases/logic/tb_logic.sv` with the RTL and prints `failures` and `reset_unknowns` in about 0.5 s. Its comparator model drives X from just after the falling edge until 5 ns after the rising edge, and gives X when trim changed less than 80 ns before the evaluation. The bench runs every threshold from 0 to 31, a dead supply, a supply that comes up 5 µs after reset, an open iref, a current that rises over 0.5 and 1 µs after the wait, a single and a repeated end result, gain word changes during calibration and a reset in the middle of a search. Every output is checked for X and Z just after reset is asserted (before any clock edge) and after every clock edge from then on.
+`python3 tools/logic_bench.py` compiles `tests/cases/logic/tb_logic.sv` with the RTL and prints `failures` and `reset_unknowns` in about 0.6 s. Its comparator model drives X from just after the falling edge until 5 ns after the rising edge, and gives X when trim changed less than 180 ns before the evaluation, so a decision after one settling clock shows up as an unknown trim. While bias_ready is low the model's replica current is 20% short.
 
-`make test` also runs a d_cosim smoke test in ngspice (`tests/cases/logic/cosim_smoke.sp`), which loads `build/logic/arrow_taper_logic.vvp` and expects trim 13 with cal_done from a comp pattern.
+The bench runs every threshold from 0 to 31 and checks the exact length of each run, a dead supply, a supply that comes up 5 µs after reset, an open iref, a current that rises over 0.5 and 1 µs from just before the end of the wait, a single and a repeated end result, gain word changes during calibration and a reset in the middle of a search. For bias_ready it runs a supply that never becomes ready, a rise 2 µs after the release, a fall in the middle of a search with a rise 3 µs later, a fall during the repeated search, a fall after cal_done and a one-clock low pulse in the wait. Every output is checked for X and Z just after reset is asserted (before any clock edge) and after every clock edge from then on.
+
+`make test` also runs a d_cosim smoke test in ngspice (`tests/cases/logic/cosim_smoke.sp`), which loads `build/logic/arrow_taper_logic.vvp` and expects trim 13 with cal_done from a comp pattern, with bias_ready rising 1 µs after the reset release. The d_cosim input vector is `clk rst_n gain[3:0] comp bias_ready` and the output vector `trim[4:0] code[5:0] cal_done cal_error`, both in port order.
 
 ## Problems met
 
 - Icarus 13 returns 1 from `$isunknown` on a concatenation that contains one-bit nets, even when every bit is known. The reset check uses `^{...} === 1'bx` instead.
 - In an ngspice `let`, the `>` character is taken as output redirection. The smoke deck compares with `gt`.
-- d_cosim resolves `sim_args` from ngspice's working folder, while `.include` resolves from the deck's folder. A vvp that cannot be opened gives only warnings (input counts 7/0, output counts 13/0), all outputs stay low and ngspice exits with 0. One such run also hung after printing its results. The smoke test therefore runs in the deck's folder with a timeout and fails on either warning.
+- d_cosim resolves `sim_args` from ngspice's working folder, while `.include` resolves from the deck's folder. A vvp that cannot be opened gives only warnings (input counts 8/0, output counts 13/0), all outputs stay low and ngspice exits with 0. One such run also hung after printing its results. The smoke test therefore runs in the deck's folder with a timeout and fails on either warning.
 - The first bench read the ROM while the reset synchroniser still held the logic in reset, so word 0 read as code 0. The ROM loop now starts three clocks after release.
 - The bench hung when a broken design never reached a trim value it waited for, so it printed no summary. Every wait is now bounded by a clock count.
+- The ramp scenarios of the bench started the current 3 µs after release. With the bias_ready synchroniser and the longer top-code check, the 0.5 µs rise had ended before the first read at trim 31, so it no longer tested a rising current. The rise now starts 3.5 µs after release, just before the wait ends.
+- The first bias_ready scenarios did not notice a design that dropped its result when bias_ready fell after cal_done. The bench now holds bias_ready low for 50 clocks after cal_done and checks that the result does not move.
+- The exact run lengths of the bench are counted from the rising edge of rst_n and include the two clocks of the reset synchroniser, which the first version of the check left out.
