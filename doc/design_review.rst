@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the
+specification. Each finding below gives the failing case, its severity, the fix taken and the test or
+run that covers it. A finding whose test has not run yet is marked open, with the reason. Figures are
+from the schematic unless stated, and the run that made each is named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - At slow_cold a current source above the gain-stage bases pushes the tail nodes below the DAC's
+       saturation voltage.
+     - blocker
+     - vb2 is fed from vcc_vga through a 2 µm by 1 µm rppd in the top that carries only base current.
+       Each gain-stage position is two Nx=7 devices, at most 0.28 mA per emitter unit.
+     - Rows dac_headroom (bench sparam, every word) and dac_headroom_calibration (bench replica, every
+       code), at least 0.26 V (the unit's 0.21 V saturation voltage at slow_hot and 50 mV), at every corner.
+   * - DR-2
+     - A diode PMOS stacked on a diode npn does not fit in 1.3 V at −40 °C.
+     - major
+     - bias_core puts the PMOS diode over the degenerated device and drives the diode npn from the mirror
+       output. Its start-up senses the mirror current, because at −40 °C a few nA already lift the base.
+     - Row bias_startup (bench startup, fast and slow supply ramps) at every corner.
+   * - DR-3
+     - Five bits over 0.80 to 1.25 and a sign-only SAR leave up to one code of error.
+     - major
+     - Trim range 0.82 to 1.22 (A = 63.6, B = 77.56), and a replica half a code small (second review,
+       case 3).
+     - Bench calibration prints the final code and the tail error at every corner and at VDDD 1.08 and
+       1.32 V (row tail_calibration).
+   * - DR-4
+     - The replica drain sat near VDDD while the DAC drains sit near the tail nodes.
+     - major
+     - The replica passes through an on-state switch copy and an npn on vb2. The reference passes through a
+       matched npn, so both sense resistors carry alpha times an emitter current. Sense resistors on
+       vcc_bias, DAC sources at L = 2 µm, the vbn reference under a cascode at the DAC drain voltage.
+     - Rows replica_tracking (bench calibration) and replica_tracking_block (bench replica), ±0.5%
+       against the design ratio. Bench calibration also prints the raw tail over 16 times the replica,
+       minus one, which contains the intended 0.66%.
+   * - DR-5
+     - Ordinary device sizes give a 3σ calibration error beyond the budget.
+     - major
+     - Comparator inputs of 40 µm² each, sense rppd of 112 µm² each, replica of 1430 µm².
+     - Row tail_calibration_mismatch (8 seeds) and row comparator_offset (comparator alone, 8 seeds,
+       ±2.7 mV, which is 0.9% of the 0.3 V drop).
+   * - DR-6
+     - Sixteen states 1 dB apart span 15 dB, not 16.
+     - major
+     - The ROM places the words on a 16/15 dB grid and rounds word 0 down to code 5, so the range on paper
+       is 16.65 dB.
+     - tests/test_gain_rom.py checks the printed table (at least 15.7 dB and rising codes). Row gain_range
+       at every corner.
+   * - DR-7
+     - Capacitor and HBT corners moving together never exercised CN against Ccb.
+     - major
+     - CN is 0.88 of Ccb, the interstage and output primaries carry rppd loading, and the locked corners
+       cross the capacitor and HBT corners.
+     - Row stability at every corner. The aligned crossing is run outside CI and recorded in the
+       crossings page.
+   * - DR-8
+     - VCC at 1.3 V with VDDD at 1.32 V, and the fast-hot crossing, were not exercised.
+     - major
+     - Every base sees a low DC impedance (stage_bias diodes at about 30 Ω, vb2 through 2 µm by 1 µm of
+       rppd).
+     - Row tail_calibration at both VDDD values. The fast_hot crossing is run outside CI and recorded in
+       the crossings page.
+   * - DR-9
+     - Calibration that starts on reset alone takes code 31 on a late VCC and code 0 on a missing iref.
+     - major
+     - A 32-clock wait, a hold at code 31 until the replica reads above the reference, and one repeat of
+       a result of 0 or 31 before cal_error. The wait now also counts only while the supply monitor
+       reports bias_ready (second review, case 1).
+     - The logic bench (row logic_bench) runs the late supply, the open iref and the range ends. Bench
+       calibration at tt with VCC delayed 5 µs after reset release and with iref open, run once and
+       listed under Recorded runs.
+   * - DR-10
+     - Comparator and logic on one edge read the StrongARM's reset level.
+     - major
+     - An SR latch after the StrongARM, evaluation on the rising edge and sampling on the falling edge.
+     - The logic bench's comparator model drives X while the clock is low. Bench calibration at tt ends
+       at the code that the untrimmed current predicts (listed under Recorded runs).
+   * - DR-11
+     - About 60 pF on vbn settles too slowly for one clock a decision.
+     - minor
+     - The vbn reference runs at 680 µA. The MSB step was measured at 0.18 code from its final value
+       100 ns after the trim edge and 0.01 code after 150 ns, so every SAR step now waits two clocks and
+       the comparator evaluates 200 ns after each trim change.
+     - The logic bench's comparator model gives X when trim changed less than 180 ns before it evaluates.
+       The per-strobe vbn distance is not printed by the calibration bench yet (open).
+   * - DR-12
+     - The noise source resistor sits at the corner temperature.
+     - minor
+     - The source resistor is noiseless and the noise figure adds 4kT₀R at 290 K. ngspice 45 reads a
+       resistor's instance temperature 27 °C high, so an instance temperature cannot be used.
+     - tests/test_rf_figures.py runs a matched 6 dB pad at −40, 27 and 105 °C and checks
+       10·log10(1 + (L − 1)·T/290 K) within 0.1 dB.
+   * - DR-13
+     - S21 at slow_hot and 64 GHz was not budgeted.
+     - major
+     - Tanks centred at 61 to 62 GHz at tt and stage currents of 6.6 and 11 mA in the common-emitter
+       stages.
+     - Row s21_max at every corner on the schematic. The extracted core is not drawn yet (open).
+   * - DR-14
+     - The CPU budget counted one whole-circuit transient of sixteen.
+     - minor
+     - The 60 GHz tone runs only in two windows of 72 periods. Elsewhere the time step follows the clock
+       edges.
+     - Each bench's CPU time is recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR-1
+     - Reset released early in a slow VCC ramp lets the search run on a bias that gives about 82% of its
+       current, and a dead VCC can leave the comparator latch in a random state.
+     - major
+     - The comparator latch is cleared to "below" by rst_n and holds when no input can discharge. A supply
+       monitor raises bias_ready at 1.21 to 1.24 V, and the logic waits 32 clocks of bias_ready before it
+       starts. The bias currents still rise 1.3 to 2.4% per 100 mV above the trip, so on a 1 ms ramp the
+       tail ends 1.4 to 8.3% high (open).
+     - Row monitor_supply_margin (trip below 1.3 V) at every corner. The logic bench runs bias_ready low,
+       late, glitching and falling in the search. The slow-ramp residual is on the pending list.
+   * - SR-2
+     - Rows that bind the extracted core could be signed off on the schematic.
+     - major
+     - The extracted-core rows (s21_max, phase_rms, s11, s22) come with the drawn core, in a configuration
+       of kind analog for rf_core that holds them at every corner on the extracted netlist.
+     - Not built yet. The rule is on the pending list with the drawn core, and these rows stay pending
+       until it runs.
+   * - SR-3
+     - A replica 0.66% large adds to the SAR's truncation instead of cancelling it.
+     - major
+     - The replica is 0.66% small (fingers of 9.934 µm against 10 µm), and cal_sense states the SAR's rule
+       beside it: a bit is cleared when the replica reads above the reference.
+     - Rows tail_calibration and tail_calibration_mismatch. Bench calibration prints the raw ratio and the
+       ratio against the design value.
+   * - SR-4
+     - Common-mode oscillation of the neutralized stages is invisible to Rollett K.
+     - major
+     - Each center-tap bypass is 1 pF of cap_cmim in series with a 20 Ω rppd.
+     - Bench cm_stability steps the supply with a 2 ps edge and compares the late with the early peak
+       slew of each stage's common-mode voltage, row common_mode_ringing (at most 0.1) at every corner.
