@@ -21,8 +21,12 @@ vgain0 gain0 0 {vddd}
 .control
 set num_threads = 1
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_error) v(xdut.sense_rep) v(xdut.sense_ref)
-+ v(vcc_bias) i(vvga_meter) i(viref_meter) v(xdut.vbn)
++ v(vcc_bias) i(vvga_meter) i(viref_meter) v(xdut.vbn) v(clk)
 tran 1n $&t_stop
+
+* waveforms for the vbn settling at each strobe
+wrdata calibration_wave.txt v(clk) v(xdut.vbn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+echo "$&level" > calibration_level.txt
 let window = t_stop - 300n
 let final = t_stop - 10n
 

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""vbn settling at each comparator strobe of the calibration bench.
+
+usage: calibration_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TRIM_BITS = 5
+# the logic lets every trim value settle two clocks, so the comparator decides on the second rising edge
+STROBE_EDGE = 2
+# bits of one trim change cross within a few hundred ps of each other
+MERGE_SECONDS = 5e-9
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_wave(path):
+    """wrdata of v(clk), v(vbn), trim4 .. trim0: each vector as time, value."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    columns = 2 * (2 + TRIM_BITS)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FigureError(f"{path}:{number}: not finite")
+        rows.append(values)
+    if len(rows) < 3:
+        raise FigureError(f"{path}: fewer than three rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if not all(np.array_equal(table[:, column], time) for column in range(2, columns, 2)):
+        raise FigureError(f"{path}: time columns differ")
+    if np.any(np.diff(time) <= 0):
+        raise FigureError(f"{path}: time does not rise")
+    return time, table[:, 1], table[:, 3], table[:, 5::2]
+
+
+def rising_edges(time, signal, level):
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def trim_codes(bits, level):
+    weights = 2 ** np.arange(TRIM_BITS - 1, -1, -1)
+    return (bits > level).astype(int) @ weights
+
+
+def trim_changes(time, codes):
+    """Times at which the trim code takes a new value, with the code before and after."""
+    changes = []
+    for index in np.nonzero(np.diff(codes))[0]:
+        moment = time[index + 1]
+        if changes and moment - changes[-1][0] < MERGE_SECONDS:
+            changes[-1] = (changes[-1][0], changes[-1][1], int(codes[index + 1]))
+        else:
+            changes.append((moment, int(codes[index]), int(codes[index + 1])))
+    return changes
+
+
+def strobe_settling(time, clock, vbn, bits, level):
+    """Worst distance of vbn from its settled value at the strobe after each trim change from code 31 on.
+
+    The settled value is vbn just before the next change, or at the end of the run. The distance is
+    given in mV and in codes, scaled by the step that vbn takes over that change.
+    """
+    edges = rising_edges(time, clock, level)
+    codes = trim_codes(bits, level)
+    changes = trim_changes(time, codes)
+
+    # decisions start at the hold on code 31; the earlier changes come from reset and the wait
+    starts = [number for number, change in enumerate(changes) if change[2] == 31]
+    if not starts:
+        raise FigureError("trim never reached 31, so no decision was taken")
+    first = starts[0]
+    worst_mv, worst_codes = 0.0, 0.0
+    for number, (moment, before, after) in enumerate(changes):
+        if number < first:
+            continue
+        following = edges[edges > moment]
+        if len(following) < STROBE_EDGE:
+            raise FigureError(f"no strobe after the trim change at {moment:.4g} s")
+        strobe = following[STROBE_EDGE - 1]
+        end = changes[number + 1][0] if number + 1 < len(changes) else time[-1]
+        if strobe >= end:
+            raise FigureError(f"trim changed again at {end:.4g} s before its strobe")
+        start_value = np.interp(moment, time, vbn)
+        strobe_value = np.interp(strobe, time, vbn)
+        settled = np.interp(end, time, vbn)
+        step = settled - start_value
+        distance = abs(strobe_value - settled)
+        worst_mv = max(worst_mv, distance * 1e3)
+        if step != 0:
+            worst_codes = max(worst_codes, distance / abs(step) * abs(after - before))
+    return worst_mv, worst_codes
+
+
+def read_level(path):
+    """Logic threshold that the deck wrote, half of its VDDD."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    text = path.read_text().split()
+    if len(text) != 1:
+        raise FigureError(f"{path}: expected one number")
+    try:
+        level = float(text[0])
+    except ValueError:
+        raise FigureError(f"{path}: not a number") from None
+    if not 0.3 < level < 1.0:
+        raise FigureError(f"{path}: threshold {level} V is not half of a VDDD")
+    return level
+
+
+def main(folder):
+    if not folder:
+        raise FigureError("no run folder given and SIGNOFF_DIR is not set")
+    level = read_level(Path(folder) / "calibration_level.txt")
+    time, clock, vbn, bits = read_wave(Path(folder) / "calibration_wave.txt")
+    worst_mv, worst_codes = strobe_settling(time, clock, vbn, bits, level)
+    print(f"vbn_strobe_mv = {worst_mv:.4f}")
+    print(f"vbn_strobe_codes = {worst_codes:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR"))
+    except (FigureError, OSError) as error:
+        print(f"calibration_figures: {error}", file=sys.stderr)
+        sys.exit(1)

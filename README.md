@@ -1,0 +1,80 @@
+# arrow-taper
+
+arrow-taper is a 57 to 64 GHz variable-gain amplifier, delivered as hard IP on IHP SG13G2 for the per-element beam-tapering path of a phased-array transceiver. A 4-bit gain word selects 16 gain states on a 16/15 dB grid while the insertion phase stays within a few degrees RMS. The gain stage steers a constant tail current between two cross-coupled pairs, so the port impedances and the phase hold across states. At start-up the IP trims its own bias current against an external reference with a 5-bit successive-approximation search.
+
+The RF core runs from 1.3 to 1.5 V and the comparator and logic from 1.08 to 1.32 V, from −40 to 105 °C.
+
+## Block diagram
+
+```
+ rfin ─ balun_in ─ input_stage ─ T1 ─ vga_stage ─ T2 ─ output_stage ─ balun_out ─ rfout
+  50 Ω    lumped    CE, CN1    lumped  main+steer lumped   CE, CN3       lumped     50 Ω
+             │ vb1               │ vb2      │ tail_main, tail_steer   │ vb3
+        stage_bias ◄─ iref1,3    rppd      tail_dac ◄── code[5:0] ◄── logic (gain word, ROM)
+             ▲                   from       ▲ vbn
+        trim_mirror ◄── trim[4:0] ◄────── logic (SAR) ◄── comp ◄── comparator ◄── cal_sense ◄── iref
+             ▲                                         ◄── bias_ready ◄── supply_monitor
+        bias_core (delta-Vbe, rsil)
+```
+
+rf_core holds the three stages, the neutralization capacitors and the tail DAC, and is the cell to be drawn. The transformers, bias, calibration blocks and the kit buffers that drive the analog gates from the logic sit around it in `arrow_taper`. The logic is a separate digital block (`arrow_taper_logic`), which the whole-circuit testbenches run in Icarus through ngspice's d_cosim.
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+| Command | What it does |
+|---|---|
+| `make whole` | the main job: the whole circuit at tt (supply ramp, calibration with the logic in the loop, all 16 gain words, a 60 GHz tone at words 15 and 0) |
+| `make test` | the project's tests (pytest: measurement code, ROM table, logic bench and its mutations, d_cosim smoke test, flow report parsing, noise pad) |
+| `make signoff` | `signoff run signoff/arrow_taper.toml`, every bench at every corner and mismatch sample |
+| `make flow` | the logic through the OpenROAD flow on ihp-sg13g2 |
+
+The project needs the `signoff` command, which judges every row. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The other tools are those of the chip machine: ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (pinned in `requirements.txt`). `.ci/run` installs the Python packages, builds with `make`, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| rfin, rfout | RF | 50 Ω single-ended input and output |
+| vcc_in, vcc_vga, vcc_out, vcc_bias | 1.3 to 1.5 V | stage supplies, kept apart so that each current can be measured |
+| vddd | 1.08 to 1.32 V | comparator, supply monitor output, DAC and trim drivers, logic |
+| vss | | ground |
+| gain[3:0], clk, rst_n | VDDD | gain word (registered on clk), 10 MHz calibration clock, reset |
+| iref | 0.4 to 0.7 V | reference current sink, 0.5 mA |
+| cal_done, cal_error, trim[4:0] | VDDD | calibration finished, calibration at a range end, trim readback |
+
+Between `arrow_taper` and `arrow_taper_logic` run comp (comparator latch, 1 when the replica is above iref), bias_ready (supply monitor), code[5:0] (DAC code from the gain ROM) and trim[4:0].
+
+## Design
+
+The signal path is a neutralized common-emitter input pair (Nx = 3 a side, about 3.3 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.5 mA). Each gain-stage position is two Nx = 7 devices, which halves the intrinsic base resistance that sets the phase spread between main and steering currents. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
+
+The tail DAC has 144 units of 55.6 µA: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
+
+The bias core is a delta-Vbe core at 1:8 with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 and drives vbn through a 680 µA reference device whose drain sits near the DAC drains. The replica in cal_sense is 9 DAC units made 0.66% small, an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The logic waits until the supply monitor reports bias_ready for 32 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of three clocks each.
+
+Changes from the plan:
+
+| Change | Reason |
+|---|---|
+| The replica is 0.66% smaller than 1/16, not larger | the SAR ends at the highest code with the replica at or below iref, so only a small replica turns truncation into rounding |
+| The reference current passes through an npn matched to the replica's before it reaches iref, so the pin sits near vb2 − Vbe, not near VCC | both sense resistors then carry alpha times an emitter current, which removes up to 0.4% of error at slow_hot |
+| A supply monitor (bias_ready) gates the calibration, and the logic gains an input | reset released early in a VCC ramp otherwise lets the search run on a bias that gives about 82% of its current |
+| Each SAR step waits two clocks before the comparator evaluates | vbn carries about 60 pF, and the MSB step is still 0.18 code away 100 ns after the trim edge |
+| The fixed DAC parts pass through a switch pair gated by code5 and its complement | every source then sees one switch drop, as the replica does |
+| Common-emitter stage currents of 6.6 and 11 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
+| The noise testbench's source resistor is noiseless and the figure adds 4kT₀R | ngspice 45 reads a resistor's instance temperature 27 °C high, so the port cannot be held at 290 K that way |
+| The logic's timescale precision is 100 ps | d_cosim reports a time reversal, which voids the run, when ngspice backs up a step by more than one tick of the logic |
+
+Design failures met while building each block are kept in `doc/notes/`, the review findings and their tests in `doc/design_review.rst`, and the crossing runs in `doc/crossings.md`.
+
+## Testbenches and CPU time
+
+BENCH_TABLE
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model, the datasheet, the drawn core with its extracted-netlist configuration and the four planted faults are not built.
