@@ -3,12 +3,13 @@
 
 usage: calibration_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 """
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from figure_io import FigureError, read_table
 
 TRIM_BITS = 5
 # the logic lets every trim value settle two clocks, so the comparator decides on the second rising edge
@@ -17,33 +18,12 @@ STROBE_EDGE = 2
 MERGE_SECONDS = 5e-9
 
 
-class FigureError(Exception):
-    pass
-
-
 def read_wave(path):
     """wrdata of v(clk), v(vbn), trim4 .. trim0: each vector as time, value."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: missing")
     columns = 2 * (2 + TRIM_BITS)
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FigureError(f"{path}:{number}: not finite")
-        rows.append(values)
-    if len(rows) < 3:
+    table = read_table(path, columns)
+    if len(table) < 3:
         raise FigureError(f"{path}: fewer than three rows")
-    table = np.array(rows)
     time = table[:, 0]
     if not all(np.array_equal(table[:, column], time) for column in range(2, columns, 2)):
         raise FigureError(f"{path}: time columns differ")

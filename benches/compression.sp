@@ -55,7 +55,7 @@ vtone12 tone11 0 sin(0 {emf(level12) - emf(level11)} 60g {12 * window} 0 0)
 .control
 set num_threads = 1
 save v(rfout)
-tran 0.5p $&t_stop
+tran 1p $&t_stop
 linearize v(rfout)
 wrdata compression_wave.txt v(rfout)
 

@@ -7,12 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from figure_io import FigureError, read_table
+
 FREQUENCY = 60e9
 LOAD_OHMS = 50.0
-
-
-class FigureError(Exception):
-    pass
 
 
 def read_levels(path):
@@ -33,20 +31,7 @@ def read_levels(path):
 
 
 def read_wave(path):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields[:2]])
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number: {line!r}")
-        if len(fields) < 2:
-            raise FigureError(f"{path}:{number}: needs time and voltage")
-    if not rows:
-        raise FigureError(f"{path}: empty")
-    wave = np.array(rows)
+    wave = read_table(path, 2)
     return wave[:, 0], wave[:, 1]
 
 

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from figure_io import FigureError, read_table
+
 WORDS = 16
 BAND = (57e9, 64e9)
 SPAN = (1e9, 100e9)
@@ -19,35 +21,8 @@ T0 = 290.0
 REL = 1e-6
 
 
-class FigureError(Exception):
-    pass
-
-
 def sparam_file(folder, word):
     return os.path.join(folder, f"sparam_word{word:02d}.txt")
-
-
-def read_table(path, columns):
-    if not os.path.isfile(path):
-        raise FigureError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != columns:
-                raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise FigureError(f"{path}:{number}: not a number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise FigureError(f"{path}:{number}: not finite")
-            rows.append(values)
-    if len(rows) < 2:
-        raise FigureError(f"{path}: fewer than two rows")
-    return np.array(rows)
 
 
 def read_sparam(path):

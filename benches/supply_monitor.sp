@@ -93,6 +93,8 @@ cw_ready ready 0 5f
 set num_threads = 1
 save v(vcc) v(ready) v(sense_rep) i(viptat_meter) i(viref1_meter) i(viref3_meter) i(vmain_meter) i(vsteer_meter)
 + i(vstage_meter) i(vmonitor_meter)
+* the kit's npn with self-heating stalls near the trip at slow_hot with reltol 1e-4, so this slow ramp runs at 1e-3
+option reltol=1e-3
 tran 10n $&t_stop 0 40n
 
 let core = i(viptat_meter)
@@ -109,9 +111,10 @@ let high = v(ready) gt level
 let n = length(high)
 let rising = high[1,n-1] and not high[0,n-2]
 let falling = high[0,n-2] and not high[1,n-1]
-let rises_up = vecmax(rising * up[1,n-1]) * mean(rising * up[1,n-1]) * (n - 1)
-let rises_all = mean(rising) * (n - 1)
-let falls_down = mean(falling * down[1,n-1]) * (n - 1)
+* a mean times a length is not an exact count in floating point, so each count is rounded
+let rises_up = floor(mean(rising * up[1,n-1]) * (n - 1) + 0.5)
+let rises_all = floor(mean(rising) * (n - 1) + 0.5)
+let falls_down = floor(mean(falling * down[1,n-1]) * (n - 1) + 0.5)
 let t_begin = t_start - 1u
 meas tran ready_at_zero find v(ready) at=$&t_begin
 meas tran t_trip when v(ready)=$&level rise=1

@@ -8,19 +8,21 @@
 xm_amp_inp amp_n inp amp_tail vss sg13_lv_nmos w=40u l=4u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xm_amp_inn amp_p inn amp_tail vss sg13_lv_nmos w=40u l=4u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * 19 kohm: 0.23 V drop leaves the pair 0.2 V of drain headroom at every corner
-xr_amp_p vddd amp_p vss rppd w=1u l=72u
-xr_amp_n vddd amp_n vss rppd w=1u l=72u
+* w=2u: the kit's 10 nm width mismatch of a 1 um resistor alone gave 0.16 mV at the input
+xr_amp_p vddd amp_p vss rppd w=2u l=144u
+xr_amp_n vddd amp_n vss rppd w=2u l=144u
 * 31 kohm: 25 uA in all, and the drop tracks the input common mode
 xr_amp_tail amp_tail vss vss rppd w=1u l=120u
 
 * strongarm tail, clocked and held off while rst_n is low
-* w=1u l=4u: about 20 uA keeps the input pair near weak inversion during integration
-xm_clk tail clk tail_rst vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm_rst tail_rst rst_n vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* w=1u l=3u: a weak tail keeps the input pair near weak inversion during integration
+* A stronger tail (w=2u l=1u) raised the offset sigma from 0.45 to 1.5 mV.
+xm_clk tail clk tail_rst vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_rst tail_rst rst_n vss vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* 32 um2 each: 0.69 mV a device, divided by the preamplifier gain
-xm_inp node_p amp_p tail vss sg13_lv_nmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-xm_inn node_n amp_n tail vss sg13_lv_nmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+* 64 um2 each: 0.49 mV a device, divided by the preamplifier gain
+xm_inp node_p amp_p tail vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+xm_inn node_n amp_n tail vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 
 * cross-coupled pair; amp_p above amp_n pulls out_m low
 * 16 um2 nmos and 8 um2 pmos, each under 0.15 mV at the input

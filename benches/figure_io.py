@@ -1,0 +1,32 @@
+"""Reading the tables that the testbench decks write with wrdata and echo."""
+import math
+import os
+
+import numpy as np
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != columns:
+                raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise FigureError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise FigureError(f"{path}: fewer than two rows")
+    return np.array(rows)
