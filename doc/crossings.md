@@ -124,3 +124,9 @@ Every value meets rows replica_tracking_block (−0.5 to 0.5 %) and dac_headroom
 | fast_hot | monitor_supply_margin | not measured, the bench's transient stops with a time step too small | at least 0 mV |
 
 Every other row is met at every crossing that was run. A check that cannot run counts as failed, so monitor_supply_margin stands as a miss at fast_hot until its bench completes there.
+
+## After the bias change
+
+The tables above were made before the bias core's temperature coefficient was flattened and the trim mirror was cascoded (see the bias notes). With the changed bias, the calibration bench at fast_hot (`signoff sim` of the calibration bench with the fast_hot corner of the crossings configuration, `--samples 0`) ends at code 4 with a tail error of 0.60% at VDDD 1.08 V and at code 3 with 0.13% at 1.32 V, with cal_error low, so the tail_calibration miss above is closed. The trim factor needed at fast_hot moved from 0.789 to 0.868, inside the 0.82 to 1.22 range.
+
+The supply_monitor testbench now runs at reltol 1e-3 (`signoff sim build/dev/crossings.toml supply_monitor --corner fast_hot --samples 0`). At fast_hot it trips and then stops with a time step too small at 80.8 µs, at the release on the falling ramp, so monitor_supply_margin is still not measured there.

@@ -12,7 +12,7 @@
 
 `stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each.
 
-`comparator` is a StrongARM latch on VDDD with an lv NMOS input pair of 40 µm² each. Its tail is a clocked device in series with a device gated by rst_n, so nothing is evaluated during reset. Identical inverters buffer both outputs into a NOR SR latch, which rst_n clears. When neither input can discharge its side, both outputs stay precharged and the latch holds its state.
+`comparator` is a resistively loaded preamplifier followed by a StrongARM latch on VDDD. The StrongARM's tail is a clocked device in series with a device gated by rst_n, so nothing is evaluated during reset. Identical inverters buffer both outputs into a NOR SR latch, which rst_n clears. When neither input can discharge its side, both outputs stay precharged and the latch holds its state. The preamplifier was added later to take the latch's mismatch out of the offset, and `comparator.md` describes it.
 
 ## Ports
 
@@ -83,8 +83,8 @@ The bias blocks draw 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 
 ## Not met or not run
 
-The comparator's input offset over 8 mismatch samples at tt is −0.8 to 6.9 mV (sigma 3.0 mV, from a 3 µs ramp of ±8 mV). The calibration budget needs a 3-sigma offset of about 2.7 mV (0.9% of the 0.3 V drop), so the comparator misses it by about 3x. The input pair alone accounts for 0.6 mV of sigma, so the rest comes from the latch, the precharge devices or the dynamic behaviour, which has not been separated yet.
+The first comparator's input offset over 8 mismatch samples at tt was −0.8 to 6.9 mV (sigma 3.0 mV), about 3x the 2.7 mV that the calibration budget allows at 3 sigma. The latch NMOS pair turned out to dominate, and the preamplifier described in `comparator.md` brought the 8 samples within ±0.64 mV.
 
 The tail and replica still rise 0.46 to 1.42%/100 mV between 1.2 and 1.5 V, against an aim of 0.5%/100 mV. What remains is about 0.35 to 0.6%/100 mV from the core, where Q2's collector follows VCC and no cascode fits under 1.3 V at −40 C, about 0.5%/100 mV from the PMOS trim mirror, whose outputs at 0.8 to 0.9 V leave no room for a cascode at 1.2 V, and the half of the DAC's drain sensitivity that the divider does not track. stage_bias still rises 1.8 to 3.2%/100 mV.
 
-The supply_monitor testbench gives no figure at slow_hot. Its transient trips at 1.228 V and then stops with a time step too small in the core's Q1 (`xcore.xq1`) at 74.4 µs, at 1.19 V on the falling ramp. A 20 ns step ceiling fails at the same point. The same bench on these circuits with the core's PMOS back at l = 2 µm, or with the rhigh shorted, fails near the trip at 57 µs instead, so the stall is not tied to one of the changes.
+The supply_monitor testbench stopped at slow_hot with a time step too small in the core's Q1 (`xcore.xq1`) near the monitor's trip and release, with the old and the new core alike, and with step ceilings of 20 and 40 ns. It now runs its slow ramp at reltol 1e-3, which completes at every corner of CI (slow_hot trips at 1.228 V). At the fast_hot crossing it still stops at the release, which is on the pending list.
