@@ -7,22 +7,19 @@ arrow_taper input compression at the highest gain
 rsource rf_s rfin 50
 rload rfout 0 50
 
-* 60 GHz tone from the 50 ohm source, one level a window of 48 periods
+* 60 GHz tone from the 50 ohm source, one level a window of 32 periods
 * each source adds the step to the next level, all in phase
-.param window = {48 / 60g}
+.param window = {32 / 60g}
 .func emf(dbm) {sqrt(8 * 50 * 10 ** ((dbm - 30) / 10))}
-.param level1 = -40
-.param level2 = -30
-.param level3 = -25
-.param level4 = -22
-.param level5 = -19
-.param level6 = -17
-.param level7 = -15
-.param level8 = -13
-.param level9 = -11
-.param level10 = -9
-.param level11 = -7
-.param level12 = -5
+.param level1 = -45
+.param level2 = -35
+.param level3 = -30
+.param level4 = -27
+.param level5 = -24
+.param level6 = -21
+.param level7 = -18
+.param level8 = -15
+.param level9 = -12
 vtone1 rf_s tone1 sin(0 {emf(level1)} 60g {1 * window} 0 0)
 vtone2 tone1 tone2 sin(0 {emf(level2) - emf(level1)} 60g {2 * window} 0 0)
 vtone3 tone2 tone3 sin(0 {emf(level3) - emf(level2)} 60g {3 * window} 0 0)
@@ -31,12 +28,9 @@ vtone5 tone4 tone5 sin(0 {emf(level5) - emf(level4)} 60g {5 * window} 0 0)
 vtone6 tone5 tone6 sin(0 {emf(level6) - emf(level5)} 60g {6 * window} 0 0)
 vtone7 tone6 tone7 sin(0 {emf(level7) - emf(level6)} 60g {7 * window} 0 0)
 vtone8 tone7 tone8 sin(0 {emf(level8) - emf(level7)} 60g {8 * window} 0 0)
-vtone9 tone8 tone9 sin(0 {emf(level9) - emf(level8)} 60g {9 * window} 0 0)
-vtone10 tone9 tone10 sin(0 {emf(level10) - emf(level9)} 60g {10 * window} 0 0)
-vtone11 tone10 tone11 sin(0 {emf(level11) - emf(level10)} 60g {11 * window} 0 0)
-vtone12 tone11 0 sin(0 {emf(level12) - emf(level11)} 60g {12 * window} 0 0)
+vtone9 tone8 0 sin(0 {emf(level9) - emf(level8)} 60g {9 * window} 0 0)
 
-.param t_stop = {13 * window}
+.param t_stop = {10 * window}
 .csparam t_stop = {t_stop}
 .csparam window = {window}
 .csparam level1 = {level1}
@@ -48,9 +42,6 @@ vtone12 tone11 0 sin(0 {emf(level12) - emf(level11)} 60g {12 * window} 0 0)
 .csparam level7 = {level7}
 .csparam level8 = {level8}
 .csparam level9 = {level9}
-.csparam level10 = {level10}
-.csparam level11 = {level11}
-.csparam level12 = {level12}
 
 .control
 set num_threads = 1
@@ -70,8 +61,5 @@ echo "$&level6" >> compression_levels.txt
 echo "$&level7" >> compression_levels.txt
 echo "$&level8" >> compression_levels.txt
 echo "$&level9" >> compression_levels.txt
-echo "$&level10" >> compression_levels.txt
-echo "$&level11" >> compression_levels.txt
-echo "$&level12" >> compression_levels.txt
 .endc
 .end

@@ -36,7 +36,8 @@ First review
      - Five bits over 0.80 to 1.25 and a sign-only SAR leave up to one code of error.
      - major
      - Trim range 0.82 to 1.22 (A = 63.6, B = 77.56), and a replica half a code small (second review,
-       case 3).
+       case 3). The core's temperature coefficient was later flattened with an rhigh against the rsil,
+       because the fast_hot crossing needed a trim factor of 0.789, below the range.
      - Bench calibration prints the final code and the tail error at every corner and at VDDD 1.08 and
        1.32 V (row tail_calibration).
    * - DR-4
@@ -97,7 +98,8 @@ First review
        100 ns after the trim edge and 0.01 code after 150 ns, so every SAR step now waits two clocks and
        the comparator evaluates 200 ns after each trim change.
      - The logic bench's comparator model gives X when trim changed less than 180 ns before it evaluates.
-       The per-strobe vbn distance is not printed by the calibration bench yet (open).
+       Bench calibration prints vbn's distance from its settled value at each strobe, in codes, row
+       vbn_strobe_settling (at most 0.1 code) at every corner and VDDD.
    * - DR-12
      - The noise source resistor sits at the corner temperature.
      - minor
@@ -110,7 +112,8 @@ First review
      - major
      - Tanks centred at 61 to 62 GHz at tt and stage currents of 6.6 and 11 mA in the common-emitter
        stages.
-     - Row s21_max at every corner on the schematic. The extracted core is not drawn yet (open).
+     - Row s21_max at every corner on the schematic (18.3 dB at slow_hot). The extracted core is not
+       drawn yet (open).
    * - DR-14
      - The CPU budget counted one whole-circuit transient of sixteen.
      - minor

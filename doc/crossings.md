@@ -42,7 +42,7 @@ The comparator_offset row takes 8 mismatch samples in the project configuration.
 Every run was made from the project root after `make logic`, one crossing at a time:
 
 ```
-signoff sim build/dev/crossings.toml BENCH --corner CROSSING --samples 0 --out build/dev/crossings/BENCH_CROSSING -j 2
+signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0 -j 2
 ```
 
 ## Signal path
@@ -129,4 +129,4 @@ Every other row is met at every crossing that was run. A check that cannot run c
 
 The tables above were made before the bias core's temperature coefficient was flattened and the trim mirror was cascoded (see the bias notes). With the changed bias, the calibration bench at fast_hot (`signoff sim` of the calibration bench with the fast_hot corner of the crossings configuration, `--samples 0`) ends at code 4 with a tail error of 0.60% at VDDD 1.08 V and at code 3 with 0.13% at 1.32 V, with cal_error low, so the tail_calibration miss above is closed. The trim factor needed at fast_hot moved from 0.789 to 0.868, inside the 0.82 to 1.22 range.
 
-The supply_monitor testbench now runs at reltol 1e-3 (`signoff sim build/dev/crossings.toml supply_monitor --corner fast_hot --samples 0`). At fast_hot it trips and then stops with a time step too small at 80.8 µs, at the release on the falling ramp, so monitor_supply_margin is still not measured there.
+The supply_monitor testbench now runs at reltol 1e-3 (`signoff sim benches/crossings.toml supply_monitor --corner fast_hot --samples 0`). At fast_hot it trips and then stops with a time step too small at 80.8 µs, at the release on the falling ramp, so monitor_supply_margin is still not measured there.
