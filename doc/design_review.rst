@@ -163,3 +163,40 @@ Second review
      - Each center-tap bypass is 1 pF of cap_cmim in series with a 20 Ω rppd.
      - Bench cm_stability steps the supply with a 2 ps edge and compares the late with the early peak
        slew of each stage's common-mode voltage, row common_mode_ringing (at most 0.1) at every corner.
+
+Recorded runs
+-------------
+
+The runs that the review asked for outside the sign-off rows were made once each on the schematic, with
+``signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0`` and the parameter named
+below (``--at``), on 2026-12-20 at the revision that adds this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 12 24
+
+   * - Case
+     - VDDD (V)
+     - Code
+     - cal_done, cal_error
+     - Tail error (%)
+     - Note
+   * - Normal start-up (DR-10)
+     - 1.08, 1.32
+     - 15, 15
+     - 1, 0
+     - 0.08, 0.50
+     - the untrimmed tail needs a trim factor of 1.015, which is code 15
+   * - VCC delayed 5 µs after reset release, ``vcc_delay=6.2u`` (DR-9, SR-1)
+     - 1.08, 1.32
+     - 15, 15
+     - 1, 0
+     - 0.08, 0.50
+     - before the supply monitor gated the wait, the same case ended at codes 24 and 28 with errors of
+       16.4 and 22.3% and no cal_error
+   * - iref open, ``iref_on=0`` (DR-9)
+     - 1.08, 1.32
+     - 0, 0
+     - 1, 1
+     - 18.9, 18.4
+     - the error is taken against 16 times the nominal 0.5 mA, and cal_error flags the part

@@ -73,7 +73,22 @@ Design failures met while building each block are kept in `doc/notes/`, the revi
 
 ## Testbenches and CPU time
 
-BENCH_TABLE
+The CPU time of one run at tt was measured with `/usr/bin/time` around `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, on the 8-core chip machine while other simulations shared it. Runs a sign-off is the number of simulations that `signoff run` makes of the bench.
+
+| Testbench | What it runs | Figures | CPU a run (s) | Runs a sign-off |
+|---|---|---|---|---|
+| sparam | `.sp` from 1 to 100 GHz in all 16 words, trim 14 | s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, dac_drain_min_v | 44 | 12 |
+| noise | `.noise` at word 15, source noise at 290 K | nf_db | 4 | 4 |
+| compression | 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | p1db_in_dbm | 138 | 4 |
+| cm_stability | 20 mV supply step with a 2 ps edge | cm_ring_max | 31 | 4 |
+| startup | bias chain on a fast and a slow supply ramp | settle_us | 27 | 4 |
+| replica | tail DAC and replica on one vbn, every code | replica_tracking_pct, dac_drain_min_v | 3 | 4 |
+| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 45 | 8 |
+| supply_monitor | bias chain and monitor on a 50 µs supply ramp up and down | supply_margin_mv | 10 | 4 |
+| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 307 | 16 |
+| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw | 460 | 4 |
+| logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | 2 | 1 |
+| flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 150 s of wall time on 2 cores | 1 |
 
 ## Open items
 
