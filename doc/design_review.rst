@@ -23,7 +23,7 @@ First review
        saturation voltage.
      - blocker
      - vb2 is fed from vcc_vga through a 2 µm by 1 µm rppd in the top that carries only base current.
-       Each gain-stage position is two Nx=7 devices, at most 0.28 mA per emitter unit.
+       Each gain-stage position is seven Nx=2 devices, at most 0.28 mA per emitter unit.
      - Rows dac_headroom (bench sparam, every word) and dac_headroom_calibration (bench replica, every
        code), at least 0.26 V (the unit's 0.21 V saturation voltage at slow_hot and 50 mV), at every corner.
    * - DR-2
@@ -110,9 +110,9 @@ First review
    * - DR-13
      - S21 at slow_hot and 64 GHz was not budgeted.
      - major
-     - Tanks centred at 61 to 62 GHz at tt and stage currents of 6.6 and 11 mA in the common-emitter
+     - Tanks centred at 61 to 62 GHz at tt and stage currents of about 6.9 and 11.6 mA in the common-emitter
        stages.
-     - Row s21_max at every corner on the schematic (18.3 dB at slow_hot). The extracted core is not
+     - Row s21_max at every corner on the schematic (17.1 dB at slow_hot). The extracted core is not
        drawn yet (open).
    * - DR-14
      - The CPU budget counted one whole-circuit transient of sixteen.

@@ -21,7 +21,43 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of commit b2b4268 on 2026-12-20, whose circuits and testbenches this revision keeps (`bash .ci/run`, which runs `signoff run signoff/arrow_taper.toml`; its tables are `build/signoff/arrow_taper/spec/table.md` and `values.csv`). No layout is drawn yet, so the transistor rows are judged on the schematic, including the rows that the specification binds on the extracted core. The logic rows come from the RTL in Icarus and from the routed logic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the slow and fast supply ramps. The model row is not measured, because the model is not built yet.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 29.7 | 27.1 | 17.1 | 38.5 | schematic |
+| Gain control range at 60 GHz | at least 15 dB | 16.6 | 17 | 16.9 | 16.5 | schematic |
+| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.92 | 1.72 | 1.66 | 2.23 | schematic |
+| RMS phase error, 8 mismatch samples at tt | at most 5° | 1.21 to 3.09 |  |  |  | schematic |
+| S11, every word, 57 to 64 GHz | at most −7 dB | -14.4 | -13.5 | -12.6 | -12.6 | schematic |
+| S22, every word, 57 to 64 GHz | at most −7 dB | -17.3 | -16.9 | -15.8 | -15.9 | schematic |
+| Rollett K, every word, 1 to 100 GHz | above 1 | 6753 | 2523 | 11454 | 2075 | schematic |
+| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.62 | 4.54 | 6.58 | 3.1 | schematic |
+| Bias core settling after the supply ramp (slow, fast ramp) | at most 2 µs | 0, 0.372 | 0, 0.359 | 0, 0.482 | 0, 0.274 | schematic |
+| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.0828, 0.502 | 0.233, 0.56 | 0.361, 0.78 | 0.0786, 0.599 | schematic |
+| Tail error after calibration, 8 mismatch samples at tt | at most 4% | 0.175 to 1.48 |  |  |  | schematic |
+| Whole circuit, gain range from the transient, tt | at least 15 dB | 16.5 |  |  |  | schematic |
+| Whole circuit, gain range from the transient | at least 15 dB | 16.5 | 17 | 17.1 | 16.3 | schematic |
+| Power, highest over the 16 words, tt | at most 48 mW | 44.1 |  |  |  | schematic |
+| Logic testbench, failed checks | 0 | 0 |  |  |  | RTL |
+| Logic outputs unknown after reset | 0 | 0 |  |  |  | RTL |
+| Logic setup slack, slow and fast corners | at least 0 ns | 19.6 |  |  |  | routed logic |
+| Logic hold slack, slow and fast corners | at least 0 ns | 0.196 |  |  |  | routed logic |
+| Logic routing, DRC and antenna violations | 0 | 0 |  |  |  | routed logic |
+| Input 1-dB compression, highest gain (stretch) | at least −15 dBm | -29.4 | -28.8 | -19.8 | -38.5 | schematic |
+
+The rows that the design review added are met at every corner in the same run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Lowest DAC drain over the 16 words (dac_headroom) | at least 0.26 V | 0.380 V | slow_cold |
+| Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.380 V | slow_cold |
+| Tail over 16 times the replica, against the design ratio, after calibration | within ±0.5% | 0.277% | slow_cold, VDDD 1.32 V |
+| The same ratio in the replica testbench, worst code | within ±0.5% | 0.326% | slow_cold |
+| Comparator offset, 8 mismatch samples | within ±2.7 mV | 0.639 mV | tt sample 2 |
+| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00093 | fast_cold |
+| Supply monitor trip under 1.3 V | at least 0 mV | 72.5 mV | slow_hot |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.028 code | slow_cold |
 
 ## Running
 
@@ -50,7 +86,7 @@ Between `arrow_taper` and `arrow_taper_logic` run comp (comparator latch, 1 when
 
 ## Design
 
-The signal path is a neutralized common-emitter input pair (Nx = 3 a side, about 3.3 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.5 mA). Each gain-stage position is two Nx = 7 devices, which halves the intrinsic base resistance that sets the phase spread between main and steering currents. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
+The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
 The tail DAC has 144 units of 55.6 µA: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
@@ -65,7 +101,7 @@ Changes from the plan:
 | A supply monitor (bias_ready) gates the calibration, and the logic gains an input | reset released early in a VCC ramp otherwise lets the search run on a bias that gives about 82% of its current |
 | Each SAR step waits two clocks before the comparator evaluates | vbn carries about 60 pF, and the MSB step is still 0.18 code away 100 ns after the trim edge |
 | The fixed DAC parts pass through a switch pair gated by code5 and its complement | every source then sees one switch drop, as the replica does |
-| Common-emitter stage currents of 6.6 and 11 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
+| Common-emitter stage currents of about 6.9 and 11.6 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
 | The noise testbench's source resistor is noiseless and the figure adds 4kT₀R | ngspice 45 reads a resistor's instance temperature 27 °C high, so the port cannot be held at 290 K that way |
 | The logic's timescale precision is 100 ps | d_cosim reports a time reversal, which voids the run, when ngspice backs up a step by more than one tick of the logic |
 
