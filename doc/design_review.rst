@@ -169,7 +169,8 @@ Recorded runs
 
 The runs that the review asked for outside the sign-off rows were made once each on the schematic, with
 ``signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0`` and the parameter named
-below (``--at``), on 2026-12-20 at the revision that adds this section.
+below (``--at``), on 2026-12-20, with the bias, calibration and logic blocks of this revision. The normal
+start-up figures equal those of the CI run of commit b2b4268 to three digits.
 
 .. list-table::
    :header-rows: 1
