@@ -15,6 +15,7 @@ vgain0 gain0 0 {vddd}
 .param t_stop = {9u + vcc_delay}
 .csparam t_stop = {t_stop}
 .csparam iref_target = {iref_target}
+* iref_on is swept with --at for the open-reference case, and signoff asks that the deck name it
 .csparam reference_on = {iref_on}
 .csparam level = {vddd / 2}
 

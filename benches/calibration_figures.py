@@ -3,13 +3,11 @@
 
 usage: calibration_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 """
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from figure_io import FigureError, read_table
+from figure_io import FigureError, read_table, run
 
 TRIM_BITS = 5
 # the logic lets every trim value settle two clocks, so the comparator decides on the second rising edge
@@ -111,18 +109,12 @@ def read_level(path):
 
 
 def main(folder):
-    if not folder:
-        raise FigureError("no run folder given and SIGNOFF_DIR is not set")
-    level = read_level(Path(folder) / "calibration_level.txt")
-    time, clock, vbn, bits = read_wave(Path(folder) / "calibration_wave.txt")
+    level = read_level(folder / "calibration_level.txt")
+    time, clock, vbn, bits = read_wave(folder / "calibration_wave.txt")
     worst_mv, worst_codes = strobe_settling(time, clock, vbn, bits, level)
     print(f"vbn_strobe_mv = {worst_mv:.4f}")
     print(f"vbn_strobe_codes = {worst_codes:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR"))
-    except (FigureError, OSError) as error:
-        print(f"calibration_figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("calibration_figures", main)

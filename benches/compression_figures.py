@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Input 1-dB compression from the compression bench's tone steps."""
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from figure_io import FigureError, read_table
+from figure_io import FigureError, read_table, run
 
 FREQUENCY = 60e9
 LOAD_OHMS = 50.0
@@ -69,9 +67,6 @@ def input_p1db(levels, gains):
 
 
 def main(folder):
-    if not folder:
-        raise FigureError("no run folder given and SIGNOFF_DIR is not set")
-    folder = Path(folder)
     window, levels = read_levels(folder / "compression_levels.txt")
     time, voltage = read_wave(folder / "compression_wave.txt")
     gains = gains_db(time, voltage, window, levels)
@@ -80,8 +75,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR"))
-    except (FigureError, OSError) as error:
-        print(f"compression_figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("compression_figures", main)

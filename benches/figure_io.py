@@ -1,6 +1,8 @@
 """Reading the tables that the testbench decks write with wrdata and echo."""
 import math
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -30,3 +32,15 @@ def read_table(path, columns):
     if len(rows) < 2:
         raise FigureError(f"{path}: fewer than two rows")
     return np.array(rows)
+
+
+def run(name, main):
+    """Call main with the run folder (the first argument, else $SIGNOFF_DIR); exit 1 on any failure."""
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise FigureError("no run folder given and SIGNOFF_DIR is not set")
+        main(Path(folder))
+    except (FigureError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
