@@ -66,7 +66,7 @@ xq_iref3 iref3 iref3 0 0 npn13G2 Nx=1
 xrvb2 vcc_vga vb2 0 rppd w=2u l=1u
 xstage vb2 vb2 vcc_vga vcc_vga tail_main tail_steer 0 vga_stage
 xdac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn 0 tail_dac
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd 0 tail_dac
 * vbn wire estimate
 cw_vbn vbn 0 40f
 

@@ -35,7 +35,7 @@ xq_iref3 iref3 iref3 0 0 npn13G2 Nx=1
 xrvb2 vcc vb2 0 rppd w=2u l=1u
 xq_main vcc vb2 tail_main 0 npn13G2 Nx=10
 xq_steer vcc vb2 tail_steer 0 npn13G2 Nx=10
-xdac tail_main tail_steer vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vbn 0 tail_dac
+xdac tail_main tail_steer vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vbn vddd 0 tail_dac
 xsense vbn vb2 iref sense_rep sense_ref vcc vddd 0 cal_sense
 iref_sink iref 0 0.5m
 cw_vbn vbn 0 40f

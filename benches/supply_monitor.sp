@@ -78,7 +78,7 @@ xgain vb2 vb2 vcc vcc tail_main_stage tail_steer_stage 0 vga_stage
 vmain_meter tail_main_stage tail_main 0
 vsteer_meter tail_steer_stage tail_steer 0
 xdac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn 0 tail_dac
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd 0 tail_dac
 xsense vbn vb2 iref sense_rep sense_ref vcc vddd 0 cal_sense
 cw_vbn vbn 0 40f
 

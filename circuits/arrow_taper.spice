@@ -7,7 +7,7 @@ xt1 c1_p c1_n vcc_in b2_p b2_n vb2 vss interstage
 xt2 c2_p c2_n vcc_vga b3_p b3_n vb3 vss interstage
 xbalun_out c3_p c3_n vcc_out rfout vss vss balun_out
 xcore b1_p b1_n c1_p c1_n b2_p b2_n c2_p c2_n b3_p b3_n c3_p c3_n
-+ gate5 gate4 gate3 gate2 gate1 gate0 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 vbn vss rf_core
++ gate5 gate4 gate3 gate2 gate1 gate0 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 vbn vddd vss rf_core
 
 * gain-stage base feed, base current only (about 30 uA, under 10 mV)
 xrvb2 vcc_vga vb2 vss rppd w=2u l=1u

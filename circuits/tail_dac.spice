@@ -1,20 +1,19 @@
 .subckt tail_dac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vss
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd vss
 
 * unit source: sg13_hv_nmos w=80u l=2u ng=8 at 55.6 uA, vdsat 0.16 to 0.21 V
 * unit switch: sg13_lv_nmos w=8u l=0.13u ng=2, about 15 mV at VDDD 1.08 V
 * every bit is one wide device, so its mismatch draw scales with its own area
 
 * fixed main part, 77 units
-* its switch pair is gated by code5 and code_n5, so exactly one is on and every source sees one switch drop like the replica
+* its switch is held on from vddd, so it never toggles with the code and still gives the one switch drop
+* that every other source and the replica see
 xmain main_d vbn vss vss sg13_hv_nmos w=6160u l=2u ng=616 ad=1170p as=1173p pd=6394u ps=6415u
-xmain_a tail_main code5 main_d vss sg13_lv_nmos w=616u l=0.13u ng=154 ad=117p as=118p pd=675u ps=683u
-xmain_b tail_main code_n5 main_d vss sg13_lv_nmos w=616u l=0.13u ng=154 ad=117p as=118p pd=675u ps=683u
+xmain_on tail_main vddd main_d vss sg13_lv_nmos w=616u l=0.13u ng=154 ad=117p as=118p pd=675u ps=683u
 
-* fixed steering part, 4 units, switched the same way
+* fixed steering part, 4 units
 xsteer steer_d vbn vss vss sg13_hv_nmos w=320u l=2u ng=32 ad=60.8p as=63.8p pd=332u ps=353u
-xsteer_a tail_steer code5 steer_d vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.0u ps=43.6u
-xsteer_b tail_steer code_n5 steer_d vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.0u ps=43.6u
+xsteer_on tail_steer vddd steer_d vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.0u ps=43.6u
 
 * bit 5, 32 units
 xsrc5 d5 vbn vss vss sg13_hv_nmos w=2560u l=2u ng=256 ad=486p as=489p pd=2657u ps=2678u
