@@ -11,18 +11,4 @@ xcn1p b1_p c1_n cap_cmim w=1.75u l=1.75u ; 4.6 fF, 0.88 of the input pair's Ccb,
 xcn1n b1_n c1_p cap_cmim w=1.75u l=1.75u ; matches xcn1p
 xcn3p b3_p c3_n cap_cmim w=2.27u l=2.27u ; 7.7 fF, 0.88 of the output pair's Ccb
 xcn3n b3_n c3_p cap_cmim w=2.27u l=2.27u ; matches xcn3p
-
-* wire estimates to the pads of the transformers
-cw_b1_p b1_p vss 3f
-cw_b1_n b1_n vss 3f
-cw_c1_p c1_p vss 3f
-cw_c1_n c1_n vss 3f
-cw_b2_p b2_p vss 3f
-cw_b2_n b2_n vss 3f
-cw_c2_p c2_p vss 3f
-cw_c2_n c2_n vss 3f
-cw_b3_p b3_p vss 3f
-cw_b3_n b3_n vss 3f
-cw_c3_p c3_p vss 3f
-cw_c3_n c3_n vss 3f
 .ends rf_core

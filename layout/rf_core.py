@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""Draw rf_core from the SG13G2 PCells and write build/layout/rf_core.gds."""
+
+import os
+import pathlib
+import sys
+
+KIT_PYTHON = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/layout/rf_core.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
+
+# gain-stage quad, two rows of fourteen Nx=2 devices
+# A main_p, B main_n, C steer_p, D steer_n; the lower row is the upper one turned by 180 degrees
+# with p and n exchanged, so main and steering each have their centroid on the centre of the quad
+QUAD_ROWS = ["BDACBCACDBDCAB", "ABDCACDBDADBCA"]
+QUAD_DEVICES = {
+    "A": ("c2_p", "b2_p", "tail_main"),
+    "B": ("c2_n", "b2_n", "tail_main"),
+    "C": ("c2_n", "b2_p", "tail_steer"),
+    "D": ("c2_p", "b2_n", "tail_steer"),
+}
+INPUT_ORDER = "pnnppn"
+
+# tail dac: 40 um hv fingers, two a unit, 8 um lv switch fingers
+UNIT_FINGER = 40.0
+SWITCH_FINGER = 8.0
+DAC_ROWS = 4
+DAC_SLOTS = 38
+GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0"]
+GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1}
+SWITCHES = [
+    ("xmain_on", "vddd", "main_d", "tail_main", 77),
+    ("xsteer_on", "vddd", "steer_d", "tail_steer", 4),
+] + [
+    (f"x{side}{bit}", f"code{'' if side == 'on' else '_n'}{bit}", f"d{bit}",
+     "tail_main" if side == "on" else "tail_steer", 2**bit)
+    for bit in range(5, -1, -1) for side in ("on", "off")
+]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("rf_core")
+variants = {}
+
+
+def shape(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(metal, text, x, y):
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def place(pcell, params, x, y, rotation=0):
+    key = (pcell, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(pcell, "SG13_dev", params).cell_index()
+    top.insert(db.DCellInstArray(variants[key], db.DCplxTrans(1, rotation, False, x, y)))
+
+
+def via(lower, upper, x, y, columns=1, rows=1, enclose_x=0.05, enclose_y=0.05):
+    """Cuts of 0.19 um at 0.41 um pitch centred on x, y, with their metal pads."""
+    pitch = 0.41
+    width = 0.19 + pitch * (columns - 1)
+    height = 0.19 + pitch * (rows - 1)
+    for column in range(columns):
+        for row in range(rows):
+            cx = x - width / 2 + column * pitch
+            cy = y - height / 2 + row * pitch
+            shape(CUTS[(lower, upper)], cx, cy, cx + 0.19, cy + 0.19)
+    for metal in (lower, upper):
+        shape(metal, x - width / 2 - enclose_x, y - height / 2 - enclose_y,
+              x + width / 2 + enclose_x, y + height / 2 + enclose_y)
+
+
+def stack(lower, upper, x, y, columns=2, rows=2):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for index in range(first, last):
+        via(METALS[index], METALS[index + 1], x, y, columns, rows)
+
+
+# npn rows
+
+def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_tracks):
+    """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), and return
+    the x of every device origin and the row's right edge."""
+    origins = []
+    x = x0
+    for nx, collector, base, emitter in devices:
+        origin = x + 3.35
+        place("npn13G2", {"Nx": nx}, origin, y0)
+        origins.append(origin)
+        span = 1.85 * (nx - 1)
+        collector_y = y0 + (1.24 if nx > 1 else 1.13)
+
+        # collector up, base down, both on metal2
+        via("Metal1", "Metal2", origin - 0.45, collector_y, 2, 1, 0.05, 0.005)
+        track = y0 + collector_tracks[collector]
+        shape("Metal2", origin - 0.8, collector_y - 0.1, origin - 0.1, track + 0.25)
+        via("Metal2", "Metal3", origin - 0.45, track, 2, 1)
+        via("Metal1", "Metal2", origin - 0.45, y0 - 1.14, 2, 1, 0.05, 0.005)
+        track = y0 + base_tracks[base]
+        shape("Metal2", origin - 0.8, track - 0.25, origin - 0.1, y0 - 1.04)
+        via("Metal2", "Metal3", origin - 0.45, track, 2, 1)
+
+        # emitter box to its track
+        columns = int((1.85 + span - 0.3) // 0.41) + 1
+        centre = origin + span / 2
+        via("Metal2", "Metal3", centre, y0 + emitter_tracks[emitter][0], columns,
+            emitter_tracks[emitter][1], 0.005, 0.005)
+        x = origin + span + 3.35
+    return origins, x
+
+
+def track(net, y, x1, x2, height=0.5):
+    shape("Metal3", x1, y - height / 2, x2, y + height / 2)
+
+
+def ptap(x1, x2, y):
+    place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": "0.78u"}, x1, y)
+
+
+COLLECTOR_Y = (2.15, 3.05)
+BASE_Y = (-2.15, -3.05)
+PTAP_Y = -4.55
+
+
+def stage_row(x0, y0, devices, nets, capacitor, vss_x):
+    """Input or output pair with its two neutralization capacitors at the row ends."""
+    c_p, c_n, b_p, b_n = nets
+    collector_tracks = {c_p: COLLECTOR_Y[0], c_n: COLLECTOR_Y[1]}
+    base_tracks = {b_p: BASE_Y[0], b_n: BASE_Y[1]}
+    origins, right = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks, {"vss": (0, 2)})
+    left = x0 + 7
+    cap_left = x0 + 2.5
+    cap_right = right + 4.5
+
+    # tracks: the outer collector and inner base reach the left capacitor, the others the right one
+    track(c_n, y0 + COLLECTOR_Y[1], cap_left - 1, right - 2)
+    track(c_p, y0 + COLLECTOR_Y[0], left + 1, cap_right + 1)
+    track(b_p, y0 + BASE_Y[0], cap_left - 1, right - 2)
+    track(b_n, y0 + BASE_Y[1], left + 1, cap_right + 1)
+    track("vss", y0, vss_x, right, 1.0)
+
+    for x, top_net, top_y, bottom_y in ((cap_left, b_p, BASE_Y[0], COLLECTOR_Y[1]),
+                                        (cap_right, b_n, BASE_Y[1], COLLECTOR_Y[0])):
+        side = capacitor
+        cy = y0 + 0.6
+        place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x - side / 2, cy - side / 2)
+        shape("TopMetal1", x - 0.82, cy - 0.82, x + 0.82, cy + 0.82)
+
+        # top plate down to its base track on topmetal1, bottom plate up on metal5
+        shape("TopMetal1", x - 0.82, y0 + top_y - 0.82, x + 0.82, cy)
+        place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+              x, y0 + top_y)
+        shape("Metal5", x - 0.5, cy, x + 0.5, y0 + bottom_y + 0.35)
+        place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+              x, y0 + bottom_y)
+
+    ptap(left, right, y0 + PTAP_Y)
+    shape("Metal1", vss_x, y0 + PTAP_Y + 0.14, left + 1, y0 + PTAP_Y + 0.64)
+    stack("Metal1", "Metal3", vss_x + 1, y0 + PTAP_Y + 0.39, 2, 1)
+    label("Metal3", c_p, (left + right) / 2, y0 + COLLECTOR_Y[0])
+    label("Metal3", c_n, (left + right) / 2, y0 + COLLECTOR_Y[1])
+    label("Metal3", b_p, (left + right) / 2, y0 + BASE_Y[0])
+    label("Metal3", b_n, (left + right) / 2, y0 + BASE_Y[1])
+    return cap_right + 3
+
+
+# mos rows
+
+def gate_bar(x0, gates, pitch, first_gate, length, y_top, overhang=0.05):
+    """Poly strap over the ends of gates[0] .. gates[1] with a contact above every gate and metal1
+    over the contacts."""
+    bar_low, bar_high = y_top + 0.45, y_top + 0.95
+    for gate in range(gates[0], gates[1] + 1):
+        gx = x0 + first_gate + gate * pitch
+        shape("GatPoly", gx, y_top + 0.1, gx + length, bar_high)
+        centre = gx + length / 2
+        shape("Cont", centre - 0.08, y_top + 0.62, centre + 0.08, y_top + 0.78)
+    low = x0 + first_gate + gates[0] * pitch
+    high = x0 + first_gate + gates[1] * pitch + length
+    shape("GatPoly", low - overhang, bar_low, high + overhang, bar_high)
+    shape("Metal1", low - overhang, y_top + 0.55, high + overhang, y_top + 0.85)
+
+
+def strip_via(x, y):
+    via("Metal1", "Metal2", x + 0.08, y, 1, 2, 0.025, 0.05)
+
+
+def dac_slots():
+    """Units of each group in a point-symmetric order over DAC_ROWS x DAC_SLOTS, with a dummy at
+    each row end; main and the one-unit bit 0 are the only odd groups, so they share the central pair."""
+    columns = DAC_SLOTS - 2
+    cells = [(row, column) for row in range(DAC_ROWS) for column in range(columns)]
+    centre = ((DAC_ROWS - 1) / 2, (columns - 1) / 2)
+    half = sorted((cell for cell in cells if (cell[0], cell[1]) < (DAC_ROWS - 1 - cell[0], columns - 1 - cell[1])),
+                  key=lambda cell: ((cell[0] - centre[0]) * 4.6) ** 2 + ((cell[1] - centre[1])) ** 2)
+    assignment = {}
+    first = half[0]
+    assignment[first] = "d0"
+    assignment[(DAC_ROWS - 1 - first[0], columns - 1 - first[1])] = "main_d"
+    pairs = {group: units // 2 for group, units in GROUP_UNITS.items()}
+    given = {group: 0 for group in GROUPS}
+    total = sum(pairs.values())
+    for step, cell in enumerate(half[1:], start=1):
+        group = max(GROUPS, key=lambda name: pairs[name] * step / total - given[name])
+        given[group] += 1
+        assignment[cell] = group
+        assignment[(DAC_ROWS - 1 - cell[0], columns - 1 - cell[1])] = group
+    for group in GROUPS:
+        assert sum(1 for value in assignment.values() if value == group) == GROUP_UNITS[group], group
+    return [["vss"] + [assignment[(row, column)] for column in range(columns)] + ["vss"]
+            for row in range(DAC_ROWS)]
+
+
+ROW_PITCH = 45.0
+TRACK_Y = {group: 3.5 + 4.6 * index for index, group in enumerate(GROUPS)}
+
+
+def dac(x0, y0):
+    fingers = 2 * DAC_SLOTS
+    pitch = 2.38
+    width = fingers * pitch + 0.3
+    vss_x, vbn_x = x0 - 6, x0 - 3
+    bus_x = {group: x0 + width + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
+    slots = dac_slots()
+
+    for row, units in enumerate(slots):
+        ry = y0 + row * ROW_PITCH
+        place("nmosHV", {"w": f"{fingers * UNIT_FINGER:g}u", "l": "2u", "ng": fingers}, x0, ry)
+        shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, ry + UNIT_FINGER + 1.3)
+        gate_bar(x0, (2, fingers - 3), pitch, 0.34, 2.0, ry + UNIT_FINGER)
+
+        # dummy gates tied to the outer source strips, so LVS drops them as shorted devices
+        for gates, strip in (((0, 1), 0), ((fingers - 2, fingers - 1), fingers)):
+            gate_bar(x0, gates, pitch, 0.34, 2.0, ry + UNIT_FINGER)
+            sx = x0 + 0.07 + strip * pitch
+            shape("Metal1", sx, ry, sx + 0.16, ry + UNIT_FINGER + 0.85)
+            shape("Metal1", min(sx, x0 + 0.34 + gates[0] * pitch), ry + UNIT_FINGER + 0.55,
+                  max(sx + 0.16, x0 + 0.34 + gates[1] * pitch + 2.0), ry + UNIT_FINGER + 0.85)
+
+        # sources and dummy drains down to the tap rail, drains up to their group's track
+        for strip in range(fingers + 1):
+            sx = x0 + 0.07 + strip * pitch
+            net = "vss" if strip % 2 == 0 else units[strip // 2]
+            if net == "vss":
+                shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
+            else:
+                strip_via(sx, ry + TRACK_Y[net])
+        present = {net for net in units if net != "vss"}
+        for group in present:
+            ty = ry + TRACK_Y[group]
+            shape("Metal2", x0, ty - 0.6, bus_x[group] + 0.6, ty + 0.6)
+            via("Metal2", "Metal3", bus_x[group], ty, 2, 2)
+
+        ptap(x0, x0 + width, ry - 2.4)
+        shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
+        stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
+        gate_y = ry + UNIT_FINGER + 0.7
+        via("Metal1", "Metal2", x0 + 7, gate_y, 2, 1, 0.05, 0.005)
+        shape("Metal2", vbn_x - 0.6, gate_y - 0.3, x0 + 7.4, gate_y + 0.3)
+        via("Metal2", "Metal3", vbn_x, gate_y, 2, 1)
+
+    # tap rail over the top row
+    ry = y0 + DAC_ROWS * ROW_PITCH
+    ptap(x0, x0 + width, ry - 2.4)
+    shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
+    stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
+
+    bottom, high = y0 - 3.5, y0 + DAC_ROWS * ROW_PITCH
+    for group, x in bus_x.items():
+        shape("Metal3", x - 0.6, y0 + min(TRACK_Y.values()) - 1, x + 0.6, high - 4)
+    shape("Metal3", vbn_x - 0.6, y0, vbn_x + 0.6, high)
+    label("Metal3", "vbn", vbn_x, y0 + 20)
+    return bus_x, vss_x, bottom, high
+
+
+SWITCH_PITCH = 12.5
+
+
+def switches(x0, y_top, bus_x):
+    pitch = 0.51
+    vddd_x = x0 - 2.4
+    widths = [0.51 * count + 0.3 for *_, count in SWITCHES]
+    tail_x = {"tail_main": x0 + max(widths) + 3, "tail_steer": x0 + max(widths) + 5.4}
+    vss_x = tail_x["tail_steer"] + 3
+    vddd_y = []
+    for index, (name, gate, source, drain, count) in enumerate(SWITCHES):
+        y = y_top - (index + 1) * SWITCH_PITCH
+        width = count * pitch + 0.3
+        place("nmos", {"w": f"{count * SWITCH_FINGER:g}u", "l": "0.13u", "ng": count}, x0, y)
+        gate_bar(x0, (0, count - 1), pitch, 0.34, 0.13, y + SWITCH_FINGER, 0.2)
+        source_y, drain_y = y + 2.2, y + 5.8
+        for strip in range(count + 1):
+            sx = x0 + 0.07 + strip * pitch
+            strip_via(sx, source_y if strip % 2 == 0 else drain_y)
+
+        # metal4 from the group bus, because the dac's metal2 tracks fill the bus region
+        shape("Metal2", x0 - 1.4, source_y - 0.6, x0 + width, source_y + 0.6)
+        stack("Metal2", "Metal4", x0 - 0.9, source_y, 2, 2)
+        shape("Metal4", bus_x[source] - 0.6, source_y - 0.5, x0 - 0.5, source_y + 0.5)
+        via("Metal3", "Metal4", bus_x[source], source_y, 2, 2)
+        shape("Metal2", x0, drain_y - 0.6, tail_x[drain] + 0.6, drain_y + 0.6)
+        via("Metal2", "Metal3", tail_x[drain], drain_y, 2, 2)
+
+        ptap(x0, x0 + width, y - 2.4)
+        shape("Metal1", x0 + width - 1, y - 2.26, vss_x + 1, y - 1.76)
+        stack("Metal1", "Metal3", vss_x, y - 2.01, 2, 1)
+        bar_y = y + SWITCH_FINGER + 0.7
+        if gate == "vddd":
+            shape("Metal1", vddd_x - 0.6, bar_y - 0.15, x0 + 1, bar_y + 0.15)
+            stack("Metal1", "Metal3", vddd_x, bar_y, 2, 1)
+            vddd_y.append(bar_y)
+        else:
+            label("Metal1", gate, x0 + width / 2, bar_y)
+    shape("Metal3", vddd_x - 0.6, min(vddd_y) - 0.5, vddd_x + 0.6, max(vddd_y) + 0.5)
+    label("Metal3", "vddd", vddd_x, max(vddd_y))
+    low = y_top - len(SWITCHES) * SWITCH_PITCH - 3
+    shape("Metal3", vss_x - 1, low, vss_x + 1, y_top)
+    return tail_x, vss_x, low
+
+
+def main():
+    # tail dac and its switches
+    bus_x, vss_x, dac_bottom, dac_top = dac(0.0, 0.0)
+    tail_x, switch_vss_x, switch_bottom = switches(max(bus_x.values()) + 5.0, dac_top, bus_x)
+    bottom = min(dac_bottom, switch_bottom) - 2
+    shape("Metal4", vss_x - 1, bottom - 1, switch_vss_x + 1, bottom + 1)
+    stack("Metal3", "Metal4", vss_x, bottom, 2, 2)
+    stack("Metal3", "Metal4", switch_vss_x, bottom, 2, 2)
+    shape("Metal3", vss_x - 1, bottom - 1, vss_x + 1, dac_top)
+    shape("Metal3", switch_vss_x - 1, bottom - 1, switch_vss_x + 1, switch_bottom + 3)
+
+    # signal path above the dac: input pair, quad, output pair
+    y = dac_top + 8
+    stage_row(vss_x + 1, y, [(1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss")
+                             for side in INPUT_ORDER], ("c1_p", "c1_n", "b1_p", "b1_n"), 1.75, vss_x)
+
+    quad_tracks = {"tail_main": (0.4, 1), "tail_steer": (-0.42, 1)}
+    quad_y = [y + 14, y + 23]
+    right = 0
+    for row, pattern in zip(quad_y, reversed(QUAD_ROWS)):
+        devices = [(2, *QUAD_DEVICES[letter]) for letter in pattern]
+        origins, right = npn_row(vss_x + 3, row, devices, {"c2_p": COLLECTOR_Y[0], "c2_n": COLLECTOR_Y[1]},
+                                 {"b2_p": BASE_Y[0], "b2_n": BASE_Y[1]}, quad_tracks)
+        ptap(vss_x + 3, right, row + PTAP_Y)
+        shape("Metal1", vss_x - 1, row + PTAP_Y + 0.14, vss_x + 4, row + PTAP_Y + 0.64)
+        stack("Metal1", "Metal3", vss_x, row + PTAP_Y + 0.39, 2, 1)
+
+    spine = {net: right + 2 + 2.2 * index
+             for index, net in enumerate(["b2_p", "b2_n", "c2_p", "c2_n", "tail_main", "tail_steer"])}
+    offsets = {"c2_p": COLLECTOR_Y[0], "c2_n": COLLECTOR_Y[1], "b2_p": BASE_Y[0], "b2_n": BASE_Y[1],
+               "tail_main": 0.4, "tail_steer": -0.42}
+    for row in quad_y:
+        for net, offset in offsets.items():
+            track(net, row + offset, vss_x + 3, spine[net] + 0.6)
+            via("Metal3", "Metal4", spine[net], row + offset, 1, 1)
+    for net in ["b2_p", "b2_n", "c2_p", "c2_n"]:
+        shape("Metal4", spine[net] - 0.5, quad_y[0] - 3.6, spine[net] + 0.5, quad_y[1] + 3.6)
+        label("Metal4", net, spine[net], quad_y[1])
+
+    # tails from the switches up to the quad; the right-hand line turns higher so the two never cross
+    for net, turn in (("tail_main", dac_top + 1.5), ("tail_steer", dac_top + 4)):
+        shape("Metal4", spine[net] - 0.5, turn - 0.5, spine[net] + 0.5, quad_y[1] + 1)
+        shape("Metal4", spine[net] - 0.5, turn - 0.5, tail_x[net] + 0.6, turn + 0.5)
+        shape("Metal3", tail_x[net] - 0.6, switch_bottom + 3, tail_x[net] + 0.6, turn + 0.6)
+        stack("Metal3", "Metal4", tail_x[net], turn, 2, 2)
+
+    stage_row(vss_x + 1, quad_y[1] + 14, [(5, "c3_p", "b3_p", "vss"), (5, "c3_n", "b3_n", "vss")],
+              ("c3_p", "c3_n", "b3_p", "b3_n"), 2.27, vss_x)
+    shape("Metal3", vss_x - 1, dac_top, vss_x + 1, quad_y[1] + 14)
+    label("Metal3", "vss", vss_x, dac_top - 10)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
