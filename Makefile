@@ -1,9 +1,9 @@
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 LOGIC_BUILD := build/logic
 
-.PHONY: all logic test whole flow signoff clean
+.PHONY: all logic layout test whole flow signoff clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC_BUILD)/arrow_taper_logic.vvp $(LOGIC_BUILD)/gain_rom.spice
 
@@ -13,6 +13,14 @@ $(LOGIC_BUILD)/arrow_taper_logic.vvp: $(LOGIC_SOURCES)
 
 $(LOGIC_BUILD)/gain_rom.spice: $(LOGIC_SOURCES) tools/print_rom.py tools/print_rom_tb.sv
 	python3 tools/print_rom.py --build $(LOGIC_BUILD)
+
+# klayout.db runs in the kit's python when PYTHON_EXE names it
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/rf_core.gds
+
+build/layout/rf_core.gds: layout/rf_core.py
+	$(LAYOUT_PYTHON) layout/rf_core.py
 
 test: logic
 	python3 -m pytest -q tests

@@ -40,6 +40,8 @@ UNIT_FINGER = 40.0
 SWITCH_FINGER = 8.0
 DAC_ROWS = 4
 DAC_SLOTS = 38
+SEGMENTS = [6, 6, 7, 7, 6, 6]
+TIE_WIDTH = 0.78
 GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0"]
 GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1}
 SWITCHES = [
@@ -233,35 +235,57 @@ TRACK_Y = {group: 3.5 + 4.6 * index for index, group in enumerate(GROUPS)}
 
 
 def dac(x0, y0):
-    fingers = 2 * DAC_SLOTS
     pitch = 2.38
-    width = fingers * pitch + 0.3
+    tie_gap = 0.6
+    origins = []
+    x = x0 + TIE_WIDTH + tie_gap
+    for slots in SEGMENTS:
+        origins.append(x)
+        x += 2 * slots * pitch + 0.3 + tie_gap + TIE_WIDTH + tie_gap
+    width = x - tie_gap - x0
+    ties = [x0] + [origin + 2 * slots * pitch + 0.3 + tie_gap for origin, slots in zip(origins, SEGMENTS)]
     vss_x, vbn_x = x0 - 6, x0 - 3
     bus_x = {group: x0 + width + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
     slots = dac_slots()
 
     for row, units in enumerate(slots):
         ry = y0 + row * ROW_PITCH
-        place("nmosHV", {"w": f"{fingers * UNIT_FINGER:g}u", "l": "2u", "ng": fingers}, x0, ry)
         shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, ry + UNIT_FINGER + 1.3)
-        gate_bar(x0, (2, fingers - 3), pitch, 0.34, 2.0, ry + UNIT_FINGER)
+        first = 0
+        for segment, (origin, count) in enumerate(zip(origins, SEGMENTS)):
+            fingers = 2 * count
+            place("nmosHV", {"w": f"{fingers * UNIT_FINGER:g}u", "l": "2u", "ng": fingers}, origin, ry)
+            low = 2 if segment == 0 else 0
+            high = fingers - 3 if segment == len(SEGMENTS) - 1 else fingers - 1
+            gate_bar(origin, (low, high), pitch, 0.34, 2.0, ry + UNIT_FINGER)
+
+            # sources and dummy drains down to the tap rail, drains up to their group's track
+            for strip in range(fingers + 1):
+                sx = origin + 0.07 + strip * pitch
+                net = "vss" if strip % 2 == 0 else units[first + strip // 2]
+                if net == "vss":
+                    shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
+                else:
+                    strip_via(sx, ry + TRACK_Y[net])
+            first += count
 
         # dummy gates tied to the outer source strips, so LVS drops them as shorted devices
-        for gates, strip in (((0, 1), 0), ((fingers - 2, fingers - 1), fingers)):
-            gate_bar(x0, gates, pitch, 0.34, 2.0, ry + UNIT_FINGER)
-            sx = x0 + 0.07 + strip * pitch
+        last = origins[-1]
+        for origin, gates, strip in ((origins[0], (0, 1), 0),
+                                     (last, (2 * SEGMENTS[-1] - 2, 2 * SEGMENTS[-1] - 1), 2 * SEGMENTS[-1])):
+            gate_bar(origin, gates, pitch, 0.34, 2.0, ry + UNIT_FINGER)
+            sx = origin + 0.07 + strip * pitch
             shape("Metal1", sx, ry, sx + 0.16, ry + UNIT_FINGER + 0.85)
-            shape("Metal1", min(sx, x0 + 0.34 + gates[0] * pitch), ry + UNIT_FINGER + 0.55,
-                  max(sx + 0.16, x0 + 0.34 + gates[1] * pitch + 2.0), ry + UNIT_FINGER + 0.85)
+            shape("Metal1", min(sx, origin + 0.34 + gates[0] * pitch), ry + UNIT_FINGER + 0.55,
+                  max(sx + 0.16, origin + 0.34 + gates[1] * pitch + 2.0), ry + UNIT_FINGER + 0.85)
+        shape("Metal1", origins[0] + 0.34 + 2 * pitch, ry + UNIT_FINGER + 0.55,
+              last + 0.34 + (2 * SEGMENTS[-1] - 3) * pitch + 2.0, ry + UNIT_FINGER + 0.85)
 
-        # sources and dummy drains down to the tap rail, drains up to their group's track
-        for strip in range(fingers + 1):
-            sx = x0 + 0.07 + strip * pitch
-            net = "vss" if strip % 2 == 0 else units[strip // 2]
-            if net == "vss":
-                shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
-            else:
-                strip_via(sx, ry + TRACK_Y[net])
+        # tie columns between segments keep every point of the 40 um fingers within 20 um of a tap
+        for tie in ties:
+            place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{UNIT_FINGER:g}u"}, tie, ry)
+            shape("Metal1", tie + 0.16, ry - 2.0, tie + TIE_WIDTH - 0.16, ry + 0.5)
+
         present = {net for net in units if net != "vss"}
         for group in present:
             ty = ry + TRACK_Y[group]
@@ -272,8 +296,8 @@ def dac(x0, y0):
         shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
         stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
         gate_y = ry + UNIT_FINGER + 0.7
-        via("Metal1", "Metal2", x0 + 7, gate_y, 2, 1, 0.05, 0.005)
-        shape("Metal2", vbn_x - 0.6, gate_y - 0.3, x0 + 7.4, gate_y + 0.3)
+        via("Metal1", "Metal2", origins[0] + 7, gate_y, 2, 1, 0.05, 0.005)
+        shape("Metal2", vbn_x - 0.6, gate_y - 0.3, origins[0] + 7.4, gate_y + 0.3)
         via("Metal2", "Metal3", vbn_x, gate_y, 2, 1)
 
     # tap rail over the top row
