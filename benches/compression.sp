@@ -3,6 +3,7 @@ arrow_taper input compression at the highest gain
 .include $ROOT/circuits/rf_core.spice
 .include $ROOT/circuits/arrow_taper.spice
 .include $ROOT/benches/lib/static_harness.spice
+.include $ROOT/benches/lib/trim_search.spice
 
 rsource rf_s rfin 50
 rload rfout 0 50

@@ -71,6 +71,17 @@ def rollett_k(s):
     return k
 
 
+def edwards_sinsky_mu(s):
+    """Edwards-Sinsky mu at each point, above 1 where the two-port is unconditionally stable."""
+    delta = s["s11"] * s["s22"] - s["s12"] * s["s21"]
+    numerator = 1 - np.abs(s["s11"]) ** 2
+    denominator = np.abs(s["s22"] - delta * np.conj(s["s11"])) + np.abs(s["s12"] * s["s21"])
+    with np.errstate(divide="ignore"):
+        mu = np.where(denominator > 0, numerator / np.where(denominator > 0, denominator, 1), np.inf)
+    mu[(denominator == 0) & (numerator <= 0)] = -np.inf
+    return mu
+
+
 def phase_rms(s21):
     """RMS over the words of each word's phase about their mean, in degrees, at each frequency.
 
@@ -100,6 +111,7 @@ def sparam_figures(folder):
 
     highest = WORDS - 1
     k = np.array([rollett_k({name: s[name][word] for name in s}) for word in range(WORDS)])
+    mu = np.array([edwards_sinsky_mu({name: s[name][word] for name in s}) for word in range(WORDS)])
     return {
         "s21_max_db": db(s["s21"][highest][band]).min(),
         "gain_range_db": db(s["s21"][highest][spot]) - db(s["s21"][0][spot]),
@@ -107,6 +119,7 @@ def sparam_figures(folder):
         "s11_max_db": db(s["s11"][:, band]).max(),
         "s22_max_db": db(s["s22"][:, band]).max(),
         "k_min": k[:, span].min(),
+        "mu_min": mu[:, span].min(),
     }
 
 
@@ -137,7 +150,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
-            # K is infinite only when no reverse path exists anywhere, which a real amplifier never shows
+            # K and mu are infinite only when no reverse path exists anywhere, which a real amplifier never shows
             print(f"rf_figures: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")

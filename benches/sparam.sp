@@ -3,6 +3,7 @@ arrow_taper S-parameters from 1 to 100 GHz in all 16 gain words
 .include $ROOT/circuits/rf_core.spice
 .include $ROOT/circuits/arrow_taper.spice
 .include $ROOT/benches/lib/static_harness.spice
+.include $ROOT/benches/lib/trim_search.spice
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -39,6 +39,24 @@ def test_sparam_known_answers(tmp_path, case):
     check(values, {"ordered": sparam_cases.ORDERED, "reversed": sparam_cases.REVERSED, "pad": sparam_cases.PAD}[case])
 
 
+@pytest.mark.parametrize("case", ["mu_early", "mu_late"])
+def test_mu_lowest_point(tmp_path, case):
+    sparam_cases.write_case(tmp_path, case)
+    code, values = figures("sparam", tmp_path)
+    assert code == 0
+    assert values["mu_min"] == pytest.approx(sparam_cases.MU_LOW, rel=1e-3)
+
+
+def test_mu_garbled(tmp_path):
+    sparam_cases.write_case(tmp_path, "mu_early")
+    path = tmp_path / "sparam_word03.txt"
+    lines = path.read_text().splitlines()
+    lines[19] = lines[19].replace("e", "q", 2)
+    path.write_text("\n".join(lines) + "\n")
+    code, values = figures("sparam", tmp_path)
+    assert code != 0 and not values
+
+
 def test_sparam_reads_signoff_dir(tmp_path):
     sparam_cases.write_case(tmp_path, "ordered")
     done = subprocess.run([sys.executable, SCRIPT, "sparam"], capture_output=True, text=True,

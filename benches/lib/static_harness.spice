@@ -5,7 +5,9 @@
 .param iref_target = 0.5m
 .param supply_step = 0
 .param t_supply_step = 50p
-.param code = {gain_rom(word)}
+* dac code held at 0 while the trim search runs, as in the logic until cal_done
+.param trim_search = 0
+.param code = {(trim_search > 0.5) ? 0 : gain_rom(word)}
 
 .func bit(value, k) {floor(value / 2 ** k) - 2 * floor(value / 2 ** (k + 1))}
 
@@ -19,6 +21,20 @@ rin_supply vcc_in_s vcc_in 0.05
 rvga_supply vcc_vga_s vcc_vga 0.05
 rout_supply vcc_out_s vcc_out 0.05
 rbias_supply vcc_bias_s vcc_bias 0.05
+
+* on-chip rail joining the four vcc pins, off unless vcc_rail = 1
+* estimate: TopMetal2 at 0.011 ohm/sq, 20 um wide and 300 um between pins, about 0.2 nH
+.param vcc_rail = 0
+.param rail_ohms = 0.17
+.param rail_henry = 0.2n
+.param rail_link = {(vcc_rail > 0.5) ? rail_ohms : 1e12}
+lrail_in vcc_in rail_in {rail_henry}
+rrail_in rail_in vcc_vga {rail_link}
+lrail_out vcc_out rail_out {rail_henry}
+rrail_out rail_out vcc_vga {rail_link}
+lrail_bias vcc_bias rail_bias {rail_henry}
+rrail_bias rail_bias vcc_vga {rail_link}
+
 vddd_src vddd_s 0 {vddd}
 rddd vddd_s vddd 0.1
 

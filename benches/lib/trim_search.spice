@@ -1,0 +1,30 @@
+* trim code that the calibration reaches at this corner and sample, then the bench runs there
+
+.control
+* five dc steps, msb first, with the dac code held at 0 as during the real search;
+* a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
+alterparam trim_search = 1
+let trim_code = 0
+let trim_bit = 16
+while trim_bit ge 1
+  let trim_trial = trim_code + trim_bit
+  alterparam trim_word = $&trim_trial
+  reset
+  op
+  if v(xdut.sense_rep) ge v(xdut.sense_ref)
+    let trim_code = trim_trial
+  end
+  destroy all
+  let trim_bit = floor(trim_bit / 2)
+end
+
+* no extra step for the hold at 31: with a monotonic replica it reads what the last step read
+* at 31, and a search that never clears a bit ends at 31 like the hold that never releases
+let trim_at_end = (trim_code eq 0) or (trim_code eq 31)
+echo "trim_code = $&trim_code"
+echo "trim_at_end = $&trim_at_end"
+
+alterparam trim_word = $&trim_code
+alterparam trim_search = 0
+reset
+.endc
