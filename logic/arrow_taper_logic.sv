@@ -14,6 +14,7 @@ module arrow_taper_logic (
   logic       rst_sync_n;
   logic [3:0] gain_word;
   logic [5:0] rom_code;
+  logic       cal_finished;
 
   reset_sync u_reset (
       .clk       (clk),
@@ -22,14 +23,16 @@ module arrow_taper_logic (
   );
 
   // gain word and code registers
-  // code 0 (lowest gain) is held in reset, and the code pins change only on a clock edge
+  // code 0 is held until the calibration is finished, because a code change kicks
+  // vbn for about 50 ns and the comparator decides on the same edge; this includes
+  // the expired top-code hold, where a kicked read would start a false search
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       gain_word <= 4'd0;
       code      <= 6'd0;
     end else begin
       gain_word <= gain;
-      code      <= rom_code;
+      code      <= cal_finished ? rom_code : 6'd0;
     end
 
   gain_rom u_rom (
@@ -44,6 +47,7 @@ module arrow_taper_logic (
       .bias_ready(bias_ready),
       .trim      (trim),
       .cal_done  (cal_done),
-      .cal_error (cal_error)
+      .cal_error (cal_error),
+      .finished  (cal_finished)
   );
 endmodule

@@ -7,7 +7,8 @@ module cal_sar (
     input  logic       bias_ready,
     output logic [4:0] trim,
     output logic       cal_done,
-    output logic       cal_error
+    output logic       cal_error,
+    output logic       finished
 );
   typedef enum logic [1:0] {
     WAIT,
@@ -16,8 +17,11 @@ module cal_sar (
     DONE
   } state_t;
 
+  // clocks in ARM before a replica that never reads above iref is reported
+  localparam logic [5:0] ARM_LIMIT = 6'd63;
+
   state_t     state;
-  logic [4:0] count;
+  logic [5:0] count;
   logic [4:0] mask;
   logic [1:0] settle;
   logic       settled;
@@ -39,6 +43,8 @@ module cal_sar (
     if (!rst_n) comp_sample <= 1'b0;
     else        comp_sample <= comp;
 
+  assign finished = state == DONE;
+
   // replica above reference: the bit under test is too large
   assign decided = comp_sample ? trim & ~mask : trim;
   assign at_end  = decided == 5'd0 || decided == 5'd31;
@@ -50,7 +56,7 @@ module cal_sar (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state     <= WAIT;
-      count     <= 5'd0;
+      count     <= 6'd0;
       trim      <= 5'd16;
       mask      <= 5'b10000;
       settle    <= 2'd0;
@@ -59,32 +65,44 @@ module cal_sar (
       cal_error <= 1'b0;
     end else if (state != DONE && !bias_ok) begin
       // supply below the regulation level: start over with a full wait
-      state   <= WAIT;
-      count   <= 5'd0;
-      trim    <= 5'd16;
-      mask    <= 5'b10000;
-      settle  <= 2'd0;
-      retried <= 1'b0;
+      state     <= WAIT;
+      count     <= 6'd0;
+      trim      <= 5'd16;
+      mask      <= 5'b10000;
+      settle    <= 2'd0;
+      retried   <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_error <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
-          count <= count + 5'd1;
-          if (count == 5'd31) begin
+          count <= count + 6'd1;
+          if (count == 6'd31) begin
             state  <= ARM;
+            count  <= 6'd0;
             trim   <= 5'd31;
             settle <= 2'd0;
           end
         end
 
         // hold the top code until the replica is seen above the reference
-        ARM:
+        // past the limit the range end is reported, but the hold goes on, so a
+        // late supply or reference still gets a normal search
+        ARM: begin
+          if (count != ARM_LIMIT) count <= count + 6'd1;
           if (!settled) settle <= settle + 2'd1;
           else if (comp_sample) begin
-            state  <= SEARCH;
-            trim   <= 5'b10000;
-            mask   <= 5'b10000;
-            settle <= 2'd0;
+            state     <= SEARCH;
+            trim      <= 5'b10000;
+            mask      <= 5'b10000;
+            settle    <= 2'd0;
+            cal_done  <= 1'b0;
+            cal_error <= 1'b0;
+          end else if (count == ARM_LIMIT) begin
+            cal_done  <= 1'b1;
+            cal_error <= 1'b1;
           end
+        end
 
         SEARCH:
           if (!settled) settle <= settle + 2'd1;

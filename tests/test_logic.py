@@ -38,7 +38,7 @@ def test_bench_passes(icarus, tmp_path):
 MUTATIONS = {
     "comp read on the rising edge": ("cal_sar.sv", "always_ff @(negedge clk or negedge rst_n)",
                                      "always_ff @(posedge clk or negedge rst_n)"),
-    "16-clock wait": ("cal_sar.sv", "count == 5'd31", "count == 5'd15"),
+    "16-clock wait": ("cal_sar.sv", "count == 6'd31", "count == 6'd15"),
     "end result not repeated": ("cal_sar.sv", "at_end && !retried", "1'b0"),
     "search without the top-code gate": ("cal_sar.sv", "else if (comp_sample) begin", "else if (1'b1) begin"),
     "decision without a settling clock": ("cal_sar.sv", "if (!settled) settle <= settle + 2'd1;\n          else begin",
@@ -50,8 +50,23 @@ MUTATIONS = {
                                            "else if (state == WAIT && !bias_ok) begin"),
     "result dropped on a falling bias_ready": ("cal_sar.sv", "else if (state != DONE && !bias_ok) begin",
                                                "else if (!bias_ok) begin"),
-    "repeat flag kept over a restart": ("cal_sar.sv", "      settle  <= 2'd0;\n      retried <= 1'b0;\n",
-                                        "      settle  <= 2'd0;\n"),
+    "repeat flag kept over a restart": ("cal_sar.sv", "      retried   <= 1'b0;\n      cal_done  <= 1'b0;\n"
+                                        "      cal_error <= 1'b0;\n    end else begin",
+                                        "      cal_done  <= 1'b0;\n      cal_error <= 1'b0;\n    end else begin"),
+    "flags kept over a restart": ("cal_sar.sv", "      retried   <= 1'b0;\n      cal_done  <= 1'b0;\n"
+                                  "      cal_error <= 1'b0;\n    end else begin",
+                                  "      retried   <= 1'b0;\n    end else begin"),
+    "top-code hold without a limit": ("cal_sar.sv", "end else if (count == ARM_LIMIT) begin", "end else if (1'b0) begin"),
+    "top-code limit of 32 clocks": ("cal_sar.sv", "ARM_LIMIT = 6'd63;", "ARM_LIMIT = 6'd31;"),
+    "expired hold ends the calibration": ("cal_sar.sv", "end else if (count == ARM_LIMIT) begin\n",
+                                          "end else if (count == ARM_LIMIT) begin\n            state     <= DONE;\n"),
+    "flags kept when a late search starts": ("cal_sar.sv", "            settle    <= 2'd0;\n            cal_done  <= 1'b0;\n"
+                                             "            cal_error <= 1'b0;\n", "            settle    <= 2'd0;\n"),
+    "code follows the word during the search": ("arrow_taper_logic.sv", "code      <= cal_finished ? rom_code : 6'd0;",
+                                                "code      <= rom_code;"),
+    "code follows the word in the expired hold": ("arrow_taper_logic.sv",
+                                                  "code      <= cal_finished ? rom_code : 6'd0;",
+                                                  "code      <= cal_done ? rom_code : 6'd0;"),
     "cal_error never raised": ("cal_sar.sv", "cal_error <= at_end;", "cal_error <= 1'b0;"),
     "decision inverted": ("cal_sar.sv", "comp_sample <= comp;", "comp_sample <= ~comp;"),
 }
@@ -117,3 +132,4 @@ def test_cosim_smoke():
     assert result.get("cal_done") == 1, log
     assert result.get("cal_error") == 0, log
     assert result.get("cal_done_early") == 0, log
+    assert result.get("gain_code_search") == 0, log

@@ -13,8 +13,8 @@ module print_rom_tb;
       .clk       (clk),
       .rst_n     (rst_n),
       .gain      (gain),
-      .comp      (1'b0),
-      .bias_ready(1'b0),
+      .comp      (1'b1),
+      .bias_ready(1'b1),
       .trim      (trim),
       .code      (code),
       .cal_done  (cal_done),
@@ -23,9 +23,11 @@ module print_rom_tb;
 
   always #50 clk = ~clk;
 
-  // each word passes the gain register and the code register
+  // the code follows the word only after calibration, which comp = 1 ends at trim 0
+  // each word then passes the gain register and the code register
   initial begin
     #120 rst_n = 1'b1;
+    for (int clocks = 0; clocks < 200 && !cal_done; clocks++) @(posedge clk);
     repeat (3) @(posedge clk);
     for (int word = 0; word < 16; word++) begin
       @(negedge clk) gain = word[3:0];

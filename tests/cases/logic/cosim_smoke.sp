@@ -3,7 +3,7 @@ d_cosim smoke test of the calibration logic
 * edges between them. Reset is released at 237 ns and bias_ready rises at 1.013 us, so
 * the top code is read at 4.6 us and the five decisions at 4.9, 5.2, 5.5, 5.8 and 6.1 us.
 * The pattern 1 1 0 0 1 0 leaves trim at 13. The gain word moves from 1 to 4 during the
-* search.
+* search, and the code must stay 0 until cal_done.
 
 vclk clk 0 pulse(0 1.2 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 237n 0 238n 1.2)
@@ -29,6 +29,13 @@ adac [t4_d t3_d t2_d t1_d t0_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d]
 set num_threads=1
 tran 1n 7u
 meas tran done_early find v(cal_done) at=6.1u
+meas tran search5 find v(code5) at=5.5u
+meas tran search4 find v(code4) at=5.5u
+meas tran search3 find v(code3) at=5.5u
+meas tran search2 find v(code2) at=5.5u
+meas tran search1 find v(code1) at=5.5u
+meas tran search0 find v(code0) at=5.5u
+let gain_code_search = 32*(search5 gt 0.6) + 16*(search4 gt 0.6) + 8*(search3 gt 0.6) + 4*(search2 gt 0.6) + 2*(search1 gt 0.6) + (search0 gt 0.6)
 let last = length(time) - 1
 let trim_code = 16*(v(trim4)[last] gt 0.6) + 8*(v(trim3)[last] gt 0.6) + 4*(v(trim2)[last] gt 0.6) + 2*(v(trim1)[last] gt 0.6) + (v(trim0)[last] gt 0.6)
 let gain_code = 32*(v(code5)[last] gt 0.6) + 16*(v(code4)[last] gt 0.6) + 8*(v(code3)[last] gt 0.6) + 4*(v(code2)[last] gt 0.6) + 2*(v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)
@@ -40,6 +47,7 @@ echo "gain_code = $&gain_code"
 echo "cal_done = $&done_final"
 echo "cal_error = $&error_final"
 echo "cal_done_early = $&done_before"
+echo "gain_code_search = $&gain_code_search"
 quit
 .endc
 .end

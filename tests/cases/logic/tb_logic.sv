@@ -10,7 +10,10 @@ module tb_logic;
   localparam int WAIT_CLOCKS = 32;
   localparam int STEP_CLOCKS = 3;
   localparam int SAR_CLOCKS = 5 * STEP_CLOCKS;
+  localparam int ARM_CLOCKS = 64;
+  localparam realtime KICK = 60.0;
   localparam int NORMAL_CLOCKS = RESET_CLOCKS + SYNC_CLOCKS + WAIT_CLOCKS + STEP_CLOCKS + SAR_CLOCKS;
+  localparam int EXPIRY_CLOCKS = RESET_CLOCKS + SYNC_CLOCKS + WAIT_CLOCKS + ARM_CLOCKS;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -40,6 +43,8 @@ module tb_logic;
   // It decides on the rising edge from the trim of that moment, which must have been
   // steady for 180 ns (vbn settling), and drives X from just after the falling
   // edge until its next decision, so a read on the wrong edge or too early shows up.
+  // A dac code change kicks vbn for about 50 ns, so a decision with a code change
+  // from 60 ns before its edge until the latch output is driven is X as well.
   // The replica current scales as (63.6 + trim), the trim mirror's offset, and rises
   // linearly over ramp_time from alive_at when the supply is still coming up. While
   // bias_ready is low the supply sags and the current is 20% short.
@@ -47,8 +52,10 @@ module tb_logic;
   realtime alive_at = 0.0;
   realtime ramp_time = 0.0;
   realtime trim_changed = 0.0;
+  realtime code_changed = -1.0e9;
 
   always @(trim) trim_changed = $realtime;
+  always @(code) code_changed = $realtime;
 
   function automatic real supply_scale();
     real sag;
@@ -62,7 +69,7 @@ module tb_logic;
     logic decision;
     if ($isunknown(trim) || $realtime - trim_changed < SETTLE) decision = 1'bx;
     else decision = supply_scale() * (63.6 + int'(trim)) > 64.1 + threshold;
-    #(EVALUATE) comp = decision;
+    #(EVALUATE) comp = $realtime - code_changed < KICK + EVALUATE ? 1'bx : decision;
   end
 
   always @(negedge clk) #(HOLD) comp = 1'bx;
@@ -163,12 +170,23 @@ module tb_logic;
           $sformatf("%s: result not held after cal_done", name));
   endtask
 
-  task automatic expect_no_result(input string name, input int limit);
+  // the top-code hold ran out: code 31 with cal_done and cal_error, still armed
+  task automatic expect_expiry(input string name, input int expect_clocks);
     int clocks;
-    wait_done(limit, clocks);
-    check(clocks < 0, $sformatf("%s: cal_done rose after %0d clocks", name, clocks));
-    check(trim == 5'd31 && !cal_error,
-          $sformatf("%s: trim %0d cal_error %b while waiting, expected 31 and 0", name, trim, cal_error));
+    wait_done(expect_clocks + 20, clocks);
+    check(clocks == expect_clocks,
+          $sformatf("%s: cal_done after %0d clocks, expected %0d", name, clocks, expect_clocks));
+    check(trim == 5'd31 && cal_error && code == 6'd0,
+          $sformatf("%s: trim %0d cal_error %b code %0d, expected 31, 1 and 0", name, trim, cal_error, code));
+  endtask
+
+  task automatic wait_done_low(input int limit, input string name);
+    for (int count = 0; count < limit; count++) begin
+      @(posedge clk);
+      #1;
+      if (!cal_done) return;
+    end
+    check(1'b0, $sformatf("%s: cal_done still high after %0d clocks", name, limit));
   endtask
 
   // the top code is set after the wait, never before
@@ -198,8 +216,27 @@ module tb_logic;
     check(trim == 5'd16 && code == 6'd0 && !cal_done, "outputs left their reset values on a clock in reset");
     release_reset();
 
-    // gain rom through the registers: two clocks of latency, rising codes
+    // the code stays 0 until the calibration is finished, whatever the word
     threshold = 13;
+    gain = 4'd15;
+    clocks = 0;
+    fork
+      begin : code_watch
+        forever begin
+          @(posedge clk);
+          #1 if (!cal_done && code !== 6'd0) clocks++;
+        end
+      end
+      begin
+        expect_result("first calibration", 13, 1'b0, NORMAL_CLOCKS, 200);
+        disable code_watch;
+      end
+    join
+    check(clocks == 0, $sformatf("code left 0 on %0d clocks before cal_done", clocks));
+    check(code == 6'd63, $sformatf("code %0d after cal_done with word 15, expected 63", code));
+
+    // gain rom through the registers: two clocks of latency, rising codes
+    gain = 4'd0;
     repeat (3) @(posedge clk);
     for (int word = 0; word < 16; word++) begin
       @(negedge clk) gain = word[3:0];
@@ -224,15 +261,42 @@ module tb_logic;
             $sformatf("threshold %0d: top code set %0.0f ns after release", target, top_code_at - released_at));
     end
 
-    // reference never reached, or dead supply: the search never starts
+    // reference never reached, or dead supply: the hold runs out at code 31
     threshold = 31;
     restart();
-    expect_no_result("threshold 31", 1000);
+    expect_expiry("threshold 31", EXPIRY_CLOCKS);
+    repeat (300) @(posedge clk);
+    #1 check(cal_done && cal_error && trim == 5'd31,
+             $sformatf("threshold 31: trim %0d cal_done %b cal_error %b 300 clocks on", trim, cal_done, cal_error));
     threshold = 13;
     alive_at = 1.0e12;
     restart();
-    expect_no_result("dead supply", 2000);
+    expect_expiry("dead supply", EXPIRY_CLOCKS);
+
+    // supply or reference late past the limit: a normal search, without cal_error
+    // gain words change in the expired hold and must not reach the dac
+    repeat (100) @(posedge clk);
+    clocks = 0;
+    repeat (40) begin
+      @(negedge clk) gain = 4'($unsigned($random(seed)) % 16);
+      @(posedge clk);
+      #1 if (code !== 6'd0) clocks++;
+    end
+    check(clocks == 0, $sformatf("expired hold: code left 0 on %0d clocks", clocks));
+    alive_at = $realtime + 130.0;
+    wait_done_low(10, "late supply after the limit");
+    expect_result("late supply after the limit", 13, 1'b0, 0, 100);
     alive_at = 0.0;
+
+    threshold = 31;
+    restart();
+    expect_expiry("late reference", EXPIRY_CLOCKS);
+    repeat (200) @(posedge clk);
+    #(PERIOD * 0.4) threshold = 24;
+    wait_done_low(10, "late reference");
+    expect_result("late reference", 24, 1'b0, SAR_CLOCKS, 100);
+    check(result_clocks == SAR_CLOCKS,
+          $sformatf("late reference: cal_done %0d clocks after it fell, expected %0d", result_clocks, SAR_CLOCKS));
 
     // iref open: comp always 1
     threshold = -1;
@@ -288,7 +352,8 @@ module tb_logic;
         forever begin
           #(PERIOD * 1.3) gain = 4'($unsigned($random(seed)) % 16);
           repeat (3) @(posedge clk);
-          #1 check(code == rom[gain], $sformatf("code %0d for word %0d", code, gain));
+          #1 check(cal_done ? code == rom[gain] : code == 6'd0,
+                   $sformatf("code %0d for word %0d, cal_done %b", code, gain, cal_done));
         end
       end
       begin
@@ -377,6 +442,19 @@ module tb_logic;
     expect_result("bias lost during the repeat", 0, 1'b1, 0, 300);
     check(done_at - ready_at >= (NORMAL_CLOCKS - RESET_CLOCKS + SAR_CLOCKS - 1) * PERIOD,
           $sformatf("bias lost during the repeat: cal_done %0.0f ns after bias_ready rose", done_at - ready_at));
+
+    // bias lost in the expired hold: flags cleared, a new wait and a new expiry
+    threshold = 31;
+    restart();
+    expect_expiry("bias lost in the expired hold", EXPIRY_CLOCKS);
+    repeat (10) @(posedge clk);
+    #(PERIOD * 0.3) bias_ready = 1'b0;
+    repeat (SYNC_CLOCKS + 1) @(posedge clk);
+    #1 check(trim == 5'd16 && !cal_done && !cal_error,
+             $sformatf("bias lost in the expired hold: trim %0d cal_done %b cal_error %b",
+                       trim, cal_done, cal_error));
+    #(PERIOD * 0.45) bias_ready = 1'b1;
+    expect_expiry("bias back after the expired hold", SYNC_CLOCKS + WAIT_CLOCKS + ARM_CLOCKS);
 
     // bias_ready low for one clock in the wait
     threshold = 13;
