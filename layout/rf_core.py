@@ -35,21 +35,24 @@ QUAD_DEVICES = {
 }
 INPUT_ORDER = "pnnppn"
 
-# tail dac: 40 um hv fingers, two a unit, 8 um lv switch fingers
-UNIT_FINGER = 40.0
-SWITCH_FINGER = 8.0
-DAC_ROWS = 4
-DAC_SLOTS = 38
-SEGMENTS = [6, 6, 7, 7, 6, 6]
+# tail dac: one 80 um hv finger a unit, two units to a cell with a shared source and their own
+# drains, so any two groups can sit side by side
+UNIT_FINGER = 80.0
+DAC_ROWS = 3
+UNITS_PER_ROW = 48
+CELL_PITCH = 5.56
+CELL_GROUPS = [4, 6, 6, 6, 4]
 TIE_WIDTH = 0.78
 GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0"]
 GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1}
+
+# switches: name, gate, source, drain, width, fingers; two columns of seven
 SWITCHES = [
-    ("xmain_on", "vddd", "main_d", "tail_main", 77),
-    ("xsteer_on", "vddd", "steer_d", "tail_steer", 4),
+    ("xmain_on", "vddd", "main_d", "tail_main", 616, 22),
+    ("xsteer_on", "vddd", "steer_d", "tail_steer", 32, 1),
 ] + [
     (f"x{side}{bit}", f"code{'' if side == 'on' else '_n'}{bit}", f"d{bit}",
-     "tail_main" if side == "on" else "tail_steer", 2**bit)
+     "tail_main" if side == "on" else "tail_steer", 8 * 2**bit, max(1, 2**bit // 4))
     for bit in range(5, -1, -1) for side in ("on", "off")
 ]
 
@@ -185,17 +188,14 @@ def stage_row(x0, y0, devices, nets, capacitor, vss_x):
 
 # mos rows
 
-def gate_bar(x0, gates, pitch, first_gate, length, y_top, overhang=0.05):
-    """Poly strap over the ends of gates[0] .. gates[1] with a contact above every gate and metal1
-    over the contacts."""
+def gate_bar(gates, length, y_top, overhang=0.05):
+    """Poly strap over the ends of the gates at x in gates, a contact above each, metal1 over them."""
     bar_low, bar_high = y_top + 0.45, y_top + 0.95
-    for gate in range(gates[0], gates[1] + 1):
-        gx = x0 + first_gate + gate * pitch
+    for gx in gates:
         shape("GatPoly", gx, y_top + 0.1, gx + length, bar_high)
         centre = gx + length / 2
         shape("Cont", centre - 0.08, y_top + 0.62, centre + 0.08, y_top + 0.78)
-    low = x0 + first_gate + gates[0] * pitch
-    high = x0 + first_gate + gates[1] * pitch + length
+    low, high = min(gates), max(gates) + length
     shape("GatPoly", low - overhang, bar_low, high + overhang, bar_high)
     shape("Metal1", low - overhang, y_top + 0.55, high + overhang, y_top + 0.85)
 
@@ -205,89 +205,87 @@ def strip_via(x, y):
 
 
 def dac_slots():
-    """Units of each group in a point-symmetric order over DAC_ROWS x DAC_SLOTS, with a dummy at
-    each row end; main and the one-unit bit 0 are the only odd groups, so they share the central pair."""
-    columns = DAC_SLOTS - 2
+    """Group of every unit over DAC_ROWS x UNITS_PER_ROW, point-symmetric about the array centre.
+    main and the one-unit bit 0 are the only odd groups, so they share the central pair."""
+    columns = UNITS_PER_ROW
     cells = [(row, column) for row in range(DAC_ROWS) for column in range(columns)]
     centre = ((DAC_ROWS - 1) / 2, (columns - 1) / 2)
-    half = sorted((cell for cell in cells if (cell[0], cell[1]) < (DAC_ROWS - 1 - cell[0], columns - 1 - cell[1])),
-                  key=lambda cell: ((cell[0] - centre[0]) * 4.6) ** 2 + ((cell[1] - centre[1])) ** 2)
-    assignment = {}
-    first = half[0]
-    assignment[first] = "d0"
-    assignment[(DAC_ROWS - 1 - first[0], columns - 1 - first[1])] = "main_d"
+
+    def mirror(cell):
+        return DAC_ROWS - 1 - cell[0], columns - 1 - cell[1]
+
+    half = sorted((cell for cell in cells if cell < mirror(cell)),
+                  key=lambda cell: ((cell[0] - centre[0]) * 15) ** 2 + (cell[1] - centre[1]) ** 2)
+    assignment = {half[0]: "d0", mirror(half[0]): "main_d"}
     pairs = {group: units // 2 for group, units in GROUP_UNITS.items()}
     given = {group: 0 for group in GROUPS}
     total = sum(pairs.values())
     for step, cell in enumerate(half[1:], start=1):
         group = max(GROUPS, key=lambda name: pairs[name] * step / total - given[name])
         given[group] += 1
-        assignment[cell] = group
-        assignment[(DAC_ROWS - 1 - cell[0], columns - 1 - cell[1])] = group
+        assignment[cell] = assignment[mirror(cell)] = group
     for group in GROUPS:
         assert sum(1 for value in assignment.values() if value == group) == GROUP_UNITS[group], group
-    return [["vss"] + [assignment[(row, column)] for column in range(columns)] + ["vss"]
-            for row in range(DAC_ROWS)]
+    return [[assignment[(row, column)] for column in range(columns)] for row in range(DAC_ROWS)]
 
 
-ROW_PITCH = 45.0
-TRACK_Y = {group: 3.5 + 4.6 * index for index, group in enumerate(GROUPS)}
+ROW_PITCH = UNIT_FINGER + 5.0
+TRACK_Y = {group: 6 + 9.5 * index for index, group in enumerate(GROUPS)}
 
 
 def dac(x0, y0):
+    """Unit cells in rows with a dummy cell at each end and tap columns between cell groups."""
     pitch = 2.38
     tie_gap = 0.6
-    origins = []
+    cells, ties = [], [x0]
     x = x0 + TIE_WIDTH + tie_gap
-    for slots in SEGMENTS:
-        origins.append(x)
-        x += 2 * slots * pitch + 0.3 + tie_gap + TIE_WIDTH + tie_gap
-    width = x - tie_gap - x0
-    ties = [x0] + [origin + 2 * slots * pitch + 0.3 + tie_gap for origin, slots in zip(origins, SEGMENTS)]
+    for count in CELL_GROUPS:
+        for _ in range(count):
+            cells.append(x)
+            x += CELL_PITCH
+        x += 5.06 - CELL_PITCH + tie_gap
+        ties.append(x)
+        x += TIE_WIDTH + tie_gap
+    width = ties[-1] + TIE_WIDTH - x0
     vss_x, vbn_x = x0 - 6, x0 - 3
     bus_x = {group: x0 + width + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
     slots = dac_slots()
 
     for row, units in enumerate(slots):
         ry = y0 + row * ROW_PITCH
-        shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, ry + UNIT_FINGER + 1.3)
-        first = 0
-        for segment, (origin, count) in enumerate(zip(origins, SEGMENTS)):
-            fingers = 2 * count
-            place("nmosHV", {"w": f"{fingers * UNIT_FINGER:g}u", "l": "2u", "ng": fingers}, origin, ry)
-            low = 2 if segment == 0 else 0
-            high = fingers - 3 if segment == len(SEGMENTS) - 1 else fingers - 1
-            gate_bar(origin, (low, high), pitch, 0.34, 2.0, ry + UNIT_FINGER)
+        top_y = ry + UNIT_FINGER
+        shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, top_y + 1.3)
+        drains = ["vss", "vss"] + units + ["vss", "vss"]
+        gates = []
+        for index, cx in enumerate(cells):
+            place("nmosHV", {"w": f"{2 * UNIT_FINGER:g}u", "l": "2u", "ng": 2}, cx, ry)
 
-            # sources and dummy drains down to the tap rail, drains up to their group's track
-            for strip in range(fingers + 1):
-                sx = origin + 0.07 + strip * pitch
-                net = "vss" if strip % 2 == 0 else units[first + strip // 2]
+            # shared source down to the rail, each drain to its group's track
+            source_x = cx + 0.07 + pitch
+            shape("Metal1", source_x, ry, source_x + 0.16, ry - 2.0)
+            for side, strip in enumerate((0, 2)):
+                sx = cx + 0.07 + strip * pitch
+                net = drains[2 * index + side]
                 if net == "vss":
                     shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
                 else:
                     strip_via(sx, ry + TRACK_Y[net])
-            first += count
+            if 0 < index < len(cells) - 1:
+                gates += [cx + 0.34, cx + 0.34 + pitch]
 
-        # dummy gates tied to the outer source strips, so LVS drops them as shorted devices
-        last = origins[-1]
-        for origin, gates, strip in ((origins[0], (0, 1), 0),
-                                     (last, (2 * SEGMENTS[-1] - 2, 2 * SEGMENTS[-1] - 1), 2 * SEGMENTS[-1])):
-            gate_bar(origin, gates, pitch, 0.34, 2.0, ry + UNIT_FINGER)
-            sx = origin + 0.07 + strip * pitch
-            shape("Metal1", sx, ry, sx + 0.16, ry + UNIT_FINGER + 0.85)
-            shape("Metal1", min(sx, origin + 0.34 + gates[0] * pitch), ry + UNIT_FINGER + 0.55,
-                  max(sx + 0.16, origin + 0.34 + gates[1] * pitch + 2.0), ry + UNIT_FINGER + 0.85)
-        shape("Metal1", origins[0] + 0.34 + 2 * pitch, ry + UNIT_FINGER + 0.55,
-              last + 0.34 + (2 * SEGMENTS[-1] - 3) * pitch + 2.0, ry + UNIT_FINGER + 0.85)
+        # dummy gates tied to their source, so LVS drops them as shorted devices
+        for cx in (cells[0], cells[-1]):
+            gate_bar([cx + 0.34, cx + 0.34 + pitch], 2.0, top_y)
+            source_x = cx + 0.07 + pitch
+            shape("Metal1", source_x, ry, source_x + 0.16, top_y + 0.85)
+        gate_bar(gates, 2.0, top_y)
 
-        # tie columns between segments keep every point of the 40 um fingers within 20 um of a tap
+        # tap columns keep every point of the 80 um fingers within 20 um of a tap
         for tie in ties:
             place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{UNIT_FINGER:g}u"}, tie, ry)
             shape("Metal1", tie + 0.16, ry - 2.0, tie + TIE_WIDTH - 0.16, ry + 0.5)
 
-        present = {net for net in units if net != "vss"}
-        for group in present:
+        for group in {net for net in units}:
             ty = ry + TRACK_Y[group]
             shape("Metal2", x0, ty - 0.6, bus_x[group] + 0.6, ty + 0.6)
             via("Metal2", "Metal3", bus_x[group], ty, 2, 2)
@@ -295,9 +293,9 @@ def dac(x0, y0):
         ptap(x0, x0 + width, ry - 2.4)
         shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
         stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
-        gate_y = ry + UNIT_FINGER + 0.7
-        via("Metal1", "Metal2", origins[0] + 7, gate_y, 2, 1, 0.05, 0.005)
-        shape("Metal2", vbn_x - 0.6, gate_y - 0.3, origins[0] + 7.4, gate_y + 0.3)
+        gate_y = top_y + 0.7
+        via("Metal1", "Metal2", gates[0] + 1, gate_y, 2, 1, 0.05, 0.005)
+        shape("Metal2", vbn_x - 0.6, gate_y - 0.3, gates[0] + 1.4, gate_y + 0.3)
         via("Metal2", "Metal3", vbn_x, gate_y, 2, 1)
 
     # tap rail over the top row
@@ -306,69 +304,93 @@ def dac(x0, y0):
     shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
     stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
 
-    bottom, high = y0 - 3.5, y0 + DAC_ROWS * ROW_PITCH
+    bottom, high = y0 - 8, y0 + DAC_ROWS * ROW_PITCH
     for group, x in bus_x.items():
-        shape("Metal3", x - 0.6, y0 + min(TRACK_Y.values()) - 1, x + 0.6, high - 4)
+        shape("Metal3", x - 0.6, bottom - 3, x + 0.6, high - 4)
     shape("Metal3", vbn_x - 0.6, y0, vbn_x + 0.6, high)
     label("Metal3", "vbn", vbn_x, y0 + 20)
     return bus_x, vss_x, bottom, high
 
 
-SWITCH_PITCH = 12.5
+SWITCH_PITCH = 37.0
 
 
-def switches(x0, y_top, bus_x):
+def switch_column(x0, y_top, bus_x, entries, tail_x, vss_x, offsets):
+    """A column of lv switches, each with its rail below; drains run right or left to the tail buses."""
     pitch = 0.51
-    vddd_x = x0 - 2.4
-    widths = [0.51 * count + 0.3 for *_, count in SWITCHES]
-    tail_x = {"tail_main": x0 + max(widths) + 3, "tail_steer": x0 + max(widths) + 5.4}
-    vss_x = tail_x["tail_steer"] + 3
-    vddd_y = []
-    for index, (name, gate, source, drain, count) in enumerate(SWITCHES):
+    vddd = []
+    for index, (name, gate, source, drain, total, fingers) in enumerate(entries):
+        finger = total / fingers
         y = y_top - (index + 1) * SWITCH_PITCH
-        width = count * pitch + 0.3
-        place("nmos", {"w": f"{count * SWITCH_FINGER:g}u", "l": "0.13u", "ng": count}, x0, y)
-        gate_bar(x0, (0, count - 1), pitch, 0.34, 0.13, y + SWITCH_FINGER, 0.2)
-        source_y, drain_y = y + 2.2, y + 5.8
-        for strip in range(count + 1):
-            sx = x0 + 0.07 + strip * pitch
-            strip_via(sx, source_y if strip % 2 == 0 else drain_y)
+        width = fingers * pitch + 0.3
+        place("nmos", {"w": f"{total:g}u", "l": "0.13u", "ng": fingers}, x0, y)
+        gate_bar([x0 + 0.34 + gate * pitch for gate in range(fingers)], 0.13, y + finger, 0.2)
+        source_y = y + offsets[0]
+        drain_y = y + (offsets[1] if offsets[1] > 0 else finger + offsets[1])
+        for strip in range(fingers + 1):
+            strip_via(x0 + 0.07 + strip * pitch, source_y if strip % 2 == 0 else drain_y)
 
         # metal4 from the group bus, because the dac's metal2 tracks fill the bus region
         shape("Metal2", x0 - 1.4, source_y - 0.6, x0 + width, source_y + 0.6)
         stack("Metal2", "Metal4", x0 - 0.9, source_y, 2, 2)
         shape("Metal4", bus_x[source] - 0.6, source_y - 0.5, x0 - 0.5, source_y + 0.5)
         via("Metal3", "Metal4", bus_x[source], source_y, 2, 2)
-        shape("Metal2", x0, drain_y - 0.6, tail_x[drain] + 0.6, drain_y + 0.6)
-        via("Metal2", "Metal3", tail_x[drain], drain_y, 2, 2)
+        reach = tail_x[drain]
+        shape("Metal2", min(x0, reach - 0.6), drain_y - 0.6, max(x0 + width, reach + 0.6), drain_y + 0.6)
+        via("Metal2", "Metal3", reach, drain_y, 2, 2)
 
         ptap(x0, x0 + width, y - 2.4)
         shape("Metal1", x0 + width - 1, y - 2.26, vss_x + 1, y - 1.76)
         stack("Metal1", "Metal3", vss_x, y - 2.01, 2, 1)
-        bar_y = y + SWITCH_FINGER + 0.7
+        bar_y = y + finger + 0.7
         if gate == "vddd":
-            shape("Metal1", vddd_x - 0.6, bar_y - 0.15, x0 + 1, bar_y + 0.15)
-            stack("Metal1", "Metal3", vddd_x, bar_y, 2, 1)
-            vddd_y.append(bar_y)
+            vddd.append((bar_y, x0))
         else:
             label("Metal1", gate, x0 + width / 2, bar_y)
-    shape("Metal3", vddd_x - 0.6, min(vddd_y) - 0.5, vddd_x + 0.6, max(vddd_y) + 0.5)
-    label("Metal3", "vddd", vddd_x, max(vddd_y))
-    low = y_top - len(SWITCHES) * SWITCH_PITCH - 3
+    low = y_top - len(entries) * SWITCH_PITCH - 3
     shape("Metal3", vss_x - 1, low, vss_x + 1, y_top)
-    return tail_x, vss_x, low
+    return vddd, low
+
+
+def switches(x0, y_top, bus_x):
+    first, second = SWITCHES[:7], SWITCHES[7:]
+    widest = max(fingers * 0.51 + 0.3 for *_, fingers in first)
+    first_vss = x0 + widest + 3
+    tail_x = {"tail_main": first_vss + 3, "tail_steer": first_vss + 5.4}
+    second_x = tail_x["tail_steer"] + 3
+    widest = max(fingers * 0.51 + 0.3 for *_, fingers in second)
+    second_vss = second_x + widest + 3
+
+    # tracks at other heights in the two columns, so the second column's metal4 misses the first
+    # column's stacks and the drain tracks that cross between the tail buses never meet
+    vddd, low = switch_column(x0, y_top, bus_x, first, tail_x, first_vss, (3.0, -3.0))
+    _, low_second = switch_column(second_x, y_top, bus_x, second, tail_x, second_vss, (6.0, 2.5))
+    ptap(x0, second_x + widest, y_top - 2.4)
+    for x in (first_vss, second_vss):
+        shape("Metal1", x - 1, y_top - 2.26, x + 1, y_top - 1.76)
+        stack("Metal1", "Metal3", x, y_top - 2.01, 2, 1)
+    shape("Metal1", second_x + widest - 1, y_top - 2.26, second_vss, y_top - 1.76)
+
+    vddd_x = x0 - 2.4
+    for bar_y, switch_x in vddd:
+        shape("Metal1", vddd_x - 0.6, bar_y - 0.15, switch_x + 1, bar_y + 0.15)
+        stack("Metal1", "Metal3", vddd_x, bar_y, 2, 1)
+    ys = [bar_y for bar_y, _ in vddd]
+    shape("Metal3", vddd_x - 0.6, min(ys) - 0.5, vddd_x + 0.6, max(ys) + 0.5)
+    label("Metal3", "vddd", vddd_x, max(ys))
+    return tail_x, [first_vss, second_vss], min(low, low_second)
 
 
 def main():
     # tail dac and its switches
     bus_x, vss_x, dac_bottom, dac_top = dac(0.0, 0.0)
-    tail_x, switch_vss_x, switch_bottom = switches(max(bus_x.values()) + 5.0, dac_top, bus_x)
+    tail_x, switch_vss, switch_bottom = switches(max(bus_x.values()) + 5.0, dac_top, bus_x)
     bottom = min(dac_bottom, switch_bottom) - 2
-    shape("Metal4", vss_x - 1, bottom - 1, switch_vss_x + 1, bottom + 1)
-    stack("Metal3", "Metal4", vss_x, bottom, 2, 2)
-    stack("Metal3", "Metal4", switch_vss_x, bottom, 2, 2)
+    shape("Metal4", vss_x - 1, bottom - 1, max(switch_vss) + 1, bottom + 1)
     shape("Metal3", vss_x - 1, bottom - 1, vss_x + 1, dac_top)
-    shape("Metal3", switch_vss_x - 1, bottom - 1, switch_vss_x + 1, switch_bottom + 3)
+    for x in [vss_x] + switch_vss:
+        stack("Metal3", "Metal4", x, bottom, 2, 2)
+        shape("Metal3", x - 1, bottom - 1, x + 1, switch_bottom + 3)
 
     # signal path above the dac: input pair, quad, output pair
     y = dac_top + 8
