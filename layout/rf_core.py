@@ -100,35 +100,34 @@ def stack(lower, upper, x, y, columns=2, rows=2):
 
 # npn rows
 
-def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_tracks):
-    """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), and return
-    the x of every device origin and the row's right edge."""
-    origins = []
+def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_tracks, flip=False):
+    """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), turned by
+    180 degrees when flip is set, and wire them to the tracks (absolute y; emitters also a via row
+    count). Returns the row's right edge."""
+    sign = -1 if flip else 1
     x = x0
     for nx, collector, base, emitter in devices:
-        origin = x + 3.35
-        place("npn13G2", {"Nx": nx}, origin, y0)
-        origins.append(origin)
         span = 1.85 * (nx - 1)
-        collector_y = y0 + (1.24 if nx > 1 else 1.13)
+        origin = x + 3.35 + (span if flip else 0)
+        place("npn13G2", {"Nx": nx}, origin, y0, 180 if flip else 0)
+        stub = origin - sign * 0.45
 
-        # collector up, base down, both on metal2
-        via("Metal1", "Metal2", origin - 0.45, collector_y, 2, 1, 0.05, 0.005)
-        track = y0 + collector_tracks[collector]
-        shape("Metal2", origin - 0.8, collector_y - 0.1, origin - 0.1, track + 0.25)
-        via("Metal2", "Metal3", origin - 0.45, track, 2, 1)
-        via("Metal1", "Metal2", origin - 0.45, y0 - 1.14, 2, 1, 0.05, 0.005)
-        track = y0 + base_tracks[base]
-        shape("Metal2", origin - 0.8, track - 0.25, origin - 0.1, y0 - 1.04)
-        via("Metal2", "Metal3", origin - 0.45, track, 2, 1)
+        # collector and base strips to their tracks on metal2
+        for strip_y, track_y in ((1.24 if nx > 1 else 1.13, collector_tracks[collector]),
+                                 (-1.14, base_tracks[base])):
+            y = y0 + sign * strip_y
+            via("Metal1", "Metal2", stub, y, 2, 1, 0.05, 0.005)
+            reach = 0.25 if track_y > y else -0.25
+            shape("Metal2", stub - 0.35, y - reach * 0.4, stub + 0.35, track_y + reach)
+            via("Metal2", "Metal3", stub, track_y, 2, 1)
 
         # emitter box to its track
         columns = int((1.85 + span - 0.3) // 0.41) + 1
-        centre = origin + span / 2
-        via("Metal2", "Metal3", centre, y0 + emitter_tracks[emitter][0], columns,
-            emitter_tracks[emitter][1], 0.005, 0.005)
-        x = origin + span + 3.35
-    return origins, x
+        centre = origin + sign * span / 2
+        via("Metal2", "Metal3", centre, emitter_tracks[emitter][0], columns, emitter_tracks[emitter][1],
+            0.005, 0.005)
+        x += 6.7 + span
+    return x
 
 
 def track(net, y, x1, x2, height=0.5):
@@ -139,17 +138,19 @@ def ptap(x1, x2, y):
     place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": "0.78u"}, x1, y)
 
 
-COLLECTOR_Y = (2.15, 3.05)
-BASE_Y = (-2.15, -3.05)
-PTAP_Y = -4.55
+# the p and n tracks of a pair are 1.7 um apart, because their coupling counts twice for the
+# differential signal
+COLLECTOR_Y = (2.15, 4.35)
+BASE_Y = (-2.15, -4.35)
+PTAP_Y = -6.0
 
 
 def stage_row(x0, y0, devices, nets, capacitor, vss_x):
     """Input or output pair with its two neutralization capacitors at the row ends."""
     c_p, c_n, b_p, b_n = nets
-    collector_tracks = {c_p: COLLECTOR_Y[0], c_n: COLLECTOR_Y[1]}
-    base_tracks = {b_p: BASE_Y[0], b_n: BASE_Y[1]}
-    origins, right = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks, {"vss": (0, 2)})
+    collector_tracks = {c_p: y0 + COLLECTOR_Y[0], c_n: y0 + COLLECTOR_Y[1]}
+    base_tracks = {b_p: y0 + BASE_Y[0], b_n: y0 + BASE_Y[1]}
+    right = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks, {"vss": (y0, 2)})
     left = x0 + 7
     cap_left = x0 + 2.5
     cap_right = right + 4.5
@@ -157,8 +158,8 @@ def stage_row(x0, y0, devices, nets, capacitor, vss_x):
     # tracks: the outer collector and inner base reach the left capacitor, the others the right one
     track(c_n, y0 + COLLECTOR_Y[1], cap_left - 1, right - 2)
     track(c_p, y0 + COLLECTOR_Y[0], left + 1, cap_right + 1)
-    track(b_p, y0 + BASE_Y[0], cap_left - 1, right - 2)
-    track(b_n, y0 + BASE_Y[1], left + 1, cap_right + 1)
+    track(b_p, y0 + BASE_Y[0], cap_left - 1, right - 2, 0.3)
+    track(b_n, y0 + BASE_Y[1], left + 1, cap_right + 1, 0.3)
     track("vss", y0, vss_x, right, 1.0)
 
     for x, top_net, top_y, bottom_y in ((cap_left, b_p, BASE_Y[0], COLLECTOR_Y[1]),
@@ -397,28 +398,34 @@ def main():
     stage_row(vss_x + 1, y, [(1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss")
                              for side in INPUT_ORDER], ("c1_p", "c1_n", "b1_p", "b1_n"), 1.75, vss_x)
 
-    quad_tracks = {"tail_main": (0.4, 1), "tail_steer": (-0.42, 1)}
-    quad_y = [y + 14, y + 23]
+    # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them
+    low, high = y + 14, y + 23
+    tracks = {
+        "c2_p": [low + 3.3], "c2_n": [low + 5.7],
+        "b2_p": [low - 2.15, high + 2.15], "b2_n": [low - 4.35, high + 4.35],
+        "tail_main": [low + 0.4, high - 0.4], "tail_steer": [low - 0.42, high + 0.42],
+    }
     right = 0
-    for row, pattern in zip(quad_y, reversed(QUAD_ROWS)):
+    for index, (row, pattern) in enumerate(((low, QUAD_ROWS[1]), (high, QUAD_ROWS[0]))):
         devices = [(2, *QUAD_DEVICES[letter]) for letter in pattern]
-        origins, right = npn_row(vss_x + 3, row, devices, {"c2_p": COLLECTOR_Y[0], "c2_n": COLLECTOR_Y[1]},
-                                 {"b2_p": BASE_Y[0], "b2_n": BASE_Y[1]}, quad_tracks)
-        ptap(vss_x + 3, right, row + PTAP_Y)
-        shape("Metal1", vss_x - 1, row + PTAP_Y + 0.14, vss_x + 4, row + PTAP_Y + 0.64)
-        stack("Metal1", "Metal3", vss_x, row + PTAP_Y + 0.39, 2, 1)
+        right = npn_row(vss_x + 3, row, devices, {net: tracks[net][0] for net in ("c2_p", "c2_n")},
+                        {net: tracks[net][index] for net in ("b2_p", "b2_n")},
+                        {net: (tracks[net][index], 1) for net in ("tail_main", "tail_steer")}, flip=index == 1)
+        tap_y = row + PTAP_Y if index == 0 else row - PTAP_Y - 0.78
+        ptap(vss_x + 3, right, tap_y)
+        shape("Metal1", vss_x - 1, tap_y + 0.14, vss_x + 4, tap_y + 0.64)
+        stack("Metal1", "Metal3", vss_x, tap_y + 0.39, 2, 1)
 
     spine = {net: right + 2 + 2.2 * index
              for index, net in enumerate(["b2_p", "b2_n", "c2_p", "c2_n", "tail_main", "tail_steer"])}
-    offsets = {"c2_p": COLLECTOR_Y[0], "c2_n": COLLECTOR_Y[1], "b2_p": BASE_Y[0], "b2_n": BASE_Y[1],
-               "tail_main": 0.4, "tail_steer": -0.42}
-    for row in quad_y:
-        for net, offset in offsets.items():
-            track(net, row + offset, vss_x + 3, spine[net] + 0.6)
-            via("Metal3", "Metal4", spine[net], row + offset, 1, 1)
+    for net, heights in tracks.items():
+        for height in heights:
+            track(net, height, vss_x + 5.5, spine[net] + 0.6, 0.3 if net.startswith("b") else 0.5)
+            via("Metal3", "Metal4", spine[net], height, 1, 1)
+    quad_y = [low, high]
     for net in ["b2_p", "b2_n", "c2_p", "c2_n"]:
-        shape("Metal4", spine[net] - 0.5, quad_y[0] - 3.6, spine[net] + 0.5, quad_y[1] + 3.6)
-        label("Metal4", net, spine[net], quad_y[1])
+        shape("Metal4", spine[net] - 0.5, min(tracks[net]) - 0.5, spine[net] + 0.5, max(tracks[net]) + 0.5)
+        label("Metal4", net, spine[net], tracks[net][0])
 
     # tails from the switches up to the quad; the right-hand line turns higher so the two never cross
     for net, turn in (("tail_main", dac_top + 1.5), ("tail_steer", dac_top + 4)):
