@@ -13,8 +13,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -max 20.0 -clock clk [get_ports {gain[*]}]
 set_input_delay -min 1.0 -clock clk [get_ports {gain[*]}]
 
-# the comparator latch settles within a few ns of the rising edge
-set_input_delay -max 10.0 -clock clk [get_ports comp]
+# the comparator decides up to 34 ns after the rising edge (slow_hot, 0.1 mV overdrive)
+# and comp is sampled on the falling edge, 50 ns after it
+set_input_delay -max 40.0 -clock clk [get_ports comp]
 set_input_delay -min 0.5 -clock clk [get_ports comp]
 
 # trim and code feed kit buffers ahead of the tail mirror and dac switches
