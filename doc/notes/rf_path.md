@@ -27,20 +27,56 @@ The kit draws the mismatch of an npn13G2 as one emitter-area factor for each ins
 
 ## Results
 
-Schematic, benches `sparam` and `noise` of `signoff/arrow_taper.toml` with the bias blocks as they stand, trim word 14, iref 0.5 mA.
+Schematic, `signoff sim signoff/arrow_taper.toml sparam noise cm_stability --corner tt,slow_cold,slow_hot,fast_cold --samples 0` on 2026-12-20 at commit 1062a37, iref 0.5 mA, each bench at the trim code of its own search (below).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| s21_max_db | 29.7 | 27.1 | 17.1 | 38.5 | at least 6 |
-| gain_range_db | 16.6 | 17.0 | 16.9 | 16.5 | at least 15 |
-| phase_rms_deg | 1.92 | 1.72 | 1.66 | 2.23 | at most 5 |
-| s11_max_db | -14.4 | -13.5 | -12.6 | -12.6 | at most -7 |
-| s22_max_db | -17.3 | -16.9 | -15.8 | -15.9 | at most -7 |
-| k_min | 6750 | 2520 | 11500 | 2070 | above 1 |
-| nf_db | 4.62 | 4.54 | 6.58 | 3.10 | at most 12 |
-| dac_drain_min_v | 0.541 | 0.380 | 0.469 | 0.602 | |
+| trim_code | 15 | 26 | 27 | 3 | |
+| trim_at_end | 0 | 0 | 0 | 0 | at most 0 |
+| s21_max_db | 29.0 | 29.0 | 19.5 | 35.4 | at least 6 |
+| gain_range_db | 16.5 | 17.1 | 16.9 | 16.5 | at least 15 |
+| phase_rms_deg | 1.88 | 1.94 | 1.91 | 1.58 | at most 5 |
+| s11_max_db | -11.3 | -9.7 | -14.8 | -8.0 | at most -7 |
+| s22_max_db | -14.5 | -14.2 | -18.5 | -13.7 | at most -7 |
+| k_min | 6080 | 1980 | 8400 | 2270 | above 1 |
+| mu_min | 1.182 | 1.182 | 1.182 | 1.182 | at least 1 |
+| nf_db | 4.91 | 4.86 | 6.74 | 3.34 | at most 12 |
+| dac_drain_min_v | 0.547 | 0.380 | 0.471 | 0.612 | at least 0.26 |
+| cm_ring_max | 0.00048 | 0.00076 | 0.00103 | 0.00085 | at most 0.1 |
+| dm_ring_max | 1.0e-10 | 9.9e-11 | 1.0e-10 | 1.2e-10 | at most 0.1 |
 
-In 8 mismatch samples at tt the phase error ranges from 1.21 to 3.09 degrees (0.56 to 5.43 with single-instance input devices and two instances at each gain-stage position). Against the earlier split, the gain is 1.2 dB lower at slow_hot and S11 is up to 0.4 dB higher at fast_cold, most likely because the model scales the collector-substrate capacitance as Nx to the power 0.8, so the smaller instances add some to the collector nodes.
+Against the earlier runs at trim 14, the gain at slow_hot is 2.4 dB higher and at fast_cold 3.1 dB lower, and S11 at fast_cold rises from -12.6 to -8.0 dB, because the stage currents now follow the calibrated bias (14% more at slow_hot and 16% less at fast_cold than at trim 14). S11 at fast_cold has the least margin of the RF rows.
+
+In 8 mismatch samples at tt, in the earlier runs at trim 14, the phase error ranges from 1.21 to 3.09 degrees (0.56 to 5.43 with single-instance input devices and two instances at each gain-stage position). Against the earlier split, the gain is 1.2 dB lower at slow_hot and S11 is up to 0.4 dB higher at fast_cold, most likely because the model scales the collector-substrate capacitance as Nx to the power 0.8, so the smaller instances add some to the collector nodes.
+
+## Trim of the static benches
+
+The static benches (sparam, noise, compression and cm_stability) hold the gain word and the trim as DC levels in `benches/lib/static_harness.spice`. Each first runs `benches/lib/trim_search.spice`, which finds the code that the calibration reaches at the bench's corner and mismatch sample, prints it as trim_code and leaves the bench at that code. The search takes five DC operating points, MSB first, with the DAC code held at 0 as in the logic until the calibration has finished. A bit is cleared when v(sense_rep) lies below v(sense_ref), that is when the replica current is above iref, which is the decision of the comparator. A mismatch sample keeps its draws across the `alterparam` and `reset` of each step.
+
+The top-code hold of the logic needs no step of its own. With a replica current that rises with the trim, the last step of a search that has kept every bit reads at code 31 exactly what the hold reads, and a search that clears no bit ends at 31, as the logic does when the hold runs out. trim_at_end is 1 when the search ends at 0 or 31, and the row trim_at_end (at most 0, sparam bench, every corner) fails such a run, so that the RF rows are never judged silently at a range end.
+
+The benches apply VCC at its corner value from the start, which stands for a fast supply ramp. On a slow ramp the logic searches just above the trip of the supply monitor, and the tail then moves as VCC rises to the corner supply. The design review's DC searches at the trip voltage (scratch decks built from the replica bench, 2026-12-20) ended at 28 against 26 at slow_cold and at 6 against 3 at fast_cold, and the comparator offset (0.64 mV in the worst tt sample, up to 0.2 code) moves some samples by one more code. A part on a slow ramp can therefore run two or three codes away from the code of the static benches.
+
+## Stability
+
+Rollett K stays in the thousands because S12 is near -113 dB, so it only tests the sign of its numerator. The sparam bench therefore also prints the Edwards-Sinsky mu, lowest over every word from 1 to 100 GHz (row stability_mu, at least 1). At every corner the lowest mu is 1.182 at 1 GHz, where S21 and S12 vanish and mu reduces to 1/|S22| of the output balun (|S22| = 0.846). At 60 GHz mu is about 18.
+
+cm_stability kicks the input and output stage bases with antiphase current pulses (1 mA, 2 ps edges, 4 ps flat) 2 ns after the supply step, and judges each differential voltage like the common mode: late (1.45 to 1.85 ns after the kick) over early (10 to 350 ps after it) peak slew, row differential_ringing at most 0.1. The kick leaks into the common mode through the baluns, so it comes after the common-mode windows have closed. The differential ratio is about 1e-10 at every corner, the level of the solver's noise.
+
+The static harness can join the four VCC pins through an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. `signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt --samples 0 --at vcc_rail=1` on 2026-12-20 (commit 588ea9f, trim 15) gave k_min 5969, mu_min 1.182, cm_ring_max 0.00059 and dm_ring_max 1.0e-10, against 5969, 1.182, 0.00060 and 1.1e-10 without the rail. The pins already meet through 0.1 ohm of board resistance in the harness, so the rail changes little there.
+
+## Testbench CPU time
+
+User CPU of `/usr/bin/time signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, while other simulations shared the machine, before the trim search (runs started at 22:39) and after it (runs started between 22:45 and 23:16, the benches of commit 588ea9f). cm_stability also runs 4 ns instead of 2 ns for the differential kick.
+
+| Bench | Before (s) | After (s) |
+|---|---|---|
+| sparam | 54 | 69 |
+| noise | 4 | 16 |
+| compression | 192 | 158 |
+| cm_stability | 36 | 89 |
+
+The five operating points of the search take about 12 s. The compression run after the change was faster than the one before it, which shows how much the shared machine moves these times.
 
 ## Noise figure
 
@@ -57,3 +93,5 @@ The noise bench drives the input through a noiseless 50 ohm source resistor, and
 | Mismatch sample 5 at tt gave 5.3 degrees of phase error | single Nx=7 devices, so rb and mismatch both large | two Nx=7 devices at each gain-stage position |
 | Mismatch samples 6 and 8 at tt gave 5.4 and 5.2 degrees of phase error | one area draw per instance, so the single Nx=3 input devices missed CN and the two instances at each gain-stage position left main and steering unbalanced | three Nx=1 instances a side in the input pair, seven Nx=2 at each gain-stage position |
 | slow_hot mismatch sample 8 has no operating point (timestep too small in the input pair) | not resolved; the nominal slow_hot run converges | open |
+| The RF benches ran at trim 14 at every corner, so the tail and both stage currents were about 14% under their calibrated value at slow_hot and 16% over it at fast_cold | the trim was a fixed parameter of the static harness | each bench first searches the trim code on the sense nodes, as the calibration does |
+| The first differential kick, at the supply step, raised the early common-mode slew up to 40 times at c1, so the common-mode ratio read low | the antiphase kick leaks into the common mode through the baluns | the kick comes 2 ns after the step, after the common-mode windows |
