@@ -20,14 +20,14 @@ foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let drains = vector(10)
   let drains[0] = v(xdut.xcore.tail_main)
   let drains[1] = v(xdut.xcore.tail_steer)
-  let drains[2] = v(xdut.xcore.xdac.d0)
-  let drains[3] = v(xdut.xcore.xdac.d1)
-  let drains[4] = v(xdut.xcore.xdac.d2)
-  let drains[5] = v(xdut.xcore.xdac.d3)
-  let drains[6] = v(xdut.xcore.xdac.d4)
-  let drains[7] = v(xdut.xcore.xdac.d5)
-  let drains[8] = v(xdut.xcore.xdac.main_d)
-  let drains[9] = v(xdut.xcore.xdac.steer_d)
+  let drains[2] = v(xdut.xcore.xdac_d0)
+  let drains[3] = v(xdut.xcore.xdac_d1)
+  let drains[4] = v(xdut.xcore.xdac_d2)
+  let drains[5] = v(xdut.xcore.xdac_d3)
+  let drains[6] = v(xdut.xcore.xdac_d4)
+  let drains[7] = v(xdut.xcore.xdac_d5)
+  let drains[8] = v(xdut.xcore.xdac_main_d)
+  let drains[9] = v(xdut.xcore.xdac_steer_d)
   let word_min = minimum(drains)
   if word_min < drain_min
     let drain_min = word_min
