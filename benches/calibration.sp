@@ -5,11 +5,17 @@ arrow_taper start-up calibration at one supply corner
 
 vrf_src rf_s 0 dc 0
 
-* gain word held at the highest gain
-vgain3 gain3 0 {vddd}
-vgain2 gain2 0 {vddd}
-vgain1 gain1 0 {vddd}
-vgain0 gain0 0 {vddd}
+* gain word held at the highest gain, or with gain_toggle = 1 switched between words 15
+* and 0 every 150 ns from the reset release to t_toggle_stop, through the whole search
+.param gain_toggle = 0
+.param t_toggle_stop = 8u
+.param toggles = {floor((t_toggle_stop - t_reset) / 300n)}
+.csparam gain_toggle = {gain_toggle}
+vgain_word gain_s 0 pulse({vddd} {vddd * (1 - gain_toggle)} {t_reset + 75n} 1n 1n 149n 300n {toggles})
+rgain3 gain_s gain3 50
+rgain2 gain_s gain2 50
+rgain1 gain_s gain1 50
+rgain0 gain_s gain0 50
 
 * a late supply moves the whole sequence, so the stop time follows it
 .param t_stop = {9u + vcc_delay}
@@ -70,7 +76,12 @@ let code = 16 * (b4 gt level) + 8 * (b3 gt level) + 4 * (b2 gt level) + 2 * (b1 
 let cal_done = (done gt level) * (logic_alive gt 0)
 let cal_error = error gt level
 
-echo "tail_error_pct = $&tail_error_pct"
+* the tail error means something only after a calibration that ended in range
+if cal_done * (1 - cal_error) gt 0
+  echo "tail_error_pct = $&tail_error_pct"
+else
+  echo "calibration: not finished in range (cal_done $&cal_done, cal_error $&cal_error), so no tail error"
+end
 echo "code = $&code"
 echo "cal_done = $&cal_done"
 echo "cal_error = $&cal_error"

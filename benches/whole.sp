@@ -4,9 +4,12 @@ arrow_taper whole circuit, calibration then the 16 gain words and a 60 GHz tone
 .include $ROOT/benches/lib/whole_harness.spice
 
 * gain word counts up 0..15 from t_words, 200 ns a word, then wraps to 0
-* the logic takes two clocks to pass a word to the dac, so each figure is read late in its slot
+* the code follows each word at the second rising clock edge, t_code later, and every
+* figure is read t_read after that, once the kick of the code change on vbn has gone
 .param t_words = 8u
 .param t_word = 200n
+.param t_code = 150n
+.param t_read = 120n
 vgain0 gain0_s 0 pulse(0 {vddd} {t_words + t_word} 1n 1n {t_word - 1n} {2 * t_word})
 vgain1 gain1_s 0 pulse(0 {vddd} {t_words + 2 * t_word} 1n 1n {2 * t_word - 1n} {4 * t_word})
 vgain2 gain2_s 0 pulse(0 {vddd} {t_words + 4 * t_word} 1n 1n {4 * t_word - 1n} {8 * t_word})
@@ -21,8 +24,8 @@ rgain3 gain3_s gain3 50
 .param tone_emf = 2m
 .param tone_periods = 72
 .param tone_length = {tone_periods / 60g}
-.param tone_high = {t_words + 15.8 * t_word}
-.param tone_low = {t_words + 16.8 * t_word}
+.param tone_high = {t_words + 15 * t_word + t_code + t_read}
+.param tone_low = {t_words + 16 * t_word + t_code + t_read}
 vtone_high_on rf_s tone_1 sin(0 {tone_emf} 60g {tone_high} 0 0)
 vtone_high_off tone_1 tone_2 sin(0 {-tone_emf} 60g {tone_high + tone_length} 0 0)
 vtone_low_on tone_2 tone_3 sin(0 {tone_emf} 60g {tone_low} 0 0)
@@ -32,6 +35,8 @@ vtone_low_off tone_3 0 sin(0 {-tone_emf} 60g {tone_low + tone_length} 0 0)
 .csparam t_stop = {t_stop}
 .csparam t_words = {t_words}
 .csparam t_word = {t_word}
+.csparam t_code = {t_code}
+.csparam t_read = {t_read}
 .csparam tone_high = {tone_high}
 .csparam tone_low = {tone_low}
 .csparam tone_length = {tone_length}
@@ -47,13 +52,13 @@ tran 1n $&t_stop
 * and this measure then fails and voids the run
 meas tran logic_alive when v(trim4)=$&level rise=1
 
-* power in each word, last fifth of its slot
+* power in each word, from t_read after its code change until 10 ns before the next one
 let power = v(vcc_s) * (i(vin_meter) + i(vvga_meter) + i(vout_meter) + i(vbias_meter)) - v(vddd_s) * i(vddd_src)
 let power_mw = 0
 let word = 0
 while word < 16
-  let from = t_words + (word + 0.8) * t_word
-  let to = t_words + (word + 1) * t_word
+  let from = t_words + word * t_word + t_code + t_read
+  let to = t_words + (word + 1) * t_word + t_code - 10n
   meas tran word_power avg power from=$&from to=$&to
   if word_power * 1000 gt power_mw
     let power_mw = word_power * 1000
@@ -70,13 +75,40 @@ meas tran swing_high pp v(rfout) from=$&high_from to=$&high_to
 meas tran swing_low pp v(rfout) from=$&low_from to=$&low_to
 let range_db = 20 * log10(swing_high / swing_low)
 
+* tail dip at each word change, against the settled tail just before it
+let tail_dip_pct = 0
+let change = 1
+while change le 16
+  let code_at = t_words + change * t_word + t_code
+  let before_from = code_at - 50n
+  let before_to = code_at - 5n
+  let after_to = code_at + 50n
+  if after_to gt t_stop
+    let after_to = t_stop
+  end
+  meas tran settled avg i(vvga_meter) from=$&before_from to=$&before_to
+  meas tran lowest min i(vvga_meter) from=$&code_at to=$&after_to
+  let dip = (settled - lowest) / settled * 100
+  echo "whole: word change $&change, tail dip $&dip %"
+  if dip gt tail_dip_pct
+    let tail_dip_pct = dip
+  end
+  let change = change + 1
+end
+
 meas tran done find v(cal_done) at=$&t_words
 meas tran error find v(cal_error) at=$&t_words
 let cal_done = (done gt level) * (logic_alive gt 0)
 let cal_error = error gt level
 
-echo "range_db = $&range_db"
+* the range means something only after a calibration that ended in range
+if cal_done * (1 - cal_error) gt 0
+  echo "range_db = $&range_db"
+else
+  echo "whole: calibration not finished in range (cal_done $&cal_done, cal_error $&cal_error), so no range"
+end
 echo "power_mw = $&power_mw"
+echo "tail_dip_pct = $&tail_dip_pct"
 echo "cal_done = $&cal_done"
 echo "cal_error = $&cal_error"
 .endc

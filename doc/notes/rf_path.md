@@ -65,6 +65,10 @@ cm_stability kicks the input and output stage bases with antiphase current pulse
 
 The static harness can join the four VCC pins through an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. `signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt --samples 0 --at vcc_rail=1` on 2026-12-20 (commit 588ea9f, trim 15) gave k_min 5969, mu_min 1.182, cm_ring_max 0.00059 and dm_ring_max 1.0e-10, against 5969, 1.182, 0.00060 and 1.1e-10 without the rail. The pins already meet through 0.1 ohm of board resistance in the harness, so the rail changes little there.
 
+## Tail during word changes
+
+The whole bench prints tail_dip_pct, the largest dip of the total tail current (i(vvga_meter)) below its settled value in the 50 ns after each of the 16 code changes of its word sweep, against the mean over the 45 ns before the change. `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-20 (commit 1062a37 with the benches of this change) gave 32.7%, at the wrap from word 15 to word 0 (code 63 to 5). The dips follow the number of bits that change: 29.5% from word 9 to 10 (code 28 to 32), 13.7% from word 5 to 6, 12.3% from word 12 to 13, and 1.7 to 7% for the others. This is the vbn kick that made the logic hold the code until the calibration has finished. The bench reads its power and its tones 120 ns after each code change, where the kick has gone. Read 10 ns after the change, as before, the gain range was 16.649 dB against 16.623 dB now. No row holds the dip, because no limit of the specification applies to it.
+
 ## Testbench CPU time
 
 User CPU of `/usr/bin/time signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, while other simulations shared the machine, before the trim search (runs started at 22:39) and after it (runs started between 22:45 and 23:16, the benches of commit 588ea9f). cm_stability also runs 4 ns instead of 2 ns for the differential kick.
