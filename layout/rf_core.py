@@ -162,8 +162,8 @@ def stage_row(x0, y0, devices, nets, capacitor, vss_x):
     track(b_n, y0 + BASE_Y[1], left + 1, cap_right + 1, 0.3)
     track("vss", y0, vss_x, right, 1.0)
 
-    for x, top_net, top_y, bottom_y in ((cap_left, b_p, BASE_Y[0], COLLECTOR_Y[1]),
-                                        (cap_right, b_n, BASE_Y[1], COLLECTOR_Y[0])):
+    # left: b_p to c_n, right: b_n to c_p
+    for x, top_y, bottom_y in ((cap_left, BASE_Y[0], COLLECTOR_Y[1]), (cap_right, BASE_Y[1], COLLECTOR_Y[0])):
         side = capacitor
         cy = y0 + 0.6
         place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x - side / 2, cy - side / 2)
