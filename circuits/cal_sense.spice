@@ -1,8 +1,8 @@
 .subckt cal_sense vbn vb2 iref sense_rep sense_ref vcc vddd vss
 
-* replica source, 9 dac units made 0.66% narrow (fingers of 9.934u against 10u)
+* replica source, 9 dac units made 0.66% narrow (fingers of 79.47u against the dac's 80u)
 * a replica that is half a code small turns the sar's truncation into rounding
-xmn_rep rep_drain vbn vss vss sg13_hv_nmos w=715.2u l=2u ng=72 ad=136p as=139p pd=743u ps=763u
+xmn_rep rep_drain vbn vss vss sg13_hv_nmos w=715.2u l=2u ng=9 ad=243.2p as=136.8p pd=1436.6u ps=718.6u
 
 * on-state copy of a dac switch, 9 units of w=8u
 xsw_rep rep_tail vddd rep_drain vss sg13_lv_nmos w=72u l=0.13u ng=18 ad=13.7p as=14.9p pd=78.8u ps=87.4u

@@ -28,20 +28,31 @@ xsw_b1 s_b1 trim1 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16
 xsw_b0 s_b0 trim0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * pmos output mirror on the trimmed sum
-* w=160u l=2u diode: about 0.15 V of overdrive at 210 uA, so outputs work into a 0.95 V base at -40 C
-xmp_sum sum sum vcc vcc sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166u ps=187u
+* l=4u halves the ratio's rise with vcc, because the outputs sit near 0.8 V while the diode's drain follows vcc
+* w=320u keeps about 0.15 V of overdrive at 210 uA, so outputs work into a 0.95 V base at -40 C
+xmp_sum sum sum vcc vcc sg13_lv_pmos w=320u l=4u ng=32 ad=60.8p as=66.8p pd=332u ps=374u
 * 0.2 mA into each stage_bias diode
-xmp_iref1 iref1 sum vcc vcc sg13_lv_pmos w=165u l=2u ng=16 ad=31.4p as=34.4p pd=171u ps=192u
-xmp_iref3 iref3 sum vcc vcc sg13_lv_pmos w=165u l=2u ng=16 ad=31.4p as=34.4p pd=171u ps=192u
+xmp_iref1 iref1 sum vcc vcc sg13_lv_pmos w=330u l=4u ng=32 ad=62.8p as=68.8p pd=342u ps=384u
+xmp_iref3 iref3 sum vcc vcc sg13_lv_pmos w=330u l=4u ng=32 ad=62.8p as=68.8p pd=342u ps=384u
 * 680 uA into the vbn reference, so 65 pF of gate settles to 0.1 code within one clock
-xmp_vbn vbn sum vcc vcc sg13_lv_pmos w=516u l=2u ng=64 ad=98.0p as=100p pd=540u ps=557u
+xmp_vbn vbn sum vcc vcc sg13_lv_pmos w=1032u l=4u ng=128 ad=196p as=200p pd=1080u ps=1114u
+
+* supply compensation
+* about 13 uA from vcc into the common output drain, taken from the pmos diode's share
+* it lowers the sum by 0.6%/100 mV and cancels most of the rise of the core and the pmos mirror
+xr_comp vcc drain_sum vss rppd w=0.5u l=140u
 
 * vbn reference, 12 dac units under an lv cascode
-* the dac drains sit at vcc - 0.03 V - Vbe and follow vcc, so the cascode gate is 0.57 of vcc rather than vbn
-* the reference drain then follows vcc by about half as much, which halves the tail's rise with vcc
-xmn_ref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=96 ad=182p as=185p pd=997u ps=1017u
+xmn_ref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=24 ad=182.4p as=182.4p pd=969u ps=969u
 xmn_casc vbn cascode_gate ref_drain vss sg13_lv_nmos w=120u l=0.5u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
-* rhigh divider, 1.4 Mohm in all: 1 uA from vcc, 0.28 V reference drain at slow_cold and 0.44 V at fast_cold
-xr_upper vcc cascode_gate vss rhigh w=0.5u l=220u
-xr_lower cascode_gate vss vss rhigh w=0.5u l=294u
+
+* cascode gate one matched vgs above a copy of the dac drain level
+* the dac drains sit at vb2 - Vbe - one switch drop and follow vcc 1:1, so the reference drain now does too
+* npn on vcc for vb2, an on switch and 3 dac units, about 150 uA as in a gain-stage unit
+xq_level vcc vcc level_e vss npn13G2 Nx=1
+xsw_level level_e vddd level vss sg13_lv_nmos w=24u l=0.13u ng=3 ad=4.56p as=6.96p pd=25.0u ps=41.6u
+xmn_level level vbn vss vss sg13_hv_nmos w=240u l=2u ng=6 ad=45.6p as=45.6p pd=242u ps=242u
+* 5 uA through a gate diode at the cascode's density
+xmp_gate cascode_gate sum vcc vcc sg13_lv_pmos w=8u l=4u ng=1 ad=1.36p as=1.36p pd=16.7u ps=16.7u
+xmn_gate cascode_gate cascode_gate level vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends trim_mirror
