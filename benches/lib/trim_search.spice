@@ -1,7 +1,7 @@
 * trim code that the calibration reaches at this corner and sample, then the bench runs there
 
 .control
-* five dc steps, msb first, with the dac code held at 0 as during the real search;
+* five dc steps, msb first, with the dac code held at 0 as in the logic until cal_done
 * a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
 alterparam trim_search = 1
 let trim_code = 0
