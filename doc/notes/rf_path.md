@@ -55,6 +55,8 @@ The static benches (sparam, noise, compression and cm_stability) hold the gain w
 
 The top-code hold of the logic needs no step of its own. With a replica current that rises with the trim, the last step of a search that has kept every bit reads at code 31 exactly what the hold reads, and a search that clears no bit ends at 31, as the logic does when the hold runs out. trim_at_end is 1 when the search ends at 0 or 31, and the row trim_at_end (at most 0, sparam bench, every corner) fails such a run, so that the RF rows are never judged silently at a range end.
 
+On the same cells, the search and the whole-circuit calibration bench (fast ramp, VDDD 1.2 V) ended at the same code: 15 at tt (cells of commit b0f9b04, `signoff sim` of noise and calibration on 2026-12-20) and 5 at fast_cold (the noise deck run by ngspice on the cells of the calibration run, with the replica and the vbn reference in 80 µm fingers, 2026-12-20). With the replica still in narrow fingers the search gave 3 at fast_cold, because the tail then sat about 2.8% under its design ratio to the replica.
+
 The benches apply VCC at its corner value from the start, which stands for a fast supply ramp. On a slow ramp the logic searches just above the trip of the supply monitor, and the tail then moves as VCC rises to the corner supply. The design review's DC searches at the trip voltage (scratch decks built from the replica bench, 2026-12-20) ended at 28 against 26 at slow_cold and at 6 against 3 at fast_cold, and the comparator offset (0.64 mV in the worst tt sample, up to 0.2 code) moves some samples by one more code. A part on a slow ramp can therefore run two or three codes away from the code of the static benches.
 
 ## Stability
