@@ -16,7 +16,9 @@ replica tracking of the tail dac, one vbn, gain stage as load
 
 * supplies
 vvga_src vcc_vga 0 {vdd}
-vbias_src vcc_bias 0 {vdd}
+* the bias supply ramps up in a short transient for every point, because a cold operating point
+* of the multi-device core failed or found a wrong state in some mismatch samples
+vbias_src vcc_bias 0 pwl(0 0 1u {vdd})
 vddd_src vddd 0 {vddd}
 
 * code and trim as static levels through 50 ohm
@@ -72,22 +74,28 @@ cw_vbn vbn 0 40f
 
 * replica and reference
 xsense vbn vb2 iref sense_rep sense_ref vcc_bias vddd 0 cal_sense
-iref_sink iref 0 {iref_target}
+* bench reference sink with about 50 mV of compliance
+bref iref 0 i = {iref_target} * (1 - exp(-max(v(iref), 0) / 0.01))
 
 .control
 set num_threads = 1
+save i(vvga_src) v(vcc_bias) v(sense_rep) v(sense_ref) v(vbn) v(xsense.rep_drain) v(xdac.main_d) v(xdac.steer_d)
++ v(xdac.d0) v(xdac.d1) v(xdac.d2) v(xdac.d3) v(xdac.d4) v(xdac.d5)
 let worst_ratio = 0
 let worst_tracking = 0
 let drain_min = 10
+let tail_low = 0
+let tail_high = 0
 let ok = 1
+
 foreach word 63 0
   alterparam code = $word
   reset
-  let tail = 0
-  op
-  let tail = -i(vvga_src)
-  let drop_rep = v(vcc_bias) - v(sense_rep)
-  let drop_ref = v(vcc_bias) - v(sense_ref)
+  tran 10n 4u
+  let end = length(time) - 1
+  let tail = -i(vvga_src)[end]
+  let drop_rep = v(vcc_bias)[end] - v(sense_rep)[end]
+  let drop_ref = v(vcc_bias)[end] - v(sense_ref)[end]
   if tail < 1m
     let ok = 0
   end
@@ -97,13 +105,15 @@ foreach word 63 0
   let replica = iref_target * drop_rep / drop_ref
   let ratio = (tail / (16 * replica) - 1) * 100
   let tracking = (tail * (1 - replica_shortfall) / (16 * replica) - 1) * 100
-  let lowest = v(xdac.main_d)
+  let lowest = v(xdac.main_d)[end]
   foreach node xdac.d0 xdac.d1 xdac.d2 xdac.d3 xdac.d4 xdac.d5 xdac.steer_d
-    if v($node) < lowest
-      let lowest = v($node)
+    if v($node)[end] < lowest
+      let lowest = v($node)[end]
     end
   end
-  echo "code $word: tail $&tail replica $&replica ratio $&ratio tracking $&tracking lowest drain $&lowest replica drain $&v(xsense.rep_drain) vbn $&v(vbn)"
+  let replica_drain = v(xsense.rep_drain)[end]
+  let vbn_level = v(vbn)[end]
+  echo "code $word: tail $&tail replica $&replica ratio $&ratio tracking $&tracking lowest drain $&lowest replica drain $&replica_drain vbn $&vbn_level"
   if abs(ratio) > abs(worst_ratio)
     let worst_ratio = ratio
   end
@@ -114,12 +124,34 @@ foreach word 63 0
     let drain_min = lowest
   end
 end
+
+* trim code that brings the tail to 16 times iref, between the tails at both ends of the range
+alterparam code = 63
+alterparam trim_word = 0
+reset
+tran 10n 4u
+let end = length(time) - 1
+let tail_low = -i(vvga_src)[end]
+alterparam trim_word = 31
+reset
+tran 10n 4u
+let end = length(time) - 1
+let tail_high = -i(vvga_src)[end]
+if tail_high - tail_low < 1m
+  let ok = 0
+end
+let trim_code_needed = 31 * (16 * iref_target - tail_low) / (tail_high - tail_low)
+let trim_factor_needed = (63.6 + trim_code_needed) / 77.56
+echo "tail at trim 0 $&tail_low, at trim 31 $&tail_high"
+
 if ok
+  echo "trim_code_needed = $&trim_code_needed"
+  echo "trim_factor_needed = $&trim_factor_needed"
   echo "tail_over_replica_pct = $&worst_ratio"
   echo "replica_tracking_pct = $&worst_tracking"
   echo "dac_drain_min_v = $&drain_min"
 else
-  echo "replica bench: an operating point failed, no figures"
+  echo "replica bench: a point gave no tail or no reference drop, no figures"
 end
 .endc
 .end

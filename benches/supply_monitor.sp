@@ -92,8 +92,10 @@ cw_ready ready 0 5f
 set num_threads = 1
 save v(vcc) v(ready) v(sense_rep) i(viptat_meter) i(viref1_meter) i(viref3_meter) i(vmain_meter) i(vsteer_meter)
 + i(vstage_meter) i(vmonitor_meter)
-* the kit's npn with self-heating stalls near the trip at slow_hot with reltol 1e-4, so this slow ramp runs at 1e-3
-option reltol=1e-3
+* the core's npn stalled the transient with a time step too small near the trip, at slow_hot with
+* reltol 1e-4 and in mismatch samples at both slow corners with ten newton iterations a time point,
+* so this slow ramp runs at reltol 1e-3 with up to 100 iterations a point and a 1 Tohm shunt on every node
+option reltol=1e-3 itl4=100 rshunt=1e12
 tran 10n $&t_stop 0 40n
 
 let core = i(viptat_meter)

@@ -5,14 +5,15 @@
 xmn_rep rep_drain vbn vss vss sg13_hv_nmos w=715.2u l=2u ng=9 ad=243.2p as=136.8p pd=1436.6u ps=718.6u
 
 * on-state copy of a dac switch, 9 units of w=8u
-xsw_rep rep_tail vddd rep_drain vss sg13_lv_nmos w=72u l=0.13u ng=18 ad=13.7p as=14.9p pd=78.8u ps=87.4u
+xsw_rep rep_tail vddd rep_drain vss sg13_lv_nmos w=72u l=0.13u ng=3 ad=13.7p as=24.5p pd=73.0u ps=146u
 
-* Nx=1 at 0.5 mA matches a gain-stage device's current density at the highest code
-xq_rep rep_collector vb2 rep_tail vss npn13G2 Nx=1
+* Nx=2 at 0.5 mA, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63
+* (Nx=1 ran at 1.8 times that density and left the replica drain 15 mV below the dac drains)
+xq_rep rep_collector vb2 rep_tail vss npn13G2 Nx=2
 
 * reference through a matched npn, so both resistors carry alpha times their emitter current
 * alpha is 0.996 at slow_hot, enough to skew the comparison by 0.4% without this
-xq_ref ref_collector vb2 iref vss npn13G2 Nx=1
+xq_ref ref_collector vb2 iref vss npn13G2 Nx=2
 
 * sense resistors, rppd w=7u l=16u (112 um2, about 600 ohm, 0.3 V at 0.5 mA)
 xr_rep vcc rep_collector vss rppd w=7u l=16u

@@ -9,7 +9,10 @@
 * supplies through their board resistance
 vddd_src vddd_s 0 pwl(0 0 {t_ramp} {vddd})
 rddd vddd_s vddd 0.1
-vcc_src vcc_s 0 pwl(0 0 {vcc_delay + 10n} 0 {vcc_delay + 10n + t_ramp} {vdd})
+vcc_src vcc_ramp 0 pwl(0 0 {vcc_delay + 10n} 0 {vcc_delay + 10n + t_ramp} {vdd})
+* vcc_offset is 0 V unless a bench drives it, as slow_ramp.sp does to hold vcc at the monitor's trip
+bvcc_offset vcc_s vcc_ramp v = v(vcc_offset)
+rvcc_offset vcc_offset 0 1meg
 vin_meter vcc_s vcc_in_s 0
 vvga_meter vcc_s vcc_vga_s 0
 vout_meter vcc_s vcc_out_s 0
