@@ -54,11 +54,11 @@ The bench runs every threshold from 0 to 31 and checks the exact length of each 
 
 ## Figures that need a finished calibration
 
-The calibration bench prints tail_error_pct, and the whole bench range_db, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. With the reference open (`signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0 --at iref_on=0 --at vddd=1.08`, 2026-12-20, commit f38d31b) the search ended at trim 0 with cal_done and cal_error high, and signoff reported the rows tail_calibration and replica_tracking as not measured.
+The calibration bench prints tail_error_pct, and the whole bench range_db, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. With the reference open (`signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0 --at iref_on=0 --at vddd=1.08`, 2026-12-20 at 23:46, calibration bench of commit f38d31b) the search ended at trim 0 with cal_done and cal_error high, and signoff reported the rows tail_calibration and replica_tracking as not measured.
 
 ## Gain word during the search
 
-The calibration bench takes the parameter gain_toggle. With gain_toggle = 1 the gain word alternates between 15 and 0 every 150 ns from the reset release until 8 µs, through the whole search, and the row's own run keeps the word at 15. `signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0 --at gain_toggle=1` and the same run without `--at` (2026-12-20, commit 1062a37 with the benches of this change) both ended at code 15 with cal_done high and cal_error low, at VDDD 1.08 and 1.32 V, with the same tail to five digits (7.7666 and 7.7929 mA). The word changes never reach the DAC before the calibration has finished.
+The calibration bench takes the parameter gain_toggle. With gain_toggle = 1 the gain word alternates between 15 and 0 every 150 ns from the reset release until 8 µs, through the whole search, and the row's own run keeps the word at 15. `signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0 --at gain_toggle=1` and the same run without `--at` (2026-12-20, circuits of commit b0f9b04, calibration bench of commit f38d31b) both ended at code 15 with cal_done high and cal_error low, at VDDD 1.08 and 1.32 V, with the same tail to five digits (7.7666 and 7.7929 mA). The word changes never reach the DAC before the calibration has finished.
 
 ## Problems met
 
