@@ -40,7 +40,7 @@ A normal calibration ends 52 clocks after the synchronised release (5.2 µs), an
 
 If comp has not read 1 after 64 clocks at trim 31 (no VCC, a missing iref, or a current that the trim cannot reach), cal_done and cal_error rise together 100 clocks after the rising edge of rst_n, with trim 31 and the code still 0. A system can then tell a range end from a dead logic supply. The hold goes on, because on a slow VCC ramp a die whose bias core is a few percent low can read above iref only some microseconds after the wait has ended. A later read of comp = 1 clears both flags and starts a normal search, which ends with cal_error low unless it gives 0 or 31 twice. The code stays 0 in the expired hold as well, because a read taken during a code kick could start a false search, which would then end in DONE at trim 31 and never retry. A normal start-up reads comp = 1 on the first read at trim 31, 3 clocks after the wait.
 
-The wait counts only while the synchronised bias_ready is high and starts again from zero whenever it is low. A fall of bias_ready during the top-code check or the search returns the logic to the wait with trim 16 and clears the repeat flag, and in the expired hold also cal_done and cal_error, so a search is never completed on a falling or interrupted supply. When bias_ready rises after the release, trim 31 is set 33 to 34 clocks later and a normal calibration ends 51 to 52 clocks after the rise. bias_ready is ignored once cal_done is high.
+The wait counts only while the synchronised bias_ready is high and starts again from zero whenever it is low. A fall of bias_ready during the top-code check or the search returns the logic to the wait with trim 16 and clears the repeat flag, and in the expired hold also cal_done and cal_error, so a search is never completed on a falling or interrupted supply. When bias_ready rises after the release, trim 31 is set 33 to 34 clocks later and a normal calibration ends 51 to 52 clocks after the rise. bias_ready is ignored once the calibration has finished, but not in the expired hold.
 
 The search assumes that the replica current has settled 32 clocks after bias_ready rises. A current that is still rising during the search ends above the right code without cal_error. With bias_ready high from the release, a linear rise over the first 10 µs ended at 16, 20 or 24 for thresholds 0 to 18, while rises over 0.5 and 1 µs from the end of the wait and over 2 µs starting 3 µs after the release ended at the right code. On a slow supply ramp the search runs close to the trip of the supply monitor, and the rise of the replica from there to the full supply is not corrected by the logic.
 
