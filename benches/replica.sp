@@ -8,6 +8,7 @@ replica tracking of the tail dac, one vbn, gain stage as load
 .param code = 63
 .param trim_word = 14
 .param iref_target = 0.5m
+.param vcc_level = {vdd}
 .csparam iref_target = {iref_target}
 * the replica is made 0.66% small on purpose; tracking is judged against that design ratio
 .param replica_shortfall = 0.0066
@@ -15,10 +16,10 @@ replica tracking of the tail dac, one vbn, gain stage as load
 .func bit(value, k) {floor(value / 2 ** k) - 2 * floor(value / 2 ** (k + 1))}
 
 * supplies
-vvga_src vcc_vga 0 {vdd}
+vvga_src vcc_vga 0 {vcc_level}
 * the bias supply ramps up in a short transient for every point, because a cold operating point
 * of the multi-device core failed or found a wrong state in some mismatch samples
-vbias_src vcc_bias 0 pwl(0 0 1u {vdd})
+vbias_src vcc_bias 0 pwl(0 0 1u {vcc_level})
 vddd_src vddd 0 {vddd}
 
 * code and trim as static levels through 50 ohm
@@ -86,6 +87,11 @@ let worst_tracking = 0
 let drain_min = 10
 let tail_low = 0
 let tail_high = 0
+let tail_120 = 0
+let tail_150 = 0
+let trim_code_needed = 0
+let trim_factor_needed = 0
+let tail_supply_pct = 0
 let ok = 1
 
 foreach word 63 0
@@ -144,9 +150,24 @@ let trim_code_needed = 31 * (16 * iref_target - tail_low) / (tail_high - tail_lo
 let trim_factor_needed = (63.6 + trim_code_needed) / 77.56
 echo "tail at trim 0 $&tail_low, at trim 31 $&tail_high"
 
+* tail against vcc at trim 14, from 1.2 to 1.5 V
+alterparam trim_word = 14
+alterparam vcc_level = 1.2
+reset
+tran 10n 4u
+let end = length(time) - 1
+let tail_120 = -i(vvga_src)[end]
+alterparam vcc_level = 1.5
+reset
+tran 10n 4u
+let end = length(time) - 1
+let tail_150 = -i(vvga_src)[end]
+let tail_supply_pct = (tail_150 / tail_120 - 1) * 100 / 3
+
 if ok
   echo "trim_code_needed = $&trim_code_needed"
   echo "trim_factor_needed = $&trim_factor_needed"
+  echo "tail_supply_pct = $&tail_supply_pct"
   echo "tail_over_replica_pct = $&worst_ratio"
   echo "replica_tracking_pct = $&worst_tracking"
   echo "dac_drain_min_v = $&drain_min"

@@ -3,7 +3,7 @@ supply monitor against the bias blocks on one slow vcc ramp
 .include $ROOT/circuits/input_stage.spice
 .include $ROOT/circuits/output_stage.spice
 
-.param trim_word = 31
+.param trim_word = 16
 .param code = 63
 .param t_start = 10u
 .param t_ramp = 50u
@@ -26,7 +26,7 @@ vmonitor_meter vcc vcc_monitor 0
 vddd_src vddd_s 0 {vddd}
 rddd vddd_s vddd 0.1
 
-* trim at 31 as during the wait, highest gain code
+* trim at 16, which the logic holds until bias_ready rises, and the highest gain code
 vtrim4 trim4_s 0 {vddd * bit(trim_word, 4)}
 vtrim3 trim3_s 0 {vddd * bit(trim_word, 3)}
 vtrim2 trim2_s 0 {vddd * bit(trim_word, 2)}
