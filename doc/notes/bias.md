@@ -2,15 +2,15 @@
 
 ## Design
 
-`bias_core` is a delta-Vbe core with npn13G2 devices at 1:8. Its current is VT·ln(8) over the difference of two resistors, a 1.22 kΩ rsil in the emitter of the degenerated device (Q2) and a short rhigh of about 70 Ω in the emitter of the diode (Q1). The rsil alone has +3100 ppm/K, short of the 1/T needed to hold VT·ln(8)/R flat, and the rhigh's −2300 ppm/K in the subtracted part lifts the net coefficient to about +3500 ppm/K. The core then stays within 1.1 to 2.5% from −40 to 105 C at every process corner, and the tail within 1.7%. The PMOS mirror diode sits over Q2, and the mirror output drives Q1, so no branch stacks a PMOS diode on an npn diode. The mirror devices have l = 6 µm, because the drains of the Q1 branch and of the output follow VCC while the diode's does not. The start-up branch senses the mirror current with a quarter-size PMOS against a 1 µA pull-down and, while that node is low, a small PMOS injects current into Q1's base.
+`bias_core` is a delta-Vbe core with npn13G2 devices at 1:8. Its current is VT·ln(8) over the difference of two resistors, a 1.21 kΩ rsil (159.2 squares) in the emitter of the degenerated device (Q2) and a short rhigh of about 70 Ω in the emitter of the diode (Q1). The rsil alone has +3100 ppm/K, short of the 1/T needed to hold VT·ln(8)/R flat, and the rhigh's −2300 ppm/K in the subtracted part lifts the net coefficient to about +3500 ppm/K. The kit draws each npn13G2 instance's emitter area with a 10% sigma whatever its Nx, so a single Q1 against a single Q2 spread the core current by about 7% (one sigma). Q1 is therefore 32 Nx = 1 devices and Q2 32 Nx = 8 devices, which brings the trim code needed to a sigma of about 1.1 to 1.3 codes. Self-heating is off on these 64 devices (about 0.01 K at 1.6 µA each), because their thermal nodes stalled transients at the supply monitor's trip. The PMOS mirror diode sits over Q2, and the mirror output drives Q1, so no branch stacks a PMOS diode on an npn diode. The mirror devices have l = 8 µm, because the drains of the Q1 branch and of the output follow VCC while the diode's does not. The start-up branch senses the mirror current with a quarter-size PMOS against a 1 µA pull-down and, while that node is low, a small PMOS injects current into Q1's base.
 
-`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.3 V), so the ratio does not move with VCC. The trimmed sum feeds a PMOS mirror that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units under an lv NMOS cascode. The DAC drains sit at VCC − 0.03 V − Vbe and follow VCC, so the cascode gate is taken from an rhigh divider at 0.57 of VCC (1.4 MΩ, 1 µA) rather than from vbn. The reference drain then sits at 0.28 to 0.44 V over the corners and follows VCC by about half, which halves the DAC's part of the tail's rise with VCC.
+`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.4 V). A 140-square rppd (about 74 kΩ) from VCC into the common output drain supplies about 13 µA of the sum, so the PMOS diode's share falls by about 0.6% for each 100 mV of VCC. This cancels most of the rise that the core and the PMOS mirror still have. The trimmed sum feeds a PMOS mirror (l = 4 µm) that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units under an lv NMOS cascode. The DAC drains sit at vb2 − Vbe − one switch drop and follow VCC 1:1, so the cascode gate is one matched Vgs above a copy of that level: an npn with its base on VCC, an on-state switch and 3 DAC units on vbn. The reference drain then tracks the DAC drains within about 15 mV, and the tail over the reference current moves by less than 0.05%/100 mV at every corner.
 
-`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each, about 0.43 pF of gate each). Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail. The fixed main and steering parts also pass through a switch pair gated by code5 and code_n5, exactly one of which is on, so every source sees one switch drop, as the replica does.
+`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each). Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail, and the fixed parts pass through one switch each with its gate on VDDD, as the replica's switch.
 
-`cal_sense` holds the replica: 9 DAC units with fingers of 9.934 µm instead of 10 µm (0.66% small), an always-on copy of the 9-unit switch and an npn13G2 (Nx = 1) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω).
+`cal_sense` holds the replica: 9 DAC units with fingers of 79.47 µm instead of the DAC's 80 µm (0.66% small), an always-on copy of the 9-unit switch and an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the PSP model's width effects made a replica of 10 µm fingers against a DAC of 40 µm fingers track at −1.4%.
 
-`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each.
+`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The base diodes (xqd2, xqd4) stay single Nx = 1 devices, because they must run at the stage devices' current density, so their 10% area draw still moves each stage current by about 10%.
 
 `comparator` is a resistively loaded preamplifier followed by a StrongARM latch on VDDD. The StrongARM's tail is a clocked device in series with a device gated by rst_n, so nothing is evaluated during reset. Identical inverters buffer both outputs into a NOR SR latch, which rst_n clears. When neither input can discharge its side, both outputs stay precharged and the latch holds its state. The preamplifier was added later to take the latch's mismatch out of the offset, and `comparator.md` describes it.
 
@@ -28,31 +28,49 @@ iptat is sourced by bias_core into trim_mirror. The iref pin is the emitter of t
 
 ## Results
 
-Schematic, trim 14, with the gain stage of `vga_stage` as the DAC load. fast_hot is the crossing of ff, 1.5 V, 105 C with every passive and HBT corner at bcs, which is not a signoff corner.
+Schematic, testbench `replica` (trim 14, the gain stage of `vga_stage` as the DAC load, every point a 4 µs transient from a bias supply ramped up in 1 µs), commit d5607cb, `signoff sim signoff/arrow_taper.toml replica -j 2` on 2026-12-21, which runs every row of the bench at its corners and samples.
 
-| Corner | Tail at trim 14 (mA) | Trim factor needed | Lowest DAC drain (V) | Tail over 16 × replica (%) | Tracking against the design ratio (%) | Start-up settle (µs) |
-|---|---|---|---|---|---|---|
-| tt | 7.93 | 1.015 | 0.542 | 0.93 | 0.27 | 0.37 |
-| slow_cold | 6.96 | 1.158 | 0.380 | 0.99 | 0.33 | 0.36 |
-| slow_hot | 6.89 | 1.169 | 0.470 | 0.88 | 0.22 | 0.48 |
-| fast_cold | 9.30 | 0.866 | 0.602 | 0.92 | 0.26 | 0.27 |
-| fast_hot | 9.28 | 0.868 | 0.714 | 0.89 | 0.23 | |
+| Corner | Trim code needed | Trim code, 8 samples | Tail change per 100 mV of VCC (%) | Lowest DAC drain (V) | Tracking against the design ratio (%) |
+|---|---|---|---|---|---|
+| tt | 15.06 | | 0.14 | 0.547 | 0.12 |
+| slow_cold | 25.32 | | 0.39 | 0.386 | 0.14 |
+| slow_hot | 26.07 | 23.72 to 28.19 (sigma 1.35) | 0.03 | 0.480 | 0.13 |
+| fast_cold | 4.26 | 2.19 to 6.10 (sigma 1.17) | 0.24 | 0.605 | 0.09 |
+| slow_cold at 1.18 V | | 23.63 to 28.77 (sigma 1.56) | | 0.281 | |
+| slow_hot at 1.18 V | | 24.25 to 28.70 (sigma 1.35) | | 0.395 | |
 
-The trim factor needed is 16 × iref × 1.0066 over the tail at trim 14, and the trim reaches 0.82 to 1.22, so the corners keep 5.6% of margin at the low end and 4.5% at the high end. The unit source's saturation voltage (PSP vdss) is 0.16 V at slow_cold, 0.18 V at tt and 0.21 V at slow_hot. The replica bench prints both the raw ratio (tail_over_replica_pct), which contains the intended 0.66%, and the ratio against the design value (replica_tracking_pct).
+The trim code needed is found from the tails at trim 0 and 31 (code 63), by linear interpolation to 16 × iref. The trim factor needed is (63.6 + code)/77.56 against the range of 0.820 to 1.220. Row trim_range_mismatch holds every sample two codes inside the range (lowest 2.19 at fast_cold, highest 28.19 at slow_hot). Rows trim_range_sigma and trim_range_trip hold the mean plus and minus three sigma inside 0 to 31: 0.26 at fast_cold, 29.6 at slow_hot, and 30.4 at slow_cold at 1.18 V, about the lowest sampled trip of the supply monitor (1.174 V at slow_hot). These margins are small. The corner spread alone is 21.8 codes of the 31, and the remaining sigma (about 1.2 codes) comes from the core's npn area draws, which 32 devices a side only bring down by a factor of four. The tail change is measured from 1.2 to 1.5 V at trim 14 and holds row tail_supply_sensitivity (at most 0.45%/100 mV).
 
-Supply and temperature sensitivity, from DC sweeps of the bias chain with its loads at trim 14 (VCC from 1.2 to 1.5 V at the corner temperature, and temperature from −40 to 105 C at the corner supply):
+The unit source's saturation voltage (PSP vdss) is 0.16 V at slow_cold, 0.18 V at tt and 0.21 V at slow_hot. The replica bench prints both the raw ratio (tail_over_replica_pct), which contains the intended 0.66%, and the ratio against the design value (replica_tracking_pct).
 
-| Corner | Core (%/100 mV) | Tail (%/100 mV) | Replica (%/100 mV) | stage_bias supply current (%/100 mV) | Core over temperature (%) | Tail over temperature (%) |
-|---|---|---|---|---|---|---|
-| tt | 0.45 | 0.99 | 1.07 | 2.40 | 1.2 | 0.9 |
-| slow_cold | 0.62 | 1.04 | 1.14 | 3.04 | 1.7 | 1.1 |
-| slow_hot | 0.37 | 0.46 | 0.53 | 1.84 | 1.7 | 1.1 |
-| fast_cold | 0.53 | 1.42 | 1.48 | 3.18 | 0.6 | 0.5 |
-| fast_hot | 0.34 | 0.82 | 0.87 | 1.98 | 0.6 | 0.5 |
+Start-up (testbench `startup`, commit f01aee4, `signoff sim signoff/arrow_taper.toml startup --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 2`) settles after the 100 ns ramp in 0.69, 0.67, 0.88 and 0.53 µs at tt, slow_cold, slow_hot and fast_cold, and at once after the 20 µs ramp. The larger core (64 npn devices, PMOS at l = 8 µm) is about twice as slow as the single-device core (0.27 to 0.48 µs).
 
-The temperature columns give the highest over the lowest value minus one. Before the changes below, the core rose 5.5% over temperature, and between 1.2 and 1.5 V the core rose 0.6 to 1.1%/100 mV, the tail 1.6 to 2.8%/100 mV and stage_bias 3.0 to 4.9%/100 mV.
+### Supply sensitivity
 
-Whole-circuit calibration (testbench `calibration`):
+The breakdown below was measured on the circuits of commit 79216c2, before the changes, with a DC sweep of VCC from 1.2 to 1.5 V of bias_core, trim_mirror (with 0 V meters added in the sum and vbn branches of a copy), tail_dac, cal_sense and vga_stage at trim 14, run with `ngspice -b` outside signoff on 2026-12-20. It is given in %/100 mV.
+
+| Corner | Core | NMOS trim ratio | PMOS mirror ratio | DAC over vbn reference | Tail |
+|---|---|---|---|---|---|
+| tt | 0.45 | 0.03 | 0.45 | 0.00 | 0.93 |
+| slow_cold | 0.62 | 0.03 | 0.62 | −0.26 | 1.01 |
+| slow_hot | 0.37 | 0.03 | 0.39 | −0.31 | 0.48 |
+| fast_cold | 0.53 | 0.02 | 0.50 | 0.24 | 1.31 |
+| fast_hot_low | 0.34 | 0.03 | 0.33 | −0.11 | 0.59 |
+
+The core and the PMOS mirror each gave about half of the rise, and the DAC term changed sign over the corners because the 0.57·VCC cascode gate held the reference drain near triode at the slow corners. The same sweep on the changed chain, before the last finger and centring changes, gave 0.26 to 0.46 for the core (l = 8 µm), 0.21 to 0.39 for the PMOS mirror (l = 4 µm) and 0.01 to 0.05 for the DAC over the tracking reference. The rppd from VCC into the trim mirror's output drain takes about 0.6%/100 mV off the sum. The replica bench's figures above are the result.
+
+### Slow supply ramp
+
+Testbench `slow_ramp` runs the whole circuit with the logic, with VCC driven through the harness's offset input: it rises with VDDD to 1.15 V, then at 30 mV/µs until bias_ready rises, stays there through the wait and the search, and rises at 0.3 V/µs to the corner supply once cal_done rises. The tail is averaged over the last 300 ns, 2 µs or more after VCC reaches the corner supply, and the figure is printed only for a calibration that ended with cal_done high and cal_error low. The search thus runs just above each run's own trip, sample by sample.
+
+| Circuit | Corner | Search at (V) | Final code | Tail error at 1.5 V (%) |
+|---|---|---|---|---|
+| commit e143669 (before the changes) | fast_cold | 1.207 | 6 | 4.38 |
+| commit f01aee4 | fast_cold | 1.217 | 4 | 0.42 |
+
+Both runs are `signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 0` on 2026-12-21. The first ran in a copy of commit e143669 with this testbench and harness added, and it misses row tail_calibration_slow_ramp (at most 4%) as the design review predicted. The second ran on the drawn and extracted rf_core and took 17 CPU minutes. The row was not run at tt, slow_cold and slow_hot here. At the slow corners VCC rises only from about 1.22 to 1.3 V after the search.
+
+Whole-circuit calibration (testbench `calibration`), on the circuits before the matching and supply changes and not run again here:
 
 | Corner | VDDD (V) | Final code | cal_error | Tail error (%) | Replica tracking (%) |
 |---|---|---|---|---|---|
@@ -61,9 +79,9 @@ Whole-circuit calibration (testbench `calibration`):
 | fast_hot | 1.08 | 4 | 0 | 0.60 | 0.04 |
 | fast_hot | 1.32 | 3 | 0 | 0.13 | 0.14 |
 
-A trim step settles on the tail current to 1.1% of the step 100 ns after the trim edge at tt, which is 0.011 code for a one-code step and 0.18 code for the 16-code MSB step. The MSB step is within 0.01 code after 150 ns.
+Before the PMOS trim mirror went to l = 4 µm, a trim step settled on the tail current to 1.1% of the step 100 ns after the trim edge at tt, which is 0.011 code for a one-code step and 0.18 code for the 16-code MSB step. The MSB step was within 0.01 code after 150 ns. The larger PMOS gates (four times the area on the sum node) have not been run in the calibration bench, whose row vbn_strobe_settling judges them.
 
-The bias blocks draw 2.4 mA from VCC at tt at trim 14, including the 0.5 mA replica and the 0.5 mA reference.
+The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA replica and the 0.5 mA reference, before the level copy of the vbn reference added about 0.17 mA.
 
 ## Design failures met
 
@@ -80,11 +98,20 @@ The bias blocks draw 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 | A 52 kΩ rppd from vbase to vss, meant as a falling correction current, made the core rise 20 to 34% over temperature | it takes its current from Q1, so Q1's share falls further at cold and delta-Vbe shrinks there | removed |
 | rppd instead of rhigh in Q1's emitter flattened temperature but left slow_cold over fast_cold at 1.44 | rppd's coefficient is close to zero, so it needs twice the subtracted fraction, which adds its own corner | rhigh, 1.39 at the same supply sensitivity |
 | Tail rose 1.6 to 2.8%/100 mV between 1.2 and 1.5 V | core PMOS at l = 2 µm (0.8%), trim outputs at VCC − Vsg against an input at iptat (0.3%), the PMOS trim mirror (0.5%) and DAC drains that follow VCC against a fixed reference drain (0.65%) | core PMOS at l = 6 µm, cascoded trim mirror, reference cascode gate from a divider of VCC, now 0.46 to 1.42%/100 mV |
+| The core current spread by about 7% (one sigma), more than the trim's 4.5% margin at slow_hot | single Q1 and Q2, each drawn with a 10% area sigma | Q1 32 × Nx = 1, Q2 32 × Nx = 8, rsil re-centred to 159.2 squares, trim code sigma now 1.2 to 1.6 codes |
+| Replica tracking went from 0.25% to −1.4% at fast_cold when the DAC was redrawn with wide fingers | the replica kept 10 µm fingers, and the PSP width effects differ | replica fingers follow the DAC's (79.47 µm against 80 µm) |
+| Replica drain 15 mV below the DAC drains | the replica npn (Nx = 1 at 0.5 mA) ran at 1.8 times a gain-stage device's density | replica and reference npn at Nx = 2, tracking 0.09 to 0.14% |
+| Tail rose 0.46 to 1.42%/100 mV, and on a slow ramp the search at the trip left 4.38% at fast_cold 1.5 V | core and PMOS mirror about 0.35 to 0.6%/100 mV each, and the 0.57·VCC cascode gate tracked the DAC drains only in part, with a sign that changed over the corners | core PMOS at l = 8 µm, trim PMOS at l = 4 µm, a compensating rppd into the trim output drain, and a cascode gate from a copy of the DAC drain level, now 0.03 to 0.39%/100 mV and 0.42% on the slow ramp |
+| A divider of 0.45 to 0.5 of VCC on the cascode gate flattened the tail at tt but made it fall 2.3%/100 mV at slow_cold | the reference drain ran into triode, where its current depends steeply on the drain | not used |
+| The core PMOS at l = 12 µm settled in 2.03 µs at slow_hot, over the 2 µs row | four times the gate capacitance on pgate | l = 8 µm, 0.88 µs |
+| The replica bench's operating points failed or found a wrong state in 2 to 5 of 16 mismatch samples with the multi-device core | the cold operating point from full supply, in ngspice, not the circuit (a transient from a supply ramp settles normally) | every point of the replica bench is a 4 µs transient from a bias supply ramp |
 
 ## Not met or not run
 
 The first comparator's input offset over 8 mismatch samples at tt was −0.8 to 6.9 mV (sigma 3.0 mV), about 3x the 2.7 mV that the calibration budget allows at 3 sigma. The latch NMOS pair turned out to dominate, and the preamplifier described in `comparator.md` brought the 8 samples within ±0.64 mV.
 
-The tail and replica still rise 0.46 to 1.42%/100 mV between 1.2 and 1.5 V, against an aim of 0.5%/100 mV. What remains is about 0.35 to 0.6%/100 mV from the core, where Q2's collector follows VCC and no cascode fits under 1.3 V at −40 C, about 0.5%/100 mV from the PMOS trim mirror, whose outputs at 0.8 to 0.9 V leave no room for a cascode at 1.2 V, and the half of the DAC's drain sensitivity that the divider does not track. stage_bias still rises 1.8 to 3.2%/100 mV.
+The trim range rows are met with little room. A sixth trim bit or a wider LSB would widen it, and the core's remaining sigma would need more than 32 devices a side.
 
-The supply_monitor testbench stopped at slow_hot with a time step too small in the core's Q1 (`xcore.xq1`) near the monitor's trip and release, with the old and the new core alike, and with step ceilings of 20 and 40 ns. It now runs its slow ramp at reltol 1e-3, which completes at every corner of CI (slow_hot trips at 1.228 V). At the fast_hot crossing it still stops at the release, which is on the pending list.
+stage_bias still rises with VCC, and its base diodes stay single devices, so each stage current keeps about 10% of area sigma.
+
+The slow_ramp row was run at fast_cold only, and the calibration and whole testbenches were not run on the changed bias chain here.
