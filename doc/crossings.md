@@ -155,8 +155,16 @@ supply_monitor, startup, replica, noise, cm_stability and calibration ran while 
 | cm_stability | Common-mode ringing, worst node | ≤ 0.1 | 0.00010 | |
 | cm_stability | Differential ringing, worst node | ≤ 0.1 | 9.4e-11 | |
 | comparator_offset | Offset, nominal (mV) | −2.7 to 2.7 | 0.0005 | |
+| sparam | Maximum-gain S21, lowest in band (dB) | ≥ 6 | 27.96 | |
+| sparam | Gain range at 60 GHz (dB) | ≥ 15 | 16.51 | |
+| sparam | RMS phase error, highest in band (deg) | ≤ 5 | 1.49 | |
+| sparam | S11, highest in band (dB) | ≤ −7 | −10.73 | |
+| sparam | S22, highest in band (dB) | ≤ −7 | −14.84 | |
+| sparam | Rollett K, lowest from 1 to 100 GHz | ≥ 1 | 12963 | |
+| sparam | Edwards-Sinsky mu, lowest | | 1.18 | |
+| sparam | Lowest DAC drain over the 16 words (V) | ≥ 0.26 | 0.523 | |
 | calibration | Final code, cal_done, cal_error at VDDD 1.08 V | | 4, 1, 0 | |
 | calibration | Tail error at VDDD 1.08 V (%) | ≤ 4 | 0.022 | |
 | calibration | Replica tracking at VDDD 1.08 V (%) | −0.5 to 0.5 | −0.001 | |
 
-The supply_monitor testbench now completes at fast_hot, with the rising ramp only and the integration settings of the supply monitor notes, so the monitor_supply_margin miss at fast_hot above is closed. The trim code needed at fast_hot_low (4.0) is close to fast_cold's (4.3), because the tail now moves little with VCC and temperature.
+Every row is met at fast_hot_low. The supply_monitor testbench now completes at fast_hot, with the rising ramp only and the integration settings of the supply monitor notes, so the monitor_supply_margin miss at fast_hot above is closed. The trim code needed at fast_hot_low (4.0) is close to fast_cold's (4.3), because the tail now moves little with VCC and temperature.

@@ -68,7 +68,7 @@ Testbench `slow_ramp` runs the whole circuit with the logic, with VCC driven thr
 | commit e143669 (before the changes) | fast_cold | 1.207 | 6 | 4.38 |
 | commit f01aee4 | fast_cold | 1.217 | 4 | 0.42 |
 
-Both runs are `signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 0` on 2026-12-21. The first ran in a copy of commit e143669 with this testbench and harness added, and it misses row tail_calibration_slow_ramp (at most 4%) as the design review predicted. The second ran on the drawn and extracted rf_core and took 17 CPU minutes. The row was not run at tt, slow_cold and slow_hot here. At the slow corners VCC rises only from about 1.22 to 1.3 V after the search.
+Both runs are `signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 0` on 2026-12-21. The first ran in a copy of commit e143669 with this testbench and harness added, and it misses row tail_calibration_slow_ramp (at most 4%). The second ran on the drawn and extracted rf_core and took 17 CPU minutes. The row was not run at tt, slow_cold and slow_hot here. At the slow corners VCC rises only from about 1.22 to 1.3 V after the search.
 
 Whole-circuit calibration (testbench `calibration`), on the circuits before the matching and supply changes and not run again here:
 
