@@ -22,7 +22,7 @@ The monitor draws 27 to 40 µA from VCC and loads iptat with gate capacitance on
 
 ## Results
 
-Schematic, testbench `supply_monitor` (VCC ramped from 0 to the corner supply over 50 µs, VDDD up throughout, trim 31, code 63, every bias block and its load on the same VCC), commit f01aee4, `signoff sim signoff/arrow_taper.toml supply_monitor --corner tt,slow_cold,slow_hot,fast_cold --samples 8 -j 2` on 2026-12-21.
+Schematic, testbench `supply_monitor` (VCC ramped from 0 to the corner supply over 50 µs, VDDD up throughout, code 63, every bias block and its load on the same VCC, trim 31 at that commit), commit f01aee4, `signoff sim signoff/arrow_taper.toml supply_monitor --corner tt,slow_cold,slow_hot,fast_cold --samples 8 -j 2` on 2026-12-21.
 
 | Corner | Trip (V) | Supply margin (mV) | Bias-ready margin (mV) | Monitor current (µA) | Trip over 8 samples (V) | Trip sigma (mV) |
 |---|---|---|---|---|---|---|
@@ -50,4 +50,4 @@ The bias-ready margin is the trip voltage minus the lowest VCC from which every 
 
 ## Testbench in CI
 
-The testbench ramps VCC up only and holds it, so it measures the trip, the supply margin and the bias-ready margin on the rising ramp and no release. The falling ramp stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. The hysteresis of 33 to 50 mV was measured with that earlier testbench. The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
+The testbench holds trim at 16, as the logic does until bias_ready rises. It ramps VCC up only and holds it, so it measures the trip, the supply margin and the bias-ready margin on the rising ramp and no release. The falling ramp stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. The hysteresis of 33 to 50 mV was measured with that earlier testbench. The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
