@@ -2,6 +2,7 @@ supply monitor against the bias blocks on one slow vcc ramp
 .include $ROOT/circuits/vga_stage.spice
 .include $ROOT/circuits/input_stage.spice
 .include $ROOT/circuits/output_stage.spice
+.include $ROOT/circuits/tail_dac.spice
 
 .param trim_word = 16
 .param code = 63
