@@ -17,8 +17,9 @@ rgain2 gain_s gain2 50
 rgain1 gain_s gain1 50
 rgain0 gain_s gain0 50
 
+* a normal calibration ends 6 us after the reset release, and the tail is read 0.5 us later
 * a late supply moves the whole sequence, so the stop time follows it
-.param t_stop = {9u + vcc_delay}
+.param t_stop = {8u + vcc_delay}
 .csparam t_stop = {t_stop}
 .csparam iref_target = {iref_target}
 * iref_on is swept with --at for the open-reference case, and signoff asks that the deck name it
@@ -29,7 +30,9 @@ rgain0 gain_s gain0 50
 set num_threads = 1
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_error) v(xdut.sense_rep) v(xdut.sense_ref)
 + v(vcc_bias) i(vvga_meter) i(viref_meter) v(xdut.vbn) v(clk)
-tran 1n $&t_stop
+option klu
+* steps of up to 10 ns between the clock edges
+tran 1n $&t_stop 0 10n
 
 * waveforms for the vbn settling at each strobe
 wrdata calibration_wave.txt v(clk) v(xdut.vbn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

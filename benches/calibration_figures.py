@@ -10,8 +10,8 @@ import numpy as np
 from figure_io import FigureError, read_table, run
 
 TRIM_BITS = 5
-# the logic lets every trim value settle two clocks, so the comparator decides on the second rising edge
-STROBE_EDGE = 2
+# the logic lets every trim value settle three clocks, so the comparator decides on the third rising edge
+STROBE_EDGE = 3
 # bits of one trim change cross within a few hundred ps of each other
 MERGE_SECONDS = 5e-9
 

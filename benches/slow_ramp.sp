@@ -18,7 +18,7 @@ vgain0 gain0 0 {vddd}
 .param slow_rate = 30k
 .param rise_rate = 300k
 .param t_settle = 2u
-.param t_stop = 12.5u
+.param t_stop = 13.2u
 .csparam t_stop = {t_stop}
 .csparam t_settle = {t_settle}
 .csparam rise_rate = {rise_rate}
@@ -35,7 +35,9 @@ bdrive vcc_offset 0 v = v(target) - v(vcc_ramp)
 .control
 set num_threads = 1
 save v(target) v(bias_ready) v(cal_done) v(cal_error) i(vvga_meter) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 2n $&t_stop
+option klu
+* steps of up to 10 ns between the clock edges
+tran 2n $&t_stop 0 10n
 
 let window = t_stop - 300n
 let final = t_stop - 10n

@@ -6,7 +6,7 @@ arrow_taper whole circuit, calibration then the 16 gain words and a 60 GHz tone
 * gain word counts up 0..15 from t_words, 200 ns a word, then wraps to 0
 * the code follows each word at the second rising clock edge, t_code later, and every
 * figure is read t_read after that, once the kick of the code change on vbn has gone
-.param t_words = 8u
+.param t_words = 7.6u
 .param t_word = 200n
 .param t_code = 150n
 .param t_read = 120n
@@ -46,6 +46,9 @@ vtone_low_off tone_3 0 sin(0 {-tone_emf} 60g {tone_low + tone_length} 0 0)
 set num_threads = 1
 save v(rfout) v(vcc_s) v(vddd_s) i(vin_meter) i(vvga_meter) i(vout_meter) i(vbias_meter) i(vddd_src)
 + v(cal_done) v(cal_error) v(trim4)
+* klu only, because a looser reltol damps the 60 GHz tone in the tanks and misreads the range
+option klu
+* steps of at most 1 ns, so that no tone window is stepped over
 tran 1n $&t_stop
 
 * the logic holds trim at 16 in reset; a vvp that failed to load leaves every output at 0,

@@ -49,9 +49,9 @@ module cal_sar (
   assign decided = comp_sample ? trim & ~mask : trim;
   assign at_end  = decided == 5'd0 || decided == 5'd31;
 
-  // vbn needs about 150 ns after a trim step, so the comparator decides two clocks
-  // after the change and comp_sample is used on the third
-  assign settled = settle == 2'd2;
+  // vbn needs about 250 ns after a trim step at slow_hot, so the comparator decides
+  // three clocks after the change and comp_sample is used on the fourth
+  assign settled = settle == 2'd3;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

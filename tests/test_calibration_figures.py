@@ -54,19 +54,19 @@ def run_script(folder):
 
 
 def test_known_settling_in_codes_and_millivolts():
-    # a 15-code step that settles with tau = 40 ns, strobed 150 ns later (second edge after 0.1 us)
+    # a 15-code step that settles with tau = 40 ns, strobed 250 ns later (third edge after 0.1 us)
     tau = 40e-9
     time, clock_wave, vbn, bits, _ = wave([(0.1e-6, 16), (0.5e-6, 31), (1.1e-6, 16)], tau, 1e-3)
     worst_mv, worst_codes = figures.strobe_settling(time, clock_wave, vbn, bits, LEVEL)
-    # change to 16 at 1.1 us: edges at 1.15 and 1.25 us, strobe at 1.25 us, 150 ns after the change
-    remaining = math.exp(-150e-9 / tau)
+    # change to 16 at 1.1 us: edges at 1.15, 1.25 and 1.35 us, strobe at 1.35 us, 250 ns after the change
+    remaining = math.exp(-250e-9 / tau)
     assert worst_codes == pytest.approx(15 * remaining, rel=0.05)
     assert worst_mv == pytest.approx(15 * remaining, rel=0.05)
 
 
 def test_larger_step_is_the_worst_in_either_order():
     # after the hold at 31, a 31-code and a 1-code step, then a 1-code and a 30-code step
-    remaining = math.exp(-150e-9 / 40e-9)
+    remaining = math.exp(-250e-9 / 40e-9)
     large_first = wave([(0.05e-6, 16), (0.1e-6, 31), (0.6e-6, 0), (1.1e-6, 1)], 40e-9, 1e-3)
     large_last = wave([(0.05e-6, 16), (0.1e-6, 31), (0.6e-6, 30), (1.1e-6, 0)], 40e-9, 1e-3)
     _, codes_first = figures.strobe_settling(*large_first[:4], LEVEL)
@@ -81,18 +81,18 @@ def test_changes_before_code_31_are_not_decisions():
     tau = 400e-9
     time, clock_wave, vbn, bits, _ = wave([(0.05e-6, 16), (1.0e-6, 31), (1.5e-6, 30)], tau, 1e-3)
     _, codes = figures.strobe_settling(time, clock_wave, vbn, bits, LEVEL)
-    at_strobe, at_end = math.exp(-150e-9 / tau), math.exp(-500e-9 / tau)
+    at_strobe, at_end = math.exp(-250e-9 / tau), math.exp(-500e-9 / tau)
     assert codes == pytest.approx(15 * (at_strobe - at_end) / (1 - at_end), rel=0.05)
 
 
 def test_whole_script_prints_both_figures(tmp_path):
-    # from 16 to 31 (15 codes) and back, 2 mV a code, strobed 150 ns after each change
-    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.1e-6, 31), (0.5e-6, 16)], 20e-9, 2e-3)
+    # from 16 to 31 (15 codes) and back, 2 mV a code, strobed 250 ns after each change
+    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.3e-6, 31), (0.7e-6, 16)], 50e-9, 2e-3)
     write(tmp_path, time, clock_wave, vbn, bits)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    remaining = math.exp(-150e-9 / 20e-9)
+    remaining = math.exp(-250e-9 / 50e-9)
     assert float(values["vbn_strobe_codes"]) == pytest.approx(15 * remaining, rel=0.05)
     assert float(values["vbn_strobe_mv"]) == pytest.approx(30 * remaining, rel=0.05)
 

@@ -43,7 +43,7 @@ MUTATIONS = {
     "search without the top-code gate": ("cal_sar.sv", "else if (comp_sample) begin", "else if (1'b1) begin"),
     "decision without a settling clock": ("cal_sar.sv", "if (!settled) settle <= settle + 2'd1;\n          else begin",
                                           "begin"),
-    "one settling clock": ("cal_sar.sv", "assign settled = settle == 2'd2;", "assign settled = settle == 2'd1;"),
+    "two settling clocks": ("cal_sar.sv", "assign settled = settle == 2'd3;", "assign settled = settle == 2'd2;"),
     "bias_ready ignored in the wait": ("cal_sar.sv", "else if (state != DONE && !bias_ok) begin",
                                        "else if ((state == ARM || state == SEARCH) && !bias_ok) begin"),
     "no restart on a falling bias_ready": ("cal_sar.sv", "else if (state != DONE && !bias_ok) begin",

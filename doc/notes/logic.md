@@ -26,27 +26,27 @@ The case table in the RTL is the only copy. `make logic` prints it by simulating
 
 ## Calibration
 
-The comparator evaluates on the rising edge and comp is read on the falling edge. vbn carries about 60 pF of gate and needs about 150 ns to settle within 0.01 code after the MSB step, so every trim change is followed by two clocks before the comparator decision that is used. Counted from the clock edge that releases the synchronised reset, with bias_ready already high, the sequence is:
+The comparator evaluates on the rising edge and comp is read on the falling edge. vbn carries about 60 pF of gate and the trim mirror's PMOS gate node about as much, and at slow_hot vbn is still 0.55 code away from its settled value 200 ns after the MSB step, so every trim change is followed by three clocks before the comparator decision that is used. Counted from the clock edge that releases the synchronised reset, with bias_ready already high, the sequence is:
 
 | Clocks | Step |
 |---|---|
 | 2 | bias_ready synchroniser, trim 16 |
 | 32 | wait while the synchronised bias_ready is high, trim 16 |
-| 3 to 64, or more | trim 31 until a read gives comp = 1 |
-| 15 | five SAR steps, MSB first: set the bit, let vbn settle for two clocks, clear the bit if comp = 1 |
-| 15 | the search again, only if its result was 0 or 31 |
+| 4 to 64, or more | trim 31 until a read gives comp = 1 |
+| 20 | five SAR steps, MSB first: set the bit, let vbn settle for three clocks, clear the bit if comp = 1 |
+| 20 | the search again, only if its result was 0 or 31 |
 
-A normal calibration ends 52 clocks after the synchronised release (5.2 µs), and one with a repeated search ends after 67. Counted from the rising edge of rst_n, the reset synchroniser adds two clocks (54 and 69). A second result of 0 or 31 raises cal_error together with cal_done. trim holds after cal_done until the next reset, and a gain word change has no effect on the calibration.
+A normal calibration ends 58 clocks after the synchronised release (5.8 µs), and one with a repeated search ends after 78. Counted from the rising edge of rst_n, the reset synchroniser adds two clocks (60 and 80). A second result of 0 or 31 raises cal_error together with cal_done. trim holds after cal_done until the next reset, and a gain word change has no effect on the calibration.
 
-If comp has not read 1 after 64 clocks at trim 31 (no VCC, a missing iref, or a current that the trim cannot reach), cal_done and cal_error rise together 100 clocks after the rising edge of rst_n, with trim 31 and the code still 0. A system can then tell a range end from a dead logic supply. The hold goes on, because on a slow VCC ramp a die whose bias core is a few percent low can read above iref only some microseconds after the wait has ended. A later read of comp = 1 clears both flags and starts a normal search, which ends with cal_error low unless it gives 0 or 31 twice. The code stays 0 in the expired hold as well, because a read taken during a code kick could start a false search, which would then end in DONE at trim 31 and never retry. A normal start-up reads comp = 1 on the first read at trim 31, 3 clocks after the wait.
+If comp has not read 1 after 64 clocks at trim 31 (no VCC, a missing iref, or a current that the trim cannot reach), cal_done and cal_error rise together 100 clocks after the rising edge of rst_n, with trim 31 and the code still 0. A system can then tell a range end from a dead logic supply. The hold goes on, because on a slow VCC ramp a die whose bias core is a few percent low can read above iref only some microseconds after the wait has ended. A later read of comp = 1 clears both flags and starts a normal search, which ends with cal_error low unless it gives 0 or 31 twice. The code stays 0 in the expired hold as well, because a read taken during a code kick could start a false search, which would then end in DONE at trim 31 and never retry. A normal start-up reads comp = 1 on the first read at trim 31, 4 clocks after the wait.
 
-The wait counts only while the synchronised bias_ready is high and starts again from zero whenever it is low. A fall of bias_ready during the top-code check or the search returns the logic to the wait with trim 16 and clears the repeat flag, and in the expired hold also cal_done and cal_error, so a search is never completed on a falling or interrupted supply. When bias_ready rises after the release, trim 31 is set 33 to 34 clocks later and a normal calibration ends 51 to 52 clocks after the rise. bias_ready is ignored once the calibration has finished, but not in the expired hold.
+The wait counts only while the synchronised bias_ready is high and starts again from zero whenever it is low. A fall of bias_ready during the top-code check or the search returns the logic to the wait with trim 16 and clears the repeat flag, and in the expired hold also cal_done and cal_error, so a search is never completed on a falling or interrupted supply. When bias_ready rises after the release, trim 31 is set 33 to 34 clocks later and a normal calibration ends 57 to 58 clocks after the rise. bias_ready is ignored once the calibration has finished, but not in the expired hold.
 
 The search assumes that the replica current has settled 32 clocks after bias_ready rises. A current that is still rising during the search ends above the right code without cal_error. With bias_ready high from the release, a linear rise over the first 10 µs ended at 16, 20 or 24 for thresholds 0 to 18, while rises over 0.5 and 1 µs from the end of the wait and over 2 µs starting 3 µs after the release ended at the right code. On a slow supply ramp the search runs close to the trip of the supply monitor, and the rise of the replica from there to the full supply is not corrected by the logic.
 
 ## Verification
 
-`python3 tools/logic_bench.py` compiles `tests/cases/logic/tb_logic.sv` with the RTL and prints `failures` and `reset_unknowns` in about 0.6 s. Its comparator model drives X from just after the falling edge until 5 ns after the rising edge, and gives X when trim changed less than 180 ns before the evaluation, so a decision after one settling clock shows up as an unknown trim. It also gives X when the code changed from 60 ns before the rising edge until the latch output is driven, which stands for the vbn kick of a code change. While bias_ready is low the model's replica current is 20% short.
+`python3 tools/logic_bench.py` compiles `tests/cases/logic/tb_logic.sv` with the RTL and prints `failures` and `reset_unknowns` in about 0.6 s. Its comparator model drives X from just after the falling edge until 5 ns after the rising edge, and gives X when trim changed less than 280 ns before the evaluation, so a decision after two settling clocks shows up as an unknown trim. It also gives X when the code changed from 60 ns before the rising edge until the latch output is driven, which stands for the vbn kick of a code change. While bias_ready is low the model's replica current is 20% short.
 
 The bench runs every threshold from 0 to 31 and checks the exact length of each run, a dead supply, a supply that comes up 5 µs after reset, a supply and a reference that come up only after the top-code hold has run out (the search must then run and end without cal_error), a bias_ready fall in the expired hold, gain word changes in the expired hold (the code must stay 0), the code held at 0 through a calibration at word 15, an open iref, a current that rises over 0.5 and 1 µs from just before the end of the wait, a single and a repeated end result, gain word changes during calibration and a reset in the middle of a search. For bias_ready it runs a supply that never becomes ready, a rise 2 µs after the release, a fall in the middle of a search with a rise 3 µs later, a fall during the repeated search, a fall after cal_done and a one-clock low pulse in the wait. Every output is checked for X and Z just after reset is asserted (before any clock edge) and after every clock edge from then on.
 
