@@ -94,10 +94,10 @@ First review
    * - DR-11
      - About 60 pF on vbn settles too slowly for one clock a decision.
      - minor
-     - The vbn reference runs at 680 µA. The MSB step was measured at 0.18 code from its final value
-       100 ns after the trim edge and 0.01 code after 150 ns, so every SAR step now waits two clocks and
-       the comparator evaluates 200 ns after each trim change.
-     - The logic bench's comparator model gives X when trim changed less than 180 ns before it evaluates.
+     - The vbn reference runs at 680 µA. Every SAR step first waited two clocks, and since the trim mirror's
+       PMOS mirror was lengthened for supply sensitivity (CR-2) it waits three (see CR-7 to CR-9), so the comparator
+       evaluates 300 ns after each trim change.
+     - The logic bench's comparator model gives X when trim changed less than 280 ns before it evaluates.
        Bench calibration prints vbn's distance from its settled value at each strobe, in codes, row
        vbn_strobe_settling (at most 0.1 code) at every corner and VDDD.
    * - DR-12
@@ -201,3 +201,181 @@ start-up figures equal those of the CI run of commit b2b4268 to three digits.
      - 1, 1
      - 18.9, 18.4
      - the error is taken against 16 times the nominal 0.5 mA, and cal_error flags the part
+
+Review of the corner and mismatch changes
+-----------------------------------------
+
+The changes for the calibrated corners, the HBT matching, the slow supply ramp, the gain word during the
+search and the drawn core were reviewed before they were built, from the specification and the changed
+plan alone. The review worked its cases with short block runs (replica and supply_monitor benches, an
+operating-point search over VCC, a DAC split into one device a finger).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-1
+     - A slow-ramp bench that holds VCC at 1.25 V is not the worst case. At fast_cold the monitor trips at
+       1.206 V, the search there ends at code 6 against code 3 at 1.5 V, and the tail ends 4.5% high.
+     - blocker
+     - The slow-ramp bench raises VCC slowly until bias_ready rises, holds it there through the wait and the
+       search, and only then raises it to the corner supply, so every run searches at its own trip.
+     - Row tail_calibration_slow_ramp (bench slow_ramp) at every corner. The bench fails the earlier bias
+       chain at fast_cold (code 6, 4.38%), as recorded in the bias notes.
+   * - CR-2
+     - A supply sensitivity of 0.7% per 100 mV does not close 4% with the other calibration errors, and the
+       main term is the DAC drains, which follow VCC while the vbn reference drain did not.
+     - major
+     - The vbn reference cascode gate sits one matched Vgs above a copy of the DAC drain level, the PMOS
+       mirrors are longer (l = 8 µm in the core, 4 µm in the trim mirror), and an rppd from VCC into the
+       trim sum cancels most of the remaining rise.
+     - Row tail_supply_sensitivity (bench replica, tail change per 100 mV from 1.2 to 1.5 V at a fixed trim,
+       within ±0.45%) at every corner. The sampled slow-ramp run is not built (pending, slow_ramp_mismatch).
+   * - CR-3
+     - The trim range does not hold the corners plus three sigma of a 2.9% core, and eight samples with two
+       codes of margin do not show it.
+     - major
+     - Q1 is 32 instances of Nx = 1 and Q2 32 of Nx = 8, which brings the computed sigma of the core current to about 1.2%.
+     - Rows trim_range_sigma (three sigma of the code needed, at slow_hot and fast_cold) and trim_range_trip
+       (the same at the monitor's lowest sampled trip, 1.18 V, at slow_cold and slow_hot), and
+       trim_range_mismatch (every sample two codes inside the range). The margin left is small (pending
+       rows name it where it is missed).
+   * - CR-4
+     - A bounded top-code hold that ends in DONE locks a good die into cal_error on a slow ramp.
+     - major
+     - When the bound runs out, cal_done and cal_error rise at trim 31, but the logic stays armed and a later
+       read of the replica above the reference clears both and runs a normal search.
+     - Logic bench scenarios: a supply and a reference that come up after the bound (search and end with
+       cal_error low), and none at all (trim 31, cal_done and cal_error high). Row logic_bench.
+   * - CR-5
+     - An extracted DAC with one device a 10 µm finger makes each calibration run about three times longer.
+     - major
+     - One 80 µm finger a unit source and switch fingers of up to 32 µm, 213 MOS devices in the extracted
+       core. The replica and the vbn reference follow the same finger width.
+     - The CPU time of every bench on the extracted core is recorded in the README.
+   * - CR-6
+     - An operating-point search in the RF benches could end at a range end without notice, and a slow ramp
+       ends two or three codes away from it.
+     - minor
+     - The search prints trim_at_end, and the RF path notes give the slow-ramp spread.
+     - Row trim_at_end (bench sparam) at every corner.
+
+The changes to the gain word, the DAC's fixed parts, stability and the figures that need a finished
+calibration were checked by the review and showed no fault.
+
+The bias chain that answered CR-2 left vbn 0.29 code (tt) and 0.55 code (slow_hot) from its settled value
+200 ns after a trim change, against the 0.1 code of row vbn_strobe_settling, because the trim mirror's PMOS
+gate node now carries four times the gate area. Two resizings of that mirror were tried first: l = 2 µm
+settled in time but raised the tail's supply sensitivity to 0.67% per 100 mV at slow_cold, and half the
+width at l = 4 µm still left 0.20 code at slow_hot. A third settling clock for each SAR step was
+reviewed in the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-7
+     - With four clocks a step, the repeated search and the run after a bias_ready rise are longer than the
+       notes stated.
+     - minor
+     - A normal calibration ends 60 clocks after the rising edge of rst_n, 80 with the repeated search, and
+       57 to 58 clocks after a late bias_ready rise.
+     - Logic bench, exact run lengths (row logic_bench).
+   * - CR-8
+     - The slow-ramp bench's fixed stop time no longer leaves the supply 2 µs to settle for a sample whose
+       monitor trips at 1.237 V, so it would print no figure.
+     - major
+     - The slow-ramp bench stops at 13.2 µs.
+     - Row tail_calibration_slow_ramp.
+   * - CR-9
+     - A logic bench that accepts a decision 200 ns after a trim change passes a design that uses the
+       second clock's comparator read.
+     - minor
+     - The bench's comparator model gives X for a decision less than 280 ns after a trim change, and a
+       mutation test reverts the RTL to two settling clocks.
+     - Row logic_bench and tests/test_logic.py.
+
+Corner and mismatch cases
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The RF benches ran at trim 14 at every corner, about 14% under the calibrated bias at slow_hot and 16%
+       over it at fast_cold.
+     - major
+     - Each static RF bench first runs the SAR's rule as five operating points on the sense nodes, with the
+       code at 0 as during calibration, prints trim_code and runs at that code.
+     - Benches sparam, noise, compression and cm_stability print trim_code at every corner and sample. Row
+       trim_at_end.
+   * - 2
+     - Single HBT instances set the bias core's ratio, the monitor's trip and the stage_bias mirrors, with
+       about 10% sigma each.
+     - major
+     - Bias core 32 + 32 instances, monitor stack and copy 16 each, Widlar 8 against 8, stage_bias references
+       and copies 4 each, resistors re-centred.
+     - Rows monitor_supply_margin_mismatch (8 samples at slow_hot and slow_cold), trim_range_mismatch,
+       trim_range_sigma and trim_range_trip.
+   * - 3
+     - At the top of the trim range the SAR waited in its hold for ever with cal_done and cal_error low.
+     - major
+     - The hold reports a range end after 64 clocks and stays armed (CR-4).
+     - Logic bench, row logic_bench.
+   * - 4
+     - On a millisecond VCC ramp the search ran at the monitor's trip, and the tail then rose up to about 4.1%.
+     - major
+     - Lower supply sensitivity of the bias chain (CR-2).
+     - Row tail_calibration_slow_ramp at every corner, row tail_supply_sensitivity.
+   * - 5
+     - A gain word change one clock before a decision kicked vbn on that decision and moved the final code.
+     - major
+     - The DAC code holds 0 until the calibration has finished.
+     - Bench calibration with ``--at gain_toggle=1`` ends at the same code and tail as without it (logic
+       notes). Logic bench scenarios with word changes during the search.
+   * - 6
+     - The fixed DAC parts swapped switches at each toggle of bit 5, so 4.3 mA could break before make.
+     - major
+     - Each fixed part passes through one switch held on from vddd.
+     - Bench whole prints tail_dip_pct, the largest dip of the tail at the 16 word changes. The dip that
+       remains comes from the bit switch pairs (see the RF path notes); it has no row.
+   * - 7
+     - Rollett K of about 6000 with S12 near −113 dB tested only the sign of its numerator.
+     - major
+     - The Edwards–Sinsky µ is computed on the same data, and cm_stability adds an antiphase base kick.
+     - Rows stability_mu and differential_ringing at every corner. One run with the VCC pins joined through an
+       on-chip rail (RF path notes).
+   * - 8
+     - whole.sp and calibration.sp printed range_db and tail_error_pct after a failed calibration.
+     - major
+     - The figures are printed only when cal_done is high and cal_error low.
+     - The open-iref run of the calibration bench reports the rows as not measured (logic notes).
+   * - 9
+     - The fast and hot crossing at low supply was not run, and the supply monitor bench stalled at fast_hot.
+     - major
+     - A fast_hot_low crossing (ff, bcs, 1.3 V, VDDD 1.08 V, 105 °C) was added. The monitor's new release
+       and its bench settings let the fast_hot run finish.
+     - Crossings page, fast_hot_low and fast_hot sections.
+   * - 10
+     - Stale text in the flow constraints, the README, the supply monitor notes, cal_sense and the pending
+       list.
+     - minor
+     - The comparator input delay is 40 ns against a decision of up to 34 ns at slow_hot, and each text was
+       corrected.
+     - Flow bench (rows flow_setup and flow_hold).
