@@ -1,6 +1,6 @@
 # arrow-taper
 
-arrow-taper is a 57 to 64 GHz variable-gain amplifier, delivered as hard IP on IHP SG13G2 for the per-element beam-tapering path of a phased-array transceiver. A 4-bit gain word selects 16 gain states on a 16/15 dB grid while the insertion phase stays within a few degrees RMS. The gain stage steers a constant tail current between two cross-coupled pairs, so the port impedances and the phase hold across states. At start-up the IP trims its own bias current against an external reference with a 5-bit successive-approximation search.
+arrow-taper is a 57 to 64 GHz variable-gain amplifier, delivered as hard IP on IHP SG13G2 for the per-element beam-tapering path of a phased-array transceiver. A 4-bit gain word selects 16 gain states on a 16/15 dB grid while the insertion phase stays within a few degrees RMS. The gain stage steers a constant tail current between two cross-coupled pairs, so the port impedances and the phase hold across states. At start-up the IP trims its own bias current against an external reference with a 5-bit successive-approximation search. The three-stage core is drawn, and every testbench simulates its extracted netlist.
 
 The RF core runs from 1.3 to 1.5 V and the comparator and logic from 1.08 to 1.32 V, from −40 to 105 °C.
 
@@ -17,7 +17,7 @@ The RF core runs from 1.3 to 1.5 V and the comparator and logic from 1.08 to 1.3
         bias_core (delta-Vbe, rsil)
 ```
 
-rf_core holds the three stages, the neutralization capacitors and the tail DAC, and is the cell to be drawn. The transformers, bias, calibration blocks and the kit buffers that drive the analog gates from the logic sit around it in `arrow_taper`. The logic is a separate digital block (`arrow_taper_logic`), which the whole-circuit testbenches run in Icarus through ngspice's d_cosim.
+rf_core holds the three stages, the neutralization capacitors and the tail DAC, and is the drawn cell (`layout/rf_core.py`). The transformers, bias, calibration blocks and the kit buffers that drive the analog gates from the logic sit around it in `arrow_taper`. The logic is a separate digital block (`arrow_taper_logic`), which the whole-circuit testbenches run in Icarus through ngspice's d_cosim.
 
 ## Results
 
@@ -88,9 +88,11 @@ Between `arrow_taper` and `arrow_taper_logic` run comp (comparator latch, 1 when
 
 The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
-The tail DAC has 144 units of 55.6 µA: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
+The tail DAC has 144 units of 55.6 µA, each one 80 µm finger of sg13_hv_nmos: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
-The bias core is a delta-Vbe core at 1:8 with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 and drives vbn through a 680 µA reference device whose drain sits near the DAC drains. The replica in cal_sense is 9 DAC units made 0.66% small, an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The logic waits until the supply monitor reports bias_ready for 32 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of three clocks each.
+The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
+
+The logic waits until the supply monitor reports bias_ready for 32 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of four clocks each, so the comparator decides 300 ns after each trim change. A normal calibration ends 60 clocks (6.0 µs) after reset is released. If the replica has not read above the reference 64 clocks into the hold, cal_done and cal_error rise at trim 31, and the logic stays armed, so a late supply or reference still gets a normal search. The DAC code is held at 0 until the calibration has finished, so gain word changes never kick vbn during a decision.
 
 Changes from the plan:
 
@@ -99,8 +101,10 @@ Changes from the plan:
 | The replica is 0.66% smaller than 1/16, not larger | the SAR ends at the highest code with the replica at or below iref, so only a small replica turns truncation into rounding |
 | The reference current passes through an npn matched to the replica's before it reaches iref, so the pin sits near vb2 − Vbe, not near VCC | both sense resistors then carry alpha times an emitter current, which removes up to 0.4% of error at slow_hot |
 | A supply monitor (bias_ready) gates the calibration, and the logic gains an input | reset released early in a VCC ramp otherwise lets the search run on a bias that gives about 82% of its current |
-| Each SAR step waits two clocks before the comparator evaluates | vbn carries about 60 pF, and the MSB step is still 0.18 code away 100 ns after the trim edge |
-| The fixed DAC parts pass through a switch pair gated by code5 and its complement | every source then sees one switch drop, as the replica does |
+| Each SAR step waits three clocks before the comparator evaluates | vbn carries about 60 pF and the trim mirror's PMOS gate node as much, and at slow_hot vbn is still 0.55 code away 200 ns after the MSB step |
+| The fixed DAC parts pass through one switch each, held on from VDDD | every source then sees one switch drop, as the replica does, and no word change swaps them |
+| The top-code hold is bounded at 64 clocks but stays armed, and the DAC code holds 0 until the calibration has finished | a system can tell a range end from a dead supply, and a code change kicks vbn by 12 to 31 mV for about 50 ns |
+| The vbn reference drain follows a copy of the DAC drain level, and the bias chain's PMOS mirrors are long with an rppd that cancels their rise with VCC | on a slow VCC ramp the search runs at the monitor's trip, and the tail must hold from there to the full supply |
 | Common-emitter stage currents of about 6.9 and 11.6 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
 | The noise testbench's source resistor is noiseless and the figure adds 4kT₀R | ngspice 45 reads a resistor's instance temperature 27 °C high, so the port cannot be held at 290 K that way |
 | The logic's timescale precision is 100 ps | d_cosim reports a time reversal, which voids the run, when ngspice backs up a step by more than one tick of the logic |
