@@ -27,7 +27,6 @@ save v(xdut.b1_p) v(xdut.b1_n) v(xdut.b2_p) v(xdut.b2_n) v(xdut.b3_p) v(xdut.b3_
 alterparam supply_step = 20m
 alterparam kick = 1
 reset
-option klu
 tran 0.2p 4n 0 0.5p
 
 * late against early peak slew of each common-mode voltage after the step and each

@@ -47,7 +47,6 @@ vtone9 tone8 0 sin(0 {emf(level9) - emf(level8)} 60g {9 * window} 0 0)
 .control
 set num_threads = 1
 save v(rfout)
-option klu
 tran 1p $&t_stop
 linearize v(rfout)
 wrdata compression_wave.txt v(rfout)

@@ -16,7 +16,6 @@ let drain_min = 10
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam word = $word
   reset
-  option klu
   op
   let drains = vector(10)
   let drains[0] = v(xdut.xcore.tail_main)
