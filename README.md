@@ -21,43 +21,50 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-Every figure below comes from the CI run of commit b2b4268 on 2026-12-20, whose circuits and testbenches this revision keeps (`bash .ci/run`, which runs `signoff run signoff/arrow_taper.toml`; its tables are `build/signoff/arrow_taper/spec/table.md` and `values.csv`). No layout is drawn yet, so the transistor rows are judged on the schematic, including the rows that the specification binds on the extracted core. The logic rows come from the RTL in Icarus and from the routed logic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the slow and fast supply ramps. The model row is not measured, because the model is not built yet.
+No single CI run covers this revision yet. The figures below come from these runs, each on the 8-core chip machine on 2026-12-21, and each names its commit:
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source |
+- R1, `bash .ci/run` in a clean clone of commit 9cb65f2, stopped after the sparam, noise, startup and part of the calibration testbenches had run. Its sparam bench and trim search are those of this revision, and its calibration bench differs only in that it ran before the trim search's settings changed, which the calibration bench does not use.
+- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
+- R3, `signoff run signoff/rf_core.toml` of commit f1cc2d0 (the drawn core alone).
+
+Every RF and whole-circuit figure is from the extracted core. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the fast and slow supply ramps.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 29.7 | 27.1 | 17.1 | 38.5 | schematic |
-| Gain control range at 60 GHz | at least 15 dB | 16.6 | 17 | 16.9 | 16.5 | schematic |
-| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.92 | 1.72 | 1.66 | 2.23 | schematic |
-| RMS phase error, 8 mismatch samples at tt | at most 5° | 1.21 to 3.09 |  |  |  | schematic |
-| S11, every word, 57 to 64 GHz | at most −7 dB | -14.4 | -13.5 | -12.6 | -12.6 | schematic |
-| S22, every word, 57 to 64 GHz | at most −7 dB | -17.3 | -16.9 | -15.8 | -15.9 | schematic |
-| Rollett K, every word, 1 to 100 GHz | above 1 | 6753 | 2523 | 11454 | 2075 | schematic |
-| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.62 | 4.54 | 6.58 | 3.1 | schematic |
-| Bias core settling after the supply ramp (slow, fast ramp) | at most 2 µs | 0, 0.372 | 0, 0.359 | 0, 0.482 | 0, 0.274 | schematic |
-| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.0828, 0.502 | 0.233, 0.56 | 0.361, 0.78 | 0.0786, 0.599 | schematic |
-| Tail error after calibration, 8 mismatch samples at tt | at most 4% | 0.175 to 1.48 |  |  |  | schematic |
-| Whole circuit, gain range from the transient, tt | at least 15 dB | 16.5 |  |  |  | schematic |
-| Whole circuit, gain range from the transient | at least 15 dB | 16.5 | 17 | 17.1 | 16.3 | schematic |
-| Power, highest over the 16 words, tt | at most 48 mW | 44.1 |  |  |  | schematic |
-| Logic testbench, failed checks | 0 | 0 |  |  |  | RTL |
-| Logic outputs unknown after reset | 0 | 0 |  |  |  | RTL |
-| Logic setup slack, slow and fast corners | at least 0 ns | 19.6 |  |  |  | routed logic |
-| Logic hold slack, slow and fast corners | at least 0 ns | 0.196 |  |  |  | routed logic |
-| Logic routing, DRC and antenna violations | 0 | 0 |  |  |  | routed logic |
-| Input 1-dB compression, highest gain (stretch) | at least −15 dBm | -29.4 | -28.8 | -19.8 | -38.5 | schematic |
+| Trim code of the trim search (trim_code) | | 15 | 25 | 26 | 4 | R1 |
+| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 25.8 | 24.2 | 13.9 | 36.7 | R1 |
+| Gain control range at 60 GHz | at least 15 dB | 17.0 | 17.6 | 17.4 | 16.7 | R1 |
+| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.82 | 1.86 | 1.83 | 1.90 | R1 |
+| RMS phase error, mismatch samples at tt | at most 5° | 1.66 to 2.38 (samples 2, 3, 5); samples 1, 4, 6, 7 have no operating point |  |  |  | R1 |
+| S11, every word, 57 to 64 GHz | at most −7 dB | −10.1 | −11.3 | −8.8 | −9.9 | R1 |
+| S22, every word, 57 to 64 GHz | at most −7 dB | −16.3 | −16.7 | −13.2 | −17.3 | R1 |
+| Rollett K, every word, 1 to 100 GHz | above 1 | 11700 | 3490 | 13100 | 2510 | R1 |
+| Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 | R1 |
+| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.27 | no operating point | 6.34 | 2.84 | R2 |
+| Bias core settling after the supply ramp (fast, slow ramp) | at most 2 µs | 0.70, 0 | 0.68, 0 | 0.88, 0 | 0.54, 0 | R1 |
+| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | @@FC | R1, R2 |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042 | 0.034 | 0.084, 0.084 | @@FCV | R1, R2 |
+| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | @@SRTT | @@SRSC | @@SRSH | @@SRFC | R2 |
+| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | @@WSC | @@WSH | @@WFC | R2 |
+| Power, highest over the 16 words, tt | at most 48 mW | 44.6 |  |  |  | R2 |
+| Common-mode and differential ringing, late over early peak slew | at most 0.1 | 0.00019, 1.2e-10 | no operating point | no operating point | 0.00031, 1.9e-10 | R2 |
+| Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 |  |  |  | RTL, R2 |
+| Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.83, 0.19 |  |  |  | routed logic, R2 |
+| Logic routing, DRC and antenna violations | 0 | 0 |  |  |  | routed logic, R2 |
+| rf_core DRC errors, LVS | 0, match | 0, match |  |  |  | R3 |
 
-The rows that the design review added are met at every corner in the same run.
+The rows of the design review and the bias chain, from R2 (replica, supply_monitor and startup at every corner and in their samples):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lowest DAC drain over the 16 words (dac_headroom) | at least 0.26 V | 0.380 V | slow_cold |
-| Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.380 V | slow_cold |
-| Tail over 16 times the replica, against the design ratio, after calibration | within ±0.5% | 0.277% | slow_cold, VDDD 1.32 V |
-| The same ratio in the replica testbench, worst code | within ±0.5% | 0.326% | slow_cold |
-| Comparator offset, 8 mismatch samples | within ±2.7 mV | 0.639 mV | tt sample 2 |
-| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00093 | fast_cold |
-| Supply monitor trip under 1.3 V | at least 0 mV | 72.5 mV | slow_hot |
-| vbn distance from its settled value at each strobe | at most 0.1 code | 0.028 code | slow_cold |
+| Tail over 16 times the replica, against the design ratio (replica_tracking_block) | within ±0.5% | 0.14% | slow_cold |
+| Tail change per 100 mV of VCC from 1.2 to 1.5 V at a fixed trim (tail_supply_sensitivity) | within ±0.45% | 0.39% | slow_cold |
+| Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.386 V | slow_cold |
+| Supply monitor trip under 1.3 V, 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 51 mV | slow_hot and slow_cold samples |
+| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.26 and 29.6 | fast_cold, slow_hot |
+| The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.4 | slow_cold |
+
+The rows that are not met are on the pending list with their figures. The stretch row input_p1db (−29 dBm on the schematic, because the gain is about 30 dB) was not rerun on the extracted core.
 
 ## Running
 
@@ -113,23 +120,31 @@ Design failures met while building each block are kept in `doc/notes/`, the revi
 
 ## Testbenches and CPU time
 
-The CPU time of one run at tt was measured with `/usr/bin/time` around `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, on the 8-core chip machine while other simulations shared it. Runs a sign-off is the number of simulations that `signoff run` makes of the bench.
+Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The CPU time of one run at tt was measured with `/usr/bin/time` around `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20 and 2026-12-21, while other simulations shared the 8-core machine, so the figures are upper bounds.
 
 | Testbench | What it runs | Figures | CPU a run (s) | Runs a sign-off |
 |---|---|---|---|---|
-| sparam | `.sp` from 1 to 100 GHz in all 16 words, trim 14 | s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, dac_drain_min_v | 44 | 12 |
-| noise | `.noise` at word 15, source noise at 290 K | nf_db | 4 | 4 |
-| compression | 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | p1db_in_dbm | 138 | 4 |
-| cm_stability | 20 mV supply step with a 2 ps edge | cm_ring_max | 31 | 4 |
+| sparam | trim search, then `.sp` from 1 to 100 GHz in all 16 words | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 118 | 12 |
+| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 48 | 4 |
+| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 158 (schematic) | 4 |
+| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 155 | 4 |
 | startup | bias chain on a fast and a slow supply ramp | settle_us | 27 | 4 |
-| replica | tail DAC and replica on one vbn, every code | replica_tracking_pct, dac_drain_min_v | 3 | 4 |
+| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 21 | 36 |
 | comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 45 | 8 |
-| supply_monitor | bias chain and monitor on a 50 µs supply ramp up and down | supply_margin_mv | 10 | 4 |
-| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 307 | 16 |
-| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw | 460 | 4 |
+| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 20 | 20 |
+| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 500 | 16 |
+| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 650 | 4 |
+| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply | tail_error_pct, search_vcc_v | about 900 | 4 |
 | logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | 2 | 1 |
 | flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 150 s of wall time on 2 cores | 1 |
+| core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 |
+
+From these figures a whole sign-off takes about 300 CPU minutes, twice the 150 that a 2-core machine can finish within CI's 120 minutes. The calibration, whole and slow_ramp testbenches take three quarters of it, and the extracted DAC and the 114 extra HBT instances of the bias chain doubled their cost. A whole `.ci/run` of this revision was not timed (see Open items).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model, the datasheet, the drawn core with its extracted-netlist configuration and the four planted faults are not built.
+`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built, and the slow-ramp testbench has no mismatch run.
+
+- The whole sign-off takes about 300 CPU minutes on the extracted core (see Testbenches and CPU time), so on a 2-core machine CI would not finish within its 120 minutes. A whole `.ci/run` of this revision has not been run. The runs that stand in for it are listed under Results.
+- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.7% at tt in `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-21, commit b50e8c3). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
+- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip). A sixth trim bit or a wider LSB would widen it.
