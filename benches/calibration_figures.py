@@ -25,9 +25,12 @@ def read_wave(path):
     time = table[:, 0]
     if not all(np.array_equal(table[:, column], time) for column in range(2, columns, 2)):
         raise FigureError(f"{path}: time columns differ")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise FigureError(f"{path}: time does not rise")
-    return time, table[:, 1], table[:, 3], table[:, 5::2]
+    # two steps closer than the printed digits read as one time; keep the later point
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5::2]
 
 
 def rising_edges(time, signal, level):

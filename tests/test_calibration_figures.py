@@ -97,6 +97,21 @@ def test_whole_script_prints_both_figures(tmp_path):
     assert float(values["vbn_strobe_mv"]) == pytest.approx(30 * remaining, rel=0.05)
 
 
+def test_repeated_time_reads_and_falling_time_fails(tmp_path):
+    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.3e-6, 31), (0.7e-6, 16)], 50e-9, 2e-3)
+    repeated = np.insert(time, 1000, time[1000])
+    insert = lambda values: np.insert(values, 1000, values[1000], axis=0)
+    write(tmp_path, repeated, insert(clock_wave), insert(vbn), insert(bits))
+    read_time, _, read_vbn, _ = figures.read_wave(tmp_path / "calibration_wave.txt")
+    assert len(read_time) == len(time)
+    assert np.all(np.diff(read_time) > 0)
+    falling = time.copy()
+    falling[1000] = falling[998]
+    write(tmp_path, falling, clock_wave, vbn, bits)
+    with pytest.raises(figures.FigureError):
+        figures.read_wave(tmp_path / "calibration_wave.txt")
+
+
 def test_no_search_fails(tmp_path):
     time, clock_wave, vbn, bits, _ = wave([(0.1e-6, 16)], 20e-9, 1e-3)
     write(tmp_path, time, clock_wave, vbn, bits)
