@@ -42,8 +42,8 @@ Every RF and whole-circuit figure is from the extracted core. The bias testbench
 | Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 | R1 |
 | Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.27 | no operating point | 6.34 | 2.84 | R2 |
 | Bias core settling after the supply ramp (fast, slow ramp) | at most 2 µs | 0.70, 0 | 0.68, 0 | 0.88, 0 | 0.54, 0 | R1 |
-| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | @@FC | R1, R2 |
-| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042 | 0.034 | 0.084, 0.084 | @@FCV | R1, R2 |
+| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | 0.402, 0.414 | R1, R2 |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042, 0.042 | 0.034, 0.034 | 0.084, 0.084 | 0.030, 0.030 | R1, R2 |
 | Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | @@SRTT | @@SRSC | @@SRSH | @@SRFC | R2 |
 | Whole circuit, gain range from the transient | at least 15 dB | 17.5 | @@WSC | @@WSH | @@WFC | R2 |
 | Power, highest over the 16 words, tt | at most 48 mW | 44.6 |  |  |  | R2 |
