@@ -145,6 +145,7 @@ From these figures a whole sign-off takes about 300 CPU minutes, twice the 150 t
 
 `signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built, and the slow-ramp testbench has no mismatch run.
 
+- On the extracted core, ngspice finds no operating point in some runs: the noise testbench at slow_cold, cm_stability at slow_cold and slow_hot, and sparam mismatch samples 1, 4, 6 and 7. Their rows (noise_figure, common_mode_ringing, differential_ringing, phase_rms_mismatch) are on the pending list with the figures of the runs that converged. klu with 1 Tohm node shunts helps the trim search of the noise and cm_stability testbenches but makes the sparam word operating points diverge, so only those two use it. The cause was not found.
 - The whole sign-off takes about 300 CPU minutes on the extracted core (see Testbenches and CPU time), so on a 2-core machine CI would not finish within its 120 minutes. A whole `.ci/run` of this revision has not been run. The runs that stand in for it are listed under Results.
 - The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.7% at tt in `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-21, commit b50e8c3). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip). A sixth trim bit or a wider LSB would widen it.
