@@ -24,7 +24,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 No single CI run covers this revision yet. The figures below come from these runs, each on the 8-core chip machine on 2026-12-21, and each names its commit:
 
 - R1, `bash .ci/run` in a clean clone of commit 9cb65f2, stopped after the sparam, noise, startup and part of the calibration testbenches had run. Its sparam bench and trim search are those of this revision, and its calibration bench differs only in that it ran before the trim search's settings changed, which the calibration bench does not use.
-- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
+- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability), b08eee3 (calibration samples 1 to 4 at tt) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
 - R3, `signoff run signoff/rf_core.toml` of commit f1cc2d0 (the drawn core alone).
 
 Every RF and whole-circuit figure is from the extracted core. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the fast and slow supply ramps.
@@ -43,6 +43,7 @@ Every RF and whole-circuit figure is from the extracted core. The bias testbench
 | Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.27 | no operating point | 6.34 | 2.84 | R2 |
 | Bias core settling after the supply ramp (fast, slow ramp) | at most 2 µs | 0.70, 0 | 0.68, 0 | 0.88, 0 | 0.54, 0 | R1 |
 | Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | 0.402, 0.414 | R1, R2 |
+| Tail error after calibration, mismatch samples at tt | at most 4% | 0.065 to 0.57 (samples 1 to 4; 5 to 8 not rerun) |  |  |  | R2 |
 | vbn distance from its settled value at each strobe | at most 0.1 code | 0.042, 0.042 | 0.034, 0.034 | 0.084, 0.084 | 0.030, 0.030 | R1, R2 |
 | Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | @@SRTT | @@SRSC | @@SRSH | @@SRFC | R2 |
 | Whole circuit, gain range from the transient | at least 15 dB | 17.5 | @@WSC | @@WSH | @@WFC | R2 |
