@@ -24,7 +24,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 No single CI run covers this revision yet. The figures below come from these runs, each on the 8-core chip machine on 2026-12-21, and each names its commit:
 
 - R1, `bash .ci/run` in a clean clone of commit 9cb65f2, stopped after the sparam, noise, startup and part of the calibration testbenches had run. Its sparam bench and trim search are those of this revision, and its calibration bench differs only in that it ran before the trim search's settings changed, which the calibration bench does not use.
-- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability), b08eee3 (calibration samples 1 to 4 at tt) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
+- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability), 087c8f2 (calibration samples 1 to 4 at tt) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
 - R3, `signoff run signoff/rf_core.toml` of commit f1cc2d0 (the drawn core alone).
 
 Every RF and whole-circuit figure is from the extracted core. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the fast and slow supply ramps.
