@@ -45,8 +45,8 @@ Every RF and whole-circuit figure is from the extracted core. The bias testbench
 | Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | 0.402, 0.414 | R1, R2 |
 | Tail error after calibration, mismatch samples at tt | at most 4% | 0.065 to 0.57 (samples 1 to 4; 5 to 8 not rerun) |  |  |  | R2 |
 | vbn distance from its settled value at each strobe | at most 0.1 code | 0.042, 0.042 | 0.034, 0.034 | 0.084, 0.084 | 0.030, 0.030 | R1, R2 |
-| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | @@SRTT | @@SRSC | @@SRSH | @@SRFC | R2 |
-| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | @@WSC | @@WSH | @@WFC | R2 |
+| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | not finished | not finished | 0.049 | not finished (0.42 at commit f01aee4) | R2 |
+| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | not finished | 18.0 | not finished | R2 |
 | Power, highest over the 16 words, tt | at most 48 mW | 44.6 |  |  |  | R2 |
 | Common-mode and differential ringing, late over early peak slew | at most 0.1 | 0.00019, 1.2e-10 | no operating point | no operating point | 0.00031, 1.9e-10 | R2 |
 | Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 |  |  |  | RTL, R2 |
@@ -65,7 +65,7 @@ The rows of the design review and the bias chain, from R2 (replica, supply_monit
 | Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.26 and 29.6 | fast_cold, slow_hot |
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.4 | slow_cold |
 
-The rows that are not met are on the pending list with their figures. The stretch row input_p1db (−29 dBm on the schematic, because the gain is about 30 dB) was not rerun on the extracted core.
+The rows that are not met are on the pending list with their figures. The cells marked not finished belong to R2 runs that had not ended when this page was written. The stretch row input_p1db (−29 dBm on the schematic, because the gain is about 30 dB) was not rerun on the extracted core.
 
 ## Running
 
