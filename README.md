@@ -65,7 +65,7 @@ The rows of the design review and the bias chain, from R2 (replica, supply_monit
 | Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.26 and 29.6 | fast_cold, slow_hot |
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.4 | slow_cold |
 
-The rows that are not met are on the pending list with their figures. The cells marked not finished belong to R2 runs that had not ended when this page was written. The stretch row input_p1db (−29 dBm on the schematic, because the gain is about 30 dB) was not rerun on the extracted core.
+The rows that are not met are on the pending list with their figures. The cells marked not finished belong to R2 runs that had not ended when this page was written. The stretch row input_p1db is missed: −25.8 dBm at slow_cold and −16.5 dBm at slow_hot on the extracted core (R2, commit cf10d1c), against −15 dBm, because the gain is 14 to 37 dB; tt and fast_cold were not rerun.
 
 ## Running
 
