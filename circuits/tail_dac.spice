@@ -1,37 +1,38 @@
 .subckt tail_dac tail_main tail_steer code5 code4 code3 code2 code1 code0
 + code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd vss
 
-* unit source: sg13_hv_nmos w=80u l=2u, one finger, at 55.6 uA, vdsat 0.16 to 0.21 V
-* unit switch: sg13_lv_nmos w=8u l=0.13u, about 15 mV at VDDD 1.08 V, in fingers of up to 32 um
+* unit source: sg13_hv_nmos w=80u l=2u at 55.6 uA, vdsat 0.16 to 0.21 V, drawn in fingers of 320 um
+* (four units) and 80 um for the odd remainder (one of main, bit 1, bit 0)
+* unit switch: sg13_lv_nmos w=8u l=0.13u, about 15 mV at VDDD 1.08 V, in fingers of up to 128 um
 * every bit is one wide device, so its mismatch draw scales with its own area
 
 * fixed main part, 77 units
 * its switch is held on from vddd, so it never toggles with the code and still gives the one switch drop
 * that every other source and the replica see
-xmain main_d vbn vss vss sg13_hv_nmos w=6160u l=2u ng=77 ad=2094p as=1170p pd=12372u ps=6189.3u
-xmain_on tail_main vddd main_d vss sg13_lv_nmos w=616u l=0.13u ng=22 ad=117p as=125.4p pd=624.36u ps=680.96u
+xmain main_d vbn vss vss sg13_hv_nmos w=6160u l=2u ng=20 ad=2094.4p as=1170.4p pd=12333.6u ps=6167.6u
+xmain_on tail_main vddd main_d vss sg13_lv_nmos w=616u l=0.13u ng=5 ad=135.52p as=135.52p pd=741.4u ps=741.4u
 
 * fixed steering part, 4 units
 xsteer steer_d vbn vss vss sg13_hv_nmos w=320u l=2u ng=4 ad=108.8p as=60.8p pd=642.72u ps=321.52u
 xsteer_on tail_steer vddd steer_d vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 
 * bit 5, 32 units
-xsrc5 d5 vbn vss vss sg13_hv_nmos w=2560u l=2u ng=32 ad=870.4p as=486.4p pd=5141.8u ps=2572.2u
-xon5 tail_main code5 d5 vss sg13_lv_nmos w=256u l=0.13u ng=8 ad=48.64p as=58.24p pd=259.04u ps=323.64u
-xoff5 tail_steer code_n5 d5 vss sg13_lv_nmos w=256u l=0.13u ng=8 ad=48.64p as=58.24p pd=259.04u ps=323.64u
+xsrc5 d5 vbn vss vss sg13_hv_nmos w=2560u l=2u ng=8 ad=870.4p as=486.4p pd=5125.44u ps=2563.04u
+xon5 tail_main code5 d5 vss sg13_lv_nmos w=256u l=0.13u ng=2 ad=48.64p as=87.04p pd=256.76u ps=513.36u
+xoff5 tail_steer code_n5 d5 vss sg13_lv_nmos w=256u l=0.13u ng=2 ad=48.64p as=87.04p pd=256.76u ps=513.36u
 
 * bit 4, 16 units
-xsrc4 d4 vbn vss vss sg13_hv_nmos w=1280u l=2u ng=16 ad=435.2p as=243.2p pd=2570.9u ps=1286.1u
-xon4 tail_main code4 d4 vss sg13_lv_nmos w=128u l=0.13u ng=4 ad=24.32p as=33.92p pd=129.52u ps=194.12u
-xoff4 tail_steer code_n4 d4 vss sg13_lv_nmos w=128u l=0.13u ng=4 ad=24.32p as=33.92p pd=129.52u ps=194.12u
+xsrc4 d4 vbn vss vss sg13_hv_nmos w=1280u l=2u ng=4 ad=435.2p as=243.2p pd=2562.72u ps=1281.52u
+xon4 tail_main code4 d4 vss sg13_lv_nmos w=128u l=0.13u ng=1 ad=43.52p as=43.52p pd=256.68u ps=256.68u
+xoff4 tail_steer code_n4 d4 vss sg13_lv_nmos w=128u l=0.13u ng=1 ad=43.52p as=43.52p pd=256.68u ps=256.68u
 
 * bit 3, 8 units
-xsrc3 d3 vbn vss vss sg13_hv_nmos w=640u l=2u ng=8 ad=217.6p as=121.6p pd=1285.4u ps=643.04u
-xon3 tail_main code3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
-xoff3 tail_steer code_n3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
+xsrc3 d3 vbn vss vss sg13_hv_nmos w=640u l=2u ng=2 ad=217.6p as=121.6p pd=1281.36u ps=640.76u
+xon3 tail_main code3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=1 ad=21.76p as=21.76p pd=128.68u ps=128.68u
+xoff3 tail_steer code_n3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=1 ad=21.76p as=21.76p pd=128.68u ps=128.68u
 
 * bit 2, 4 units
-xsrc2 d2 vbn vss vss sg13_hv_nmos w=320u l=2u ng=4 ad=108.8p as=60.8p pd=642.72u ps=321.52u
+xsrc2 d2 vbn vss vss sg13_hv_nmos w=320u l=2u ng=1 ad=108.8p as=60.8p pd=640.68u ps=320.38u
 xon2 tail_main code2 d2 vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xoff2 tail_steer code_n2 d2 vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 

@@ -35,25 +35,35 @@ QUAD_DEVICES = {
 }
 INPUT_ORDER = "pnnppn"
 
-# tail dac: one 80 um hv finger a unit, two units to a cell with a shared source and their own
-# drains, so any two groups can sit side by side
+# tail dac: the wide row holds 320 um hv fingers of four units, the narrow row above it 80 um fingers
+# for the odd remainder; two fingers to a cell with a shared source and their own drains, so any two
+# groups can sit side by side
 UNIT_FINGER = 80.0
-DAC_ROWS = 3
-UNITS_PER_ROW = 48
+DAC_ROWS = [
+    (320.0, [3, 4, 5, 4, 3], {"main_d": 19, "d5": 8, "d4": 4, "d3": 2, "d2": 1}),
+    (80.0, [3, 3], {"main_d": 1, "steer_d": 4, "d1": 2, "d0": 1}),
+]
 CELL_PITCH = 5.56
-CELL_GROUPS = [4, 6, 6, 6, 4]
 TIE_WIDTH = 0.78
 GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0"]
 GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1}
 
-# switches: name, gate, source, drain, width, fingers; two columns of seven
-SWITCHES = [
-    ("xmain_on", "vddd", "main_d", "tail_main", 616, 22),
-    ("xsteer_on", "vddd", "steer_d", "tail_steer", 32, 1),
+# switches: gate, source, drain, width, fingers; the on and off switches of a bit share a slot and
+# its source track
+SWITCH_FINGER = 128
+
+
+def switch(gate, source, drain, width):
+    return gate, source, drain, width, -(-width // SWITCH_FINGER)
+
+
+SWITCH_SLOTS = [
+    [switch("vddd", "main_d", "tail_main", 616)],
+    [switch("vddd", "steer_d", "tail_steer", 32)],
 ] + [
-    (f"x{side}{bit}", f"code{'' if side == 'on' else '_n'}{bit}", f"d{bit}",
-     "tail_main" if side == "on" else "tail_steer", 8 * 2**bit, max(1, 2**bit // 4))
-    for bit in range(5, -1, -1) for side in ("on", "off")
+    [switch(f"code{bit}", f"d{bit}", "tail_main", 8 * 2**bit),
+     switch(f"code_n{bit}", f"d{bit}", "tail_steer", 8 * 2**bit)]
+    for bit in range(5, -1, -1)
 ]
 
 layout = db.Layout()
@@ -205,72 +215,88 @@ def strip_via(x, y):
     via("Metal1", "Metal2", x + 0.08, y, 1, 2, 0.025, 0.05)
 
 
-def dac_slots():
-    """Group of every unit over DAC_ROWS x UNITS_PER_ROW, point-symmetric about the array centre.
-    main and the one-unit bit 0 are the only odd groups, so they share the central pair."""
-    columns = UNITS_PER_ROW
-    cells = [(row, column) for row in range(DAC_ROWS) for column in range(columns)]
-    centre = ((DAC_ROWS - 1) / 2, (columns - 1) / 2)
-
-    def mirror(cell):
-        return DAC_ROWS - 1 - cell[0], columns - 1 - cell[1]
-
-    half = sorted((cell for cell in cells if cell < mirror(cell)),
-                  key=lambda cell: ((cell[0] - centre[0]) * 15) ** 2 + (cell[1] - centre[1]) ** 2)
-    assignment = {half[0]: "d0", mirror(half[0]): "main_d"}
-    pairs = {group: units // 2 for group, units in GROUP_UNITS.items()}
-    given = {group: 0 for group in GROUPS}
+def row_slots(fingers):
+    """Group of every finger in a row, point-symmetric about the row centre. The two odd groups share
+    the central pair, and the other pairs go out from the centre, each to the group furthest behind."""
+    count = sum(fingers.values())
+    half = list(range(count // 2 - 1, -1, -1))
+    odd = sorted((group for group, number in fingers.items() if number % 2), key=fingers.get)
+    assert len(odd) == 2, odd
+    slots = [None] * count
+    slots[half[0]], slots[count - 1 - half[0]] = odd
+    pairs = {group: number // 2 for group, number in fingers.items()}
+    given = {group: 0 for group in fingers}
     total = sum(pairs.values())
-    for step, cell in enumerate(half[1:], start=1):
-        group = max(GROUPS, key=lambda name: pairs[name] * step / total - given[name])
+    for step, slot in enumerate(half[1:], start=1):
+        group = max(fingers, key=lambda name: pairs[name] * step / total - given[name])
         given[group] += 1
-        assignment[cell] = assignment[mirror(cell)] = group
-    for group in GROUPS:
-        assert sum(1 for value in assignment.values() if value == group) == GROUP_UNITS[group], group
-    return [[assignment[(row, column)] for column in range(columns)] for row in range(DAC_ROWS)]
+        slots[slot] = slots[count - 1 - slot] = group
+    for group, number in fingers.items():
+        assert slots.count(group) == number, group
+    return slots
 
 
-ROW_PITCH = UNIT_FINGER + 5.0
-TRACK_Y = {group: 6 + 9.5 * index for index, group in enumerate(GROUPS)}
-
-
-def dac(x0, y0):
-    """Unit cells in rows with a dummy cell at each end and tap columns between cell groups."""
-    pitch = 2.38
+def row_cells(x0, groups):
+    """Cell and tap column positions of a dac row, a tap column at each end and between groups."""
     tie_gap = 0.6
     cells, ties = [], [x0]
     x = x0 + TIE_WIDTH + tie_gap
-    for count in CELL_GROUPS:
+    for count in groups:
         for _ in range(count):
             cells.append(x)
             x += CELL_PITCH
         x += 5.06 - CELL_PITCH + tie_gap
         ties.append(x)
         x += TIE_WIDTH + tie_gap
-    width = ties[-1] + TIE_WIDTH - x0
-    vss_x, vbn_x = x0 - 6, x0 - 3
-    bus_x = {group: x0 + width + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
-    slots = dac_slots()
+    return cells, ties
 
-    for row, units in enumerate(slots):
-        ry = y0 + row * ROW_PITCH
-        top_y = ry + UNIT_FINGER
+
+def group_tracks(finger, groups):
+    """Drain track of every group in the row, then vss tracks every 80 um, so no point of a source
+    strip is more than 40 um of metal1 from a contact to vss."""
+    drains = {group: 6 + 9.5 * index for index, group in enumerate(groups)}
+    sources = [UNIT_FINGER * step - 1.5 for step in range(1, round(finger / UNIT_FINGER) + 1)]
+    return drains, sources
+
+
+def dac(x0, y0):
+    """Dac rows bottom up, each with a dummy cell at either end and tap columns between cell groups."""
+    pitch = 2.38
+    vss_x, vbn_x = x0 - 6, x0 - 3
+    for group in GROUPS:
+        units = sum(finger / UNIT_FINGER * fingers.get(group, 0) for finger, _, fingers in DAC_ROWS)
+        assert units == GROUP_UNITS[group], group
+    widths = []
+    for _, groups, _ in DAC_ROWS:
+        _, ties = row_cells(x0, groups)
+        widths.append(ties[-1] + TIE_WIDTH - x0)
+    bus_x = {group: x0 + max(widths) + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
+
+    ry = y0
+    for (finger, groups, fingers), width in zip(DAC_ROWS, widths):
+        cells, ties = row_cells(x0, groups)
+        units = row_slots(fingers)
+        assert len(units) == 2 * (len(cells) - 2)
+        drain_y, source_y = group_tracks(finger, fingers)
+        top_y = ry + finger
         shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, top_y + 1.3)
         drains = ["vss", "vss"] + units + ["vss", "vss"]
         gates = []
         for index, cx in enumerate(cells):
-            place("nmosHV", {"w": f"{2 * UNIT_FINGER:g}u", "l": "2u", "ng": 2}, cx, ry)
+            place("nmosHV", {"w": f"{2 * finger:g}u", "l": "2u", "ng": 2}, cx, ry)
 
             # shared source down to the rail, each drain to its group's track
             source_x = cx + 0.07 + pitch
             shape("Metal1", source_x, ry, source_x + 0.16, ry - 2.0)
+            for height in source_y:
+                strip_via(source_x, ry + height)
             for side, strip in enumerate((0, 2)):
                 sx = cx + 0.07 + strip * pitch
                 net = drains[2 * index + side]
                 if net == "vss":
                     shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
                 else:
-                    strip_via(sx, ry + TRACK_Y[net])
+                    strip_via(sx, ry + drain_y[net])
             if 0 < index < len(cells) - 1:
                 gates += [cx + 0.34, cx + 0.34 + pitch]
 
@@ -281,15 +307,18 @@ def dac(x0, y0):
             shape("Metal1", source_x, ry, source_x + 0.16, top_y + 0.85)
         gate_bar(gates, 2.0, top_y)
 
-        # tap columns keep every point of the 80 um fingers within 20 um of a tap
+        # tap columns keep every point of the fingers within 20 um of a tap
         for tie in ties:
-            place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{UNIT_FINGER:g}u"}, tie, ry)
+            place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{finger:g}u"}, tie, ry)
             shape("Metal1", tie + 0.16, ry - 2.0, tie + TIE_WIDTH - 0.16, ry + 0.5)
 
-        for group in {net for net in units}:
-            ty = ry + TRACK_Y[group]
+        for group in fingers:
+            ty = ry + drain_y[group]
             shape("Metal2", x0, ty - 0.6, bus_x[group] + 0.6, ty + 0.6)
             via("Metal2", "Metal3", bus_x[group], ty, 2, 2)
+        for height in source_y:
+            shape("Metal2", vss_x - 0.6, ry + height - 0.6, x0 + width, ry + height + 0.6)
+            via("Metal2", "Metal3", vss_x, ry + height, 2, 2)
 
         ptap(x0, x0 + width, ry - 2.4)
         shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
@@ -298,14 +327,14 @@ def dac(x0, y0):
         via("Metal1", "Metal2", gates[0] + 1, gate_y, 2, 1, 0.05, 0.005)
         shape("Metal2", vbn_x - 0.6, gate_y - 0.3, gates[0] + 1.4, gate_y + 0.3)
         via("Metal2", "Metal3", vbn_x, gate_y, 2, 1)
+        ry = top_y + 5.0
 
     # tap rail over the top row
-    ry = y0 + DAC_ROWS * ROW_PITCH
-    ptap(x0, x0 + width, ry - 2.4)
+    ptap(x0, x0 + widths[-1], ry - 2.4)
     shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
     stack("Metal1", "Metal3", vss_x, ry - 2.01, 2, 1)
 
-    bottom, high = y0 - 8, y0 + DAC_ROWS * ROW_PITCH
+    bottom, high = y0 - 8, ry
     for group, x in bus_x.items():
         shape("Metal3", x - 0.6, bottom - 3, x + 0.6, high - 4)
     shape("Metal3", vbn_x - 0.6, y0, vbn_x + 0.6, high)
@@ -313,59 +342,126 @@ def dac(x0, y0):
     return bus_x, vss_x, bottom, high
 
 
-SWITCH_PITCH = 37.0
+# horizontal metal2 and metal4 of the switch block; the drain lines of the two columns cross between
+# the tail lines and every source feed crosses the first column, so each slot's rows are moved until
+# they clear the wires drawn before
+SWITCH_WIRES = {"Metal2": [], "Metal4": []}
 
 
-def switch_column(x0, y_top, bus_x, entries, tail_x, vss_x, offsets):
-    """A column of lv switches, each with its rail below; drains run right or left to the tail buses."""
+def clear(layer, net, box):
+    for other, other_net in SWITCH_WIRES[layer]:
+        apart_x = max(box[0], other[0]) - min(box[2], other[2])
+        apart_y = max(box[1], other[1]) - min(box[3], other[3])
+        if net != other_net and max(apart_x, apart_y) < 0.3:
+            return False
+    return True
+
+
+def contact_rows(finger, device):
+    """Heights of the source rows and of one device's drain rows above the slot's foot. Long fingers
+    get two rows each, at a quarter and three quarters of the finger."""
+    centres = [finger / 4, 3 * finger / 4] if finger > 40 else [finger / 2]
+    step = 3.0 if device == 0 else -3.0
+    return centres, [centre + step for centre in centres]
+
+
+def slot_wires(x0, y, finger, devices, placed, bus_x, tail_x, width, shift):
+    """Source feeds, source tracks and drain lines of one slot, as (layer, net, box)."""
+    source = devices[0][1]
+    sources, _ = contact_rows(finger, 0)
+    wires = []
+    for height in sources:
+        source_y = y + height + shift
+        wires.append(("Metal2", source, (x0 - 1.4, source_y - 0.6, x0 + width, source_y + 0.6)))
+        wires.append(("Metal4", source, (bus_x[source] - 0.6, source_y - 0.5, x0 - 0.5, source_y + 0.5)))
+    for device, (dx, _, drain, fingers) in enumerate(placed):
+        reach = tail_x[drain]
+        for height in contact_rows(finger, device)[1]:
+            drain_y = y + height + shift
+            wires.append(("Metal2", drain, (min(dx, reach - 0.6), drain_y - 0.6,
+                                            max(dx + fingers * 0.51 + 0.3, reach + 0.6), drain_y + 0.6)))
+    return wires
+
+
+def switch_column(x0, y_top, bus_x, slots, tail_x, vss_x):
+    """A column of switch slots, each with its rail below and a tap column beside every device;
+    drains run right or left to the tail lines."""
     pitch = 0.51
     vddd = []
-    for index, (name, gate, source, drain, total, fingers) in enumerate(entries):
-        finger = total / fingers
-        y = y_top - (index + 1) * SWITCH_PITCH
-        width = fingers * pitch + 0.3
-        place("nmos", {"w": f"{total:g}u", "l": "0.13u", "ng": fingers}, x0, y)
-        gate_bar([x0 + 0.34 + gate * pitch for gate in range(fingers)], 0.13, y + finger, 0.2)
-        source_y = y + offsets[0]
-        drain_y = y + (offsets[1] if offsets[1] > 0 else finger + offsets[1])
-        for strip in range(fingers + 1):
-            strip_via(x0 + 0.07 + strip * pitch, source_y if strip % 2 == 0 else drain_y)
+    y = y_top
+    for devices in slots:
+        finger = max(total / fingers for *_, total, fingers in devices)
+        y -= finger + 5.0
+        x = x0
+        placed = []
+        for gate, source, drain, total, fingers in devices:
+            placed.append((x, gate, drain, fingers))
+            x += fingers * pitch + 0.3 + 0.6
+            place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{finger - 0.5:g}u"}, x, y)
+            shape("Metal1", x + 0.16, y - 2.0, x + TIE_WIDTH - 0.16, y + 0.5)
+            x += TIE_WIDTH + 0.6
+        width = x - 0.6 - x0
+
+        # rows shifted by up to 4.5 um where a long finger leaves room
+        room = 4.5 if finger > 40 else 0.0
+        shifts = [step * 0.75 * sign for step in range(int(room / 0.75) + 1) for sign in (1, -1)]
+        for shift in shifts:
+            wires = slot_wires(x0, y, finger, devices, placed, bus_x, tail_x, width, shift)
+            if all(clear(*item) for item in wires):
+                break
+        else:
+            sys.exit(f"no clear rows for the switch slot of {devices[0][1]}")
+        for layer, net, box in wires:
+            SWITCH_WIRES[layer].append((box, net))
+            shape(layer, *box)
 
         # metal4 from the group bus, because the dac's metal2 tracks fill the bus region
-        shape("Metal2", x0 - 1.4, source_y - 0.6, x0 + width, source_y + 0.6)
-        stack("Metal2", "Metal4", x0 - 0.9, source_y, 2, 2)
-        shape("Metal4", bus_x[source] - 0.6, source_y - 0.5, x0 - 0.5, source_y + 0.5)
-        via("Metal3", "Metal4", bus_x[source], source_y, 2, 2)
-        reach = tail_x[drain]
-        shape("Metal2", min(x0, reach - 0.6), drain_y - 0.6, max(x0 + width, reach + 0.6), drain_y + 0.6)
-        via("Metal2", "Metal3", reach, drain_y, 2, 2)
+        sources, _ = contact_rows(finger, 0)
+        for height in sources:
+            source_y = y + height + shift
+            stack("Metal2", "Metal4", x0 - 0.9, source_y, 2, 2)
+            via("Metal3", "Metal4", bus_x[devices[0][1]], source_y, 2, 2)
+
+        for device, (dx, gate, drain, fingers) in enumerate(placed):
+            place("nmos", {"w": f"{devices[device][3]:g}u", "l": "0.13u", "ng": fingers}, dx, y)
+            gate_bar([dx + 0.34 + index * pitch for index in range(fingers)], 0.13, y + finger, 0.2)
+            for height in sources:
+                for strip in range(0, fingers + 1, 2):
+                    strip_via(dx + 0.07 + strip * pitch, y + height + shift)
+            for height in contact_rows(finger, device)[1]:
+                for strip in range(1, fingers + 1, 2):
+                    strip_via(dx + 0.07 + strip * pitch, y + height + shift)
+                via("Metal2", "Metal3", tail_x[drain], y + height + shift, 2, 2)
+            bar_y = y + finger + 0.7
+            if gate == "vddd":
+                vddd.append((bar_y, dx))
+            else:
+                label("Metal1", gate, dx + (fingers * pitch + 0.3) / 2, bar_y)
 
         ptap(x0, x0 + width, y - 2.4)
         shape("Metal1", x0 + width - 1, y - 2.26, vss_x + 1, y - 1.76)
         stack("Metal1", "Metal3", vss_x, y - 2.01, 2, 1)
-        bar_y = y + finger + 0.7
-        if gate == "vddd":
-            vddd.append((bar_y, x0))
-        else:
-            label("Metal1", gate, x0 + width / 2, bar_y)
-    low = y_top - len(entries) * SWITCH_PITCH - 3
+    low = y - 3
     shape("Metal3", vss_x - 1, low, vss_x + 1, y_top)
     return vddd, low
 
 
+def column_width(slots):
+    pitch = 0.51
+    return max(sum(fingers * pitch + 0.3 + 1.2 + TIE_WIDTH for *_, fingers in devices) - 0.6
+               for devices in slots)
+
+
 def switches(x0, y_top, bus_x):
-    first, second = SWITCHES[:7], SWITCHES[7:]
-    widest = max(fingers * 0.51 + 0.3 for *_, fingers in first)
-    first_vss = x0 + widest + 3
+    first, second = SWITCH_SLOTS[:3], SWITCH_SLOTS[3:]
+    first_vss = x0 + column_width(first) + 3
     tail_x = {"tail_main": first_vss + 3, "tail_steer": first_vss + 5.4}
     second_x = tail_x["tail_steer"] + 3
-    widest = max(fingers * 0.51 + 0.3 for *_, fingers in second)
+    widest = column_width(second)
     second_vss = second_x + widest + 3
 
-    # tracks at other heights in the two columns, so the second column's metal4 misses the first
-    # column's stacks and the drain tracks that cross between the tail buses never meet
-    vddd, low = switch_column(x0, y_top, bus_x, first, tail_x, first_vss, (3.0, -3.0))
-    _, low_second = switch_column(second_x, y_top, bus_x, second, tail_x, second_vss, (6.0, 2.5))
+    vddd, low = switch_column(x0, y_top, bus_x, first, tail_x, first_vss)
+    _, low_second = switch_column(second_x, y_top, bus_x, second, tail_x, second_vss)
     ptap(x0, second_x + widest, y_top - 2.4)
     for x in (first_vss, second_vss):
         shape("Metal1", x - 1, y_top - 2.26, x + 1, y_top - 1.76)
