@@ -67,7 +67,7 @@ CPU time of one run at tt, from `/usr/bin/time` around `signoff sim CONFIG BENCH
 | calibration (both VDDD values) | 662 | over 1,050 for one value, stopped | 1,094 | |
 | whole | 336 | | 745 | |
 
-With 80 µm fingers (156 hv and 57 lv devices) the extracted core made the transient testbenches 1.7 to 2.2 times slower than the schematic and the small-signal ones 2.4 to 4 times. On the wide fingers only sparam has been run (2026-12-21, with itl1=500 and itl2=200 in the deck options). Its trim search ended at code 15 as before and words 0 to 5 took about a minute, but ngspice found no operating point for several gain words (6 and 11 among them), and each of these spent minutes in gmin and source stepping, so the run gives no CPU figure that compares with the others.
+With 80 µm fingers (156 hv and 57 lv devices) the extracted core made the transient testbenches 1.7 to 2.2 times slower than the schematic and the small-signal ones 2.4 to 4 times. On the wide fingers only sparam has been run (2026-12-21, with itl1=500 and itl2=200 in the deck options). Its trim search ended at code 15 as before and the trim search with words 0 to 5 took about a minute of wall time, but ngspice found no operating point for words 6, 11, 12 and 14, each of which spent minutes in gmin and source stepping. The run took 1,075 s of user time and measured no row, so it gives no CPU figure that compares with the others.
 
 ## Verification
 
