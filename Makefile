@@ -1,7 +1,7 @@
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 LOGIC_BUILD := build/logic
 
-.PHONY: all logic layout test whole flow signoff clean
+.PHONY: all logic layout test whole flow signoff slow-ramp-mismatch clean
 
 all: logic layout
 
@@ -30,6 +30,12 @@ whole: logic
 
 flow:
 	python3 flow/run_flow.py
+
+# the slow-ramp calibration over eight mismatch samples at tt and fast_cold, too long for CI
+# a missed row at tt must not stop the fast_cold run, so both lines ignore the exit status
+slow-ramp-mismatch: logic layout
+	-signoff sim signoff/arrow_taper.toml slow_ramp --corner tt --samples 8 --out build/signoff/slow_ramp_mismatch_tt
+	-signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 8 --out build/signoff/slow_ramp_mismatch_fast_cold
 
 signoff: logic
 	signoff run signoff/arrow_taper.toml

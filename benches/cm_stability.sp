@@ -3,10 +3,6 @@ arrow_taper common-mode and differential ringing of the three stages
 .include $ROOT/circuits/rf_core.spice
 .include $ROOT/circuits/arrow_taper.spice
 .include $ROOT/benches/lib/static_harness.spice
-.control
-* the trim search's operating points diverge here under the default solver
-set trim_search_klu
-.endc
 .include $ROOT/benches/lib/trim_search.spice
 
 rsource rfin 0 50

@@ -3,10 +3,6 @@ arrow_taper noise figure at the highest gain word, 60 GHz
 .include $ROOT/circuits/rf_core.spice
 .include $ROOT/circuits/arrow_taper.spice
 .include $ROOT/benches/lib/static_harness.spice
-.control
-* the trim search's operating points diverge here under the default solver
-set trim_search_klu
-.endc
 .include $ROOT/benches/lib/trim_search.spice
 
 * the source resistor is noiseless, and rf_figures.py adds its noise at 290 K, so the figure

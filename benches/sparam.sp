@@ -16,6 +16,20 @@ let drain_min = 10
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam word = $word
   reset
+  sp lin 199 1e9 100e9
+  if $word < 10
+    wrdata sparam_word0{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
+  else
+    wrdata sparam_word{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
+  end
+  destroy all
+end
+
+* dac drains at the two ends of the code range, where the main and the steering tails are highest
+* and so every drain is lowest
+foreach word 0 15
+  alterparam word = $word
+  reset
   op
   let drains = vector(10)
   let drains[0] = v(xdut.xcore.tail_main)
@@ -31,12 +45,6 @@ foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word_min = minimum(drains)
   if word_min < drain_min
     let drain_min = word_min
-  end
-  sp lin 199 1e9 100e9
-  if $word < 10
-    wrdata sparam_word0{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
-  else
-    wrdata sparam_word{$word}.txt S_1_1 S_2_1 S_1_2 S_2_2
   end
   destroy all
 end

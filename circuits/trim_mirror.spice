@@ -38,12 +38,12 @@ xmp_iref3 iref3 sum vcc vcc sg13_lv_pmos w=330u l=4u ng=32 ad=62.8p as=68.8p pd=
 xmp_vbn vbn sum vcc vcc sg13_lv_pmos w=1032u l=4u ng=128 ad=196p as=200p pd=1080u ps=1114u
 
 * supply compensation
-* about 13 uA from vcc into the common output drain, taken from the pmos diode's share
-* it lowers the sum by 0.6%/100 mV and cancels most of the rise of the core and the pmos mirror
-xr_comp vcc drain_sum vss rppd w=0.5u l=140u
+* about 14 uA from vcc into the common output drain, taken from the pmos diode's share
+* it lowers the sum by 0.65%/100 mV and cancels most of the rise of the core and the pmos mirror
+xr_comp vcc drain_sum vss rppd w=0.5u l=130u
 
-* vbn reference, 12 dac units under an lv cascode
-xmn_ref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=12 ad=326.4p as=182.4p pd=1928u ps=964u
+* vbn reference, 12 dac units under an lv cascode, in the dac's 320u fingers
+xmn_ref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=3 ad=326.4p as=182.4p pd=1928u ps=964u
 xmn_casc vbn cascode_gate ref_drain vss sg13_lv_nmos w=120u l=0.5u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 
 * cascode gate one matched vgs above a copy of the dac drain level

@@ -2,8 +2,6 @@
 
 .control
 * five dc steps, msb first, with the dac code held at 0 as in the logic until cal_done
-* a deck that sets trim_search_klu runs these operating points with klu and a 1 Tohm shunt on every node,
-* which converged in the noise bench where the default solver diverged; the final reset drops both
 * a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
 alterparam trim_search = 1
 let trim_code = 0
@@ -12,9 +10,6 @@ while trim_bit ge 1
   let trim_trial = trim_code + trim_bit
   alterparam trim_word = $&trim_trial
   reset
-  if $?trim_search_klu
-    option klu rshunt=1e12
-  end
   op
   if v(xdut.sense_rep) ge v(xdut.sense_ref)
     let trim_code = trim_trial
