@@ -1,0 +1,16 @@
+# Operating points on the extracted core
+
+Since rf_core is simulated from its extracted netlist, ngspice fails to find the DC operating point in a few runs of the static testbenches (sparam, noise, cm_stability, compression). Direct Newton iteration, dynamic and true gmin stepping, source stepping and the transient fallback all fail in such a run, and the node voltages end as NaN. The solution itself is unique. A 6 µs pseudo-transient and the direct Newton solution of the same failing point agree to 1e-8 in the sense voltages and the tail current.
+
+The NaN starts in the self-heating thermal nodes of npn devices whose emitter current is set by an NMOS sink on vbn (the gain-stage quad on the DAC, the replica's npn and xq_level in the trim mirror). A Newton step that lifts vbn makes these sinks demand amperes, and the VBIC thermal node then overflows. The failures are chaotic. Any small change to the circuit or to the solver options moves the set of failing runs. Turning off self-heating on any one group of core devices (input pair, quad or output pair) made one failing point converge, and so did the schematic core in place of the extracted one, so none of these identifies a cause.
+
+## Attempts
+
+| Attempt | Setting | Runs | Result |
+|---|---|---|---|
+| 1 | klu and a 1 Tohm shunt on every node for the trim search's operating points | noise at every corner, sparam at tt (commits a1d0b68 and cf4b214, 2026-12-21) | noise converged at tt, slow_hot and fast_cold but not at slow_cold; the sparam word points then diverged at tt |
+| 2 | `noopiter` in the project's spice options, klu removed | sparam at tt and slow_cold with 8 samples each, cm_stability at slow_cold and slow_hot, noise at tt and slow_cold (working tree on 955de58, `signoff sim ... --out build/signoff/nq_*`) | cm_stability and noise converged; sparam failed at tt (nominal, samples 5, 6 and 7) and slow_cold (nominal, samples 1, 3 and 4) |
+| 3 | `itl1=500 itl2=200`, then with `gminfactor=3` | the same benches (`--out build/signoff/it_*` and `gf_*`) | with the limits alone, sparam sample 2, noise at slow_cold and cm_stability at slow_hot failed; with the finer gmin steps too, sparam sample 6 and cm_stability at slow_hot failed |
+| 4 | pseudo-transient alone (`optran 0 0 0 20n 3u 0` after every reset) | noise at slow_cold, cm_stability at slow_hot, sparam at tt | the first two converged, and the first trim-search point of sparam at tt failed with a timestep too small; each point costs about 2.5 times a direct one, and 1 µs of pseudo-transient leaves the tail 0.37% from the DC solution |
+
+The configuration of commit 4b8d8b5 keeps attempt 3 with the finer gmin steps, the DAC checked only at words 0 and 15 (two operating points instead of sixteen), and the DAC drawn in 320 µm fingers. In its runs before the sign-off (2026-12-21) sparam converged at tt and in all 8 samples, and cm_stability at every corner, while noise at slow_hot failed in the second point of its trim search.
