@@ -96,9 +96,9 @@ Between `arrow_taper` and `arrow_taper_logic` run comp (comparator latch, 1 when
 
 The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
-The tail DAC has 144 units of 55.6 µA, each one 80 µm finger of sg13_hv_nmos: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
+The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
-The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
+The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
 
 The logic waits until the supply monitor reports bias_ready for 32 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of four clocks each, so the comparator decides 300 ns after each trim change. A normal calibration ends 60 clocks (6.0 µs) after reset is released. If the replica has not read above the reference 64 clocks into the hold, cal_done and cal_error rise at trim 31, and the logic stays armed, so a late supply or reference still gets a normal search. The DAC code is held at 0 until the calibration has finished, so gain word changes never kick vbn during a decision.
 

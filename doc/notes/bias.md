@@ -4,11 +4,11 @@
 
 `bias_core` is a delta-Vbe core with npn13G2 devices at 1:8. Its current is VT·ln(8) over the difference of two resistors, a 1.21 kΩ rsil (159.2 squares) in the emitter of the degenerated device (Q2) and a short rhigh of about 70 Ω in the emitter of the diode (Q1). The rsil alone has +3100 ppm/K, short of the 1/T needed to hold VT·ln(8)/R flat, and the rhigh's −2300 ppm/K in the subtracted part lifts the net coefficient to about +3500 ppm/K. The kit draws each npn13G2 instance's emitter area with a 10% sigma whatever its Nx, so a single Q1 against a single Q2 spread the core current by about 7% (one sigma). Q1 is therefore 32 Nx = 1 devices and Q2 32 Nx = 8 devices, which brings the trim code needed to a sigma of about 1.1 to 1.3 codes. Self-heating is off on these 64 devices (about 0.01 K at 1.6 µA each), because their thermal nodes stalled transients at the supply monitor's trip. The PMOS mirror diode sits over Q2, and the mirror output drives Q1, so no branch stacks a PMOS diode on an npn diode. The mirror devices have l = 8 µm, because the drains of the Q1 branch and of the output follow VCC while the diode's does not. The start-up branch senses the mirror current with a quarter-size PMOS against a 1 µA pull-down and, while that node is low, a small PMOS injects current into Q1's base.
 
-`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.4 V). A 140-square rppd (about 74 kΩ) from VCC into the common output drain supplies about 13 µA of the sum, so the PMOS diode's share falls by about 0.6% for each 100 mV of VCC. This cancels most of the rise that the core and the PMOS mirror still have. The trimmed sum feeds a PMOS mirror (l = 4 µm) that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units under an lv NMOS cascode. The DAC drains sit at vb2 − Vbe − one switch drop and follow VCC 1:1, so the cascode gate is one matched Vgs above a copy of that level: an npn with its base on VCC, an on-state switch and 3 DAC units on vbn. The reference drain then tracks the DAC drains within about 15 mV, and the tail over the reference current moves by less than 0.05%/100 mV at every corner.
+`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.4 V). A 260-square rppd (w = 0.5 µm, l = 130 µm) from VCC into the common output drain supplies about 14 µA of the sum, so the PMOS diode's share falls by about 0.65% for each 100 mV of VCC. This cancels most of the rise that the core and the PMOS mirror still have. The trimmed sum feeds a PMOS mirror (l = 4 µm) that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units in three 320 µm fingers, as the DAC is drawn, under an lv NMOS cascode. The DAC drains sit at vb2 − Vbe − one switch drop and follow VCC 1:1, so the cascode gate is one matched Vgs above a copy of that level: an npn with its base on VCC, an on-state switch and 3 DAC units on vbn. The reference drain then tracks the DAC drains within about 15 mV, and the tail over the reference current moves by less than 0.05%/100 mV at every corner.
 
-`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each). Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail, and the fixed parts pass through one switch each with its gate on VDDD, as the replica's switch.
+`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each), drawn as 320 µm fingers of four units, with the odd remainder (one unit of the main part, bit 1 and bit 0) in 80 µm fingers. Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail, and the fixed parts pass through one switch each with its gate on VDDD, as the replica's switch.
 
-`cal_sense` holds the replica: 9 DAC units with fingers of 79.47 µm instead of the DAC's 80 µm (0.66% small), an always-on copy of the 9-unit switch and an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the PSP model's width effects made a replica of 10 µm fingers against a DAC of 40 µm fingers track at −1.4%.
+`cal_sense` holds the replica: 9 DAC units made 0.66% small, eight of them in two fingers of 317.88 µm and one in a finger of 79.47 µm, as the DAC mixes its finger widths, an always-on copy of the 9-unit switch and an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the current per width of the PSP model falls with the finger width (at tt and a 0.5 V drain, 2.5% from an 80 µm to a 320 µm finger), and a replica of 10 µm fingers against a DAC of 40 µm fingers tracked at −1.4%.
 
 `stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The base diodes (xqd2, xqd4) stay single Nx = 1 devices, because they must run at the stage devices' current density, so their 10% area draw still moves each stage current by about 10%.
 
@@ -57,7 +57,7 @@ The breakdown below was measured on the circuits of commit 79216c2, before the c
 | fast_cold | 0.53 | 0.02 | 0.50 | 0.24 | 1.31 |
 | fast_hot_low | 0.34 | 0.03 | 0.33 | −0.11 | 0.59 |
 
-The core and the PMOS mirror each gave about half of the rise, and the DAC term changed sign over the corners because the 0.57·VCC cascode gate held the reference drain near triode at the slow corners. The same sweep on the changed chain, before the last finger and centring changes, gave 0.26 to 0.46 for the core (l = 8 µm), 0.21 to 0.39 for the PMOS mirror (l = 4 µm) and 0.01 to 0.05 for the DAC over the tracking reference. The rppd from VCC into the trim mirror's output drain takes about 0.6%/100 mV off the sum. The replica bench's figures above are the result.
+The core and the PMOS mirror each gave about half of the rise, and the DAC term changed sign over the corners because the 0.57·VCC cascode gate held the reference drain near triode at the slow corners. The same sweep on the changed chain, before the last finger and centring changes, gave 0.26 to 0.46 for the core (l = 8 µm), 0.21 to 0.39 for the PMOS mirror (l = 4 µm) and 0.01 to 0.05 for the DAC over the tracking reference. The rppd from VCC into the trim mirror's output drain took about 0.6%/100 mV off the sum at its first length of 140 µm. The replica bench's figures above are the result.
 
 ### Slow supply ramp
 
@@ -104,6 +104,7 @@ The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 | Tail rose 0.46 to 1.42%/100 mV, and on a slow ramp the search at the trip left 4.38% at fast_cold 1.5 V | core and PMOS mirror about 0.35 to 0.6%/100 mV each, and the 0.57·VCC cascode gate tracked the DAC drains only in part, with a sign that changed over the corners | core PMOS at l = 8 µm, trim PMOS at l = 4 µm, a compensating rppd into the trim output drain, and a cascode gate from a copy of the DAC drain level, now 0.03 to 0.39%/100 mV and 0.42% on the slow ramp |
 | A divider of 0.45 to 0.5 of VCC on the cascode gate flattened the tail at tt but made it fall 2.3%/100 mV at slow_cold | the reference drain ran into triode, where its current depends steeply on the drain | not used |
 | The core PMOS at l = 12 µm settled in 2.03 µs at slow_hot, over the 2 µs row | four times the gate capacitance on pgate | l = 8 µm, 0.88 µs |
+| With the DAC redrawn in 320 µm fingers, the tail fell about 2.4% against the replica and the vbn reference, which kept 80 µm fingers, and tail_supply_sensitivity read 0.454%/100 mV at slow_cold | the current per width of sg13_hv_nmos falls by 2 to 2.8% from 80 to 320 µm fingers, and the reference's drain behaviour changed with it | replica as 2 × 317.88 µm and 1 × 79.47 µm, reference as 3 × 320 µm, compensating rppd from 140 to 130 µm, now tracking −0.12 to 0.09% and 0.01 to 0.40%/100 mV (replica testbench, every corner and sample, 2026-12-21, commit 4b8d8b5) |
 | The replica bench's operating points failed or found a wrong state in 2 to 5 of 16 mismatch samples with the multi-device core | the cold operating point from full supply, in ngspice, not the circuit (a transient from a supply ramp settles normally) | every point of the replica bench is a 4 µs transient from a bias supply ramp |
 
 ## Not met or not run
