@@ -144,9 +144,10 @@ From these figures a whole sign-off takes about 300 CPU minutes, twice the 150 t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built, and the slow-ramp testbench has no mismatch run.
+`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built.
 
-- On the extracted core, ngspice finds no operating point in some runs: the noise testbench at slow_cold, cm_stability at slow_cold and slow_hot, and sparam mismatch samples 1, 4, 6 and 7. Their rows (noise_figure, common_mode_ringing, differential_ringing, phase_rms_mismatch) are on the pending list with the figures of the runs that converged. klu with 1 Tohm node shunts helps the trim search of the noise and cm_stability testbenches but makes the sparam word operating points diverge, so only those two use it. The cause was not found.
-- The whole sign-off takes about 300 CPU minutes on the extracted core (see Testbenches and CPU time), so on a 2-core machine CI would not finish within its 120 minutes. A whole `.ci/run` of this revision has not been run. The runs that stand in for it are listed under Results.
-- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.7% at tt in `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-21, commit b50e8c3). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
-- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip). A sixth trim bit or a wider LSB would widen it.
+- On the extracted core, ngspice finds no DC operating point in a few runs of the static testbenches. In C1 these were sparam samples 3, 4 and 6 at tt and noise at slow_cold and fast_cold, so rows phase_rms_mismatch and noise_figure are on the pending list with the figures of the runs that converged (the stretch row input_p1db also lost slow_hot). The solution is unique, and a 6 µs pseudo-transient reproduces the Newton solution to 1e-8, but every fixed solver setting tried diverges in some runs, and which runs fail moves with any change to the circuit or the options. The attempts and the analysis are recorded in `doc/attempts/operating_point.md`. A testbench driver that reruns a failed operating point with another solver setting, in a separate ngspice run, would close these rows.
+- The slow-ramp calibration over 8 mismatch samples at tt and fast_cold (`make slow-ramp-mismatch`, 18 runs of about 12 CPU minutes) has not been run, so the design review's sampled slow-ramp case has no record yet (pending, slow_ramp_mismatch).
+- CI takes longer than it should: C1 used CPU_MIN CPU minutes and WALL_MIN minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about a third of their simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
+- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, TAIL_DIP% at tt in C1). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
+- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, TRIP_3SIGMA of 31 at slow_cold and 1.18 V in C1). A sixth trim bit or a wider LSB would widen it.
