@@ -21,51 +21,51 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-No single CI run covers this revision yet. The figures below come from these runs, each on the 8-core chip machine on 2026-12-21, and each names its commit:
+The figures below come from C1, `bash .ci/run` in a clean clone of commit 8d70503 on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. Later commits change only documents and `signoff/pending`. Every RF and whole-circuit figure is from the extracted rf_core (signoff labels the models configuration's figures "on the schematic" because the blocks around the core are schematics). The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
 
-- R1, `bash .ci/run` in a clean clone of commit 9cb65f2, stopped after the sparam, noise, startup and part of the calibration testbenches had run. Its sparam bench and trim search are those of this revision, and its calibration bench differs only in that it ran before the trim search's settings changed, which the calibration bench does not use.
-- R2, `signoff sim signoff/arrow_taper.toml BENCH --corner CORNERS --samples 0 --out FOLDER` of commits b50e8c3 (whole at tt), 39b5584 (calibration at slow_hot and fast_cold, whole at the other corners and slow_ramp, with the 1 Tohm node shunts that commit cf4b214 removed again), cf4b214 (noise and cm_stability), 087c8f2 (calibration samples 1 to 4 at tt) and the bias commits f01aee4 to d5607cb (replica, supply_monitor and startup rows).
-- R3, `signoff run signoff/rf_core.toml` of commit f1cc2d0 (the drawn core alone).
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Trim code of the trim search (trim_code) | | 15 | 25 | 26 | 4 |
+| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 25.8 | 24.1 | 13.8 | 36.7 |
+| Gain control range at 60 GHz | at least 15 dB | 17.1 | 17.6 | 17.4 | 16.8 |
+| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.81 | 1.85 | 1.82 | 1.88 |
+| RMS phase error, mismatch samples at tt | at most 5° | 1.67 to 2.69 (samples 1, 2, 5, 7, 8); samples 3, 4, 6 have no operating point | | | |
+| S11, every word, 57 to 64 GHz | at most −7 dB | −10.1 | −11.3 | −8.8 | −9.9 |
+| S22, every word, 57 to 64 GHz | at most −7 dB | −16.4 | −16.7 | −13.3 | −17.3 |
+| Rollett K, every word, 1 to 100 GHz | above 1 | 11800 | 3520 | 13200 | 2540 |
+| Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 |
+| Lowest DAC drain, words 0 and 15 | at least 0.26 V | 0.545 | 0.378 | 0.469 | 0.610 |
+| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.28 | no operating point | 6.34 | no operating point |
+| Bias core settling after the fast supply ramp (the slow ramp settles at once) | at most 2 µs | 0.70 | 0.68 | 0.88 | 0.54 |
+| Tail error after calibration | at most 4% | 0.34, 0.45 | 0.58, 0.62 | 0.29, 0.35 | 0.72, 0.85 |
+| Tail error after calibration, mismatch samples at tt | at most 4% | 0.21 to 0.61 | | | |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042 | 0.034 | 0.084 | 0.030 |
+| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | 0.43 | 0.62 | 0.85 | 0.85 |
+| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | 18.2 | 18.1 | 16.9 |
+| Power, highest over the 16 words, tt | at most 48 mW | 44.4 | | | |
+| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00018 | 0.00022 | 0.00045 | 0.00031 |
+| Differential ringing, late over early peak slew | at most 0.1 | 1.2e-10 | 1.1e-10 | 1.1e-10 | 1.8e-10 |
+| Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 | | | |
+| Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.84, 0.19 | | | |
+| Logic routing, DRC and antenna violations | 0 | 0 | | | |
+| rf_core DRC errors, LVS, tail split (signoff/rf_core.toml) | 0, match, ±0.5 unit | 0, match, within ±0.28 unit at every corner | | | |
 
-Every RF and whole-circuit figure is from the extracted core. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V, or the fast and slow supply ramps.
-
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
-|---|---|---|---|---|---|---|
-| Trim code of the trim search (trim_code) | | 15 | 25 | 26 | 4 | R1 |
-| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 25.8 | 24.2 | 13.9 | 36.7 | R1 |
-| Gain control range at 60 GHz | at least 15 dB | 17.0 | 17.6 | 17.4 | 16.7 | R1 |
-| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.82 | 1.86 | 1.83 | 1.90 | R1 |
-| RMS phase error, mismatch samples at tt | at most 5° | 1.66 to 2.38 (samples 2, 3, 5); samples 1, 4, 6, 7 have no operating point |  |  |  | R1 |
-| S11, every word, 57 to 64 GHz | at most −7 dB | −10.1 | −11.3 | −8.8 | −9.9 | R1 |
-| S22, every word, 57 to 64 GHz | at most −7 dB | −16.3 | −16.7 | −13.2 | −17.3 | R1 |
-| Rollett K, every word, 1 to 100 GHz | above 1 | 11700 | 3490 | 13100 | 2510 | R1 |
-| Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 | R1 |
-| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.27 | no operating point | 6.34 | 2.84 | R2 |
-| Bias core settling after the supply ramp (fast, slow ramp) | at most 2 µs | 0.70, 0 | 0.68, 0 | 0.88, 0 | 0.54, 0 | R1 |
-| Tail error after calibration, VDDD 1.08 and 1.32 V | at most 4% | 0.072, 0.096 | 0.388, 0.386 | 0.049, 0.063 | 0.402, 0.414 | R1, R2 |
-| Tail error after calibration, mismatch samples at tt | at most 4% | 0.065 to 0.57 (samples 1 to 4; 5 to 8 not rerun) |  |  |  | R2 |
-| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042, 0.042 | 0.034, 0.034 | 0.084, 0.084 | 0.030, 0.030 | R1, R2 |
-| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | not finished | not finished | 0.049 | not finished (0.42 at commit f01aee4) | R2 |
-| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | not finished | 18.0 | not finished | R2 |
-| Power, highest over the 16 words, tt | at most 48 mW | 44.6 |  |  |  | R2 |
-| Common-mode and differential ringing, late over early peak slew | at most 0.1 | 0.00019, 1.2e-10 | no operating point | no operating point | 0.00031, 1.9e-10 | R2 |
-| Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 |  |  |  | RTL, R2 |
-| Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.83, 0.19 |  |  |  | routed logic, R2 |
-| Logic routing, DRC and antenna violations | 0 | 0 |  |  |  | routed logic, R2 |
-| rf_core DRC errors, LVS | 0, match | 0, match |  |  |  | R3 |
-
-The rows of the design review and the bias chain, from R2 (replica, supply_monitor and startup at every corner and in their samples):
+The rows of the design review and the bias chain, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tail over 16 times the replica, against the design ratio (replica_tracking_block) | within ±0.5% | 0.14% | slow_cold |
-| Tail change per 100 mV of VCC from 1.2 to 1.5 V at a fixed trim (tail_supply_sensitivity) | within ±0.45% | 0.39% | slow_cold |
-| Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.386 V | slow_cold |
-| Supply monitor trip under 1.3 V, 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 51 mV | slow_hot and slow_cold samples |
-| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.26 and 29.6 | fast_cold, slow_hot |
-| The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.4 | slow_cold |
+| Tail over 16 times the replica, against the design ratio, after calibration (replica_tracking) | within ±0.5% | −0.15% | slow_cold, VDDD 1.32 V |
+| The same in the replica bench, worst code (replica_tracking_block) | within ±0.5% | −0.12% | fast_cold |
+| Tail change per 100 mV of VCC from 1.2 to 1.5 V at a fixed trim (tail_supply_sensitivity) | within ±0.45% | 0.40% | slow_cold |
+| Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.385 V | slow_cold |
+| Supply monitor trip under 1.3 V (monitor_supply_margin), 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 78.6 mV, 29.2 mV | tt, slow_hot sample 8 |
+| Comparator offset, 8 samples | within ±2.7 mV | 0.64 mV | sample 2 |
+| Trim factor needed, 8 samples (trim_range_mismatch) | 0.8458 to 1.1939 | 0.852, 1.186 | fast_cold, slow_hot |
+| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.53 and 29.8 | fast_cold, slow_hot |
+| The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
+| The bias fault (replica width typo) caught by replica_tracking_block | caught | caught | |
 
-The rows that are not met are on the pending list with their figures. The cells marked not finished belong to R2 runs that had not ended when this page was written. The stretch row input_p1db is missed: −25.8 dBm at slow_cold and −16.5 dBm at slow_hot on the extracted core (R2, commit cf10d1c), against −15 dBm, because the gain is 14 to 37 dB; tt and fast_cold were not rerun.
+The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB, and slow_hot found no operating point in C1.
 
 ## Running
 
@@ -75,6 +75,7 @@ The rows that are not met are on the pending list with their figures. The cells 
 | `make test` | the project's tests (pytest: measurement code, ROM table, logic bench and its mutations, d_cosim smoke test, flow report parsing, noise pad) |
 | `make signoff` | `signoff run signoff/arrow_taper.toml`, every bench at every corner and mismatch sample |
 | `make flow` | the logic through the OpenROAD flow on ihp-sg13g2 |
+| `make slow-ramp-mismatch` | the slow-ramp calibration over 8 mismatch samples at tt and fast_cold, too long for CI |
 
 The project needs the `signoff` command, which judges every row. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The other tools are those of the chip machine: ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (pinned in `requirements.txt`). `.ci/run` installs the Python packages, builds with `make`, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -121,26 +122,26 @@ Design failures met while building each block are kept in `doc/notes/`, the revi
 
 ## Testbenches and CPU time
 
-Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The CPU time of one run at tt was measured with `/usr/bin/time` around `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20 and 2026-12-21, while other simulations shared the 8-core machine, so the figures are upper bounds.
+Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The time a run is the span between the start of its deck and the end of its log in C1, where eight simulations shared the eight cores, and each ngspice run uses one thread, so it stands for the CPU time.
 
-| Testbench | What it runs | Figures | CPU a run (s) | Runs a sign-off |
+| Testbench | What it runs | Figures | Time a run (s), mean and longest | Runs a sign-off |
 |---|---|---|---|---|
-| sparam | trim search, then `.sp` from 1 to 100 GHz in all 16 words | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 118 | 12 |
-| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 48 | 4 |
-| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 158 (schematic) | 4 |
-| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 155 | 4 |
-| startup | bias chain on a fast and a slow supply ramp | settle_us | 27 | 4 |
-| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 21 | 36 |
-| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 45 | 8 |
-| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 20 | 20 |
-| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 500 | 16 |
-| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 650 | 4 |
-| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply | tail_error_pct, search_vcc_v | about 900 | 4 |
-| logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | 2 | 1 |
+| sparam | trim search, `.sp` from 1 to 100 GHz in all 16 words, DAC drains at words 0 and 15 | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 462, 1736 | 12 |
+| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 154, 247 | 4 |
+| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 513, 669 | 4 |
+| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 205, 235 | 4 |
+| startup | bias chain on a fast and a slow supply ramp | settle_us | 51, 53 | 4 |
+| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 33, 40 | 36 |
+| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 51, 52 | 8 |
+| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 18, 22 | 20 |
+| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 466, 552 | 16 |
+| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 886, 1050 | 4 |
+| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply | tail_error_pct, search_vcc_v | 666, 743 | 4 |
+| logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | a few | 1 |
 | flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 150 s of wall time on 2 cores | 1 |
 | core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 |
 
-From these figures a whole sign-off takes about 300 CPU minutes, twice the 150 that a 2-core machine can finish within CI's 120 minutes. The calibration, whole and slow_ramp testbenches take three quarters of it, and the extracted DAC and the 114 extra HBT instances of the bias chain doubled their cost. A whole `.ci/run` of this revision was not timed (see Open items).
+C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci/run`), against the budget of 150 CPU minutes and the target of 30 minutes on 8 cores. A sparam or compression run that finds no operating point spends many minutes in gmin and source stepping before it fails, which gives the long tails of those benches. Without such runs the sign-off takes about 300 CPU minutes, of which calibration, whole and slow_ramp take three quarters. Their step count is set by the clock edges and the comparator, so drawing the DAC in 320 µm fingers (70 MOS devices in place of 213) cut little from them.
 
 ## Open items
 
@@ -148,6 +149,6 @@ From these figures a whole sign-off takes about 300 CPU minutes, twice the 150 t
 
 - On the extracted core, ngspice finds no DC operating point in a few runs of the static testbenches. In C1 these were sparam samples 3, 4 and 6 at tt and noise at slow_cold and fast_cold, so rows phase_rms_mismatch and noise_figure are on the pending list with the figures of the runs that converged (the stretch row input_p1db also lost slow_hot). The solution is unique, and a 6 µs pseudo-transient reproduces the Newton solution to 1e-8, but every fixed solver setting tried diverges in some runs, and which runs fail moves with any change to the circuit or the options. The attempts and the analysis are recorded in `doc/attempts/operating_point.md`. A testbench driver that reruns a failed operating point with another solver setting, in a separate ngspice run, would close these rows.
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold (`make slow-ramp-mismatch`, 18 runs of about 12 CPU minutes) has not been run, so the design review's sampled slow-ramp case has no record yet (pending, slow_ramp_mismatch).
-- CI takes longer than it should: C1 used CPU_MIN CPU minutes and WALL_MIN minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about a third of their simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
-- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, TAIL_DIP% at tt in C1). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
-- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, TRIP_3SIGMA of 31 at slow_cold and 1.18 V in C1). A sixth trim bit or a wider LSB would widen it.
+- CI takes longer than it should: C1 used 401 CPU minutes and 61 minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes, so a 2-core machine would not finish CI within its 120 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about 40% of the calibration's simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
+- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.2% at tt and 25.6 to 27.9% at the other corners in C1). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
+- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C1). A sixth trim bit or a wider LSB would widen it.

@@ -28,18 +28,18 @@ iptat is sourced by bias_core into trim_mirror. The iref pin is the emitter of t
 
 ## Results
 
-Schematic, testbench `replica` (trim 14, the gain stage of `vga_stage` as the DAC load, every point a 4 µs transient from a bias supply ramped up in 1 µs), commit d5607cb, `signoff sim signoff/arrow_taper.toml replica -j 2` on 2026-12-21, which runs every row of the bench at its corners and samples.
+Schematic, testbench `replica` (trim 14, the gain stage of `vga_stage` as the DAC load, every point a 4 µs transient from a bias supply ramped up in 1 µs), from the CI sign-off of commit 8d70503 on 2026-12-21 (`bash .ci/run`, which runs every row of the bench at its corners and samples).
 
 | Corner | Trim code needed | Trim code, 8 samples | Tail change per 100 mV of VCC (%) | Lowest DAC drain (V) | Tracking against the design ratio (%) |
 |---|---|---|---|---|---|
-| tt | 15.06 | | 0.14 | 0.547 | 0.12 |
-| slow_cold | 25.32 | | 0.39 | 0.386 | 0.14 |
-| slow_hot | 26.07 | 23.72 to 28.19 (sigma 1.35) | 0.03 | 0.480 | 0.13 |
-| fast_cold | 4.26 | 2.19 to 6.10 (sigma 1.17) | 0.24 | 0.605 | 0.09 |
-| slow_cold at 1.18 V | | 23.63 to 28.77 (sigma 1.56) | | 0.281 | |
-| slow_hot at 1.18 V | | 24.25 to 28.70 (sigma 1.35) | | 0.395 | |
+| tt | 15.30 | | 0.11 | 0.546 | −0.09 |
+| slow_cold | 25.48 | | 0.40 | 0.385 | −0.11 |
+| slow_hot | 26.27 | 23.92 to 28.39 (sigma 1.35) | 0.01 | 0.479 | 0.09 |
+| fast_cold | 4.53 | 2.46 to 6.38 (sigma 1.17) | 0.19 | 0.605 | −0.12 |
+| slow_cold at 1.18 V | | 23.77 to 28.91 (sigma 1.56) | | 0.281 | |
+| slow_hot at 1.18 V | | 24.44 to 28.89 (sigma 1.35) | | 0.394 | |
 
-The trim code needed is found from the tails at trim 0 and 31 (code 63), by linear interpolation to 16 × iref. The trim factor needed is (63.6 + code)/77.56 against the range of 0.820 to 1.220. Row trim_range_mismatch holds every sample two codes inside the range (lowest 2.19 at fast_cold, highest 28.19 at slow_hot). Rows trim_range_sigma and trim_range_trip hold the mean plus and minus three sigma inside 0 to 31: 0.26 at fast_cold, 29.6 at slow_hot, and 30.4 at slow_cold at 1.18 V, about the lowest sampled trip of the supply monitor (1.174 V at slow_hot). These margins are small. The corner spread alone is 21.8 codes of the 31, and the remaining sigma (about 1.2 codes) comes from the core's npn area draws, which 32 devices a side only bring down by a factor of four. The tail change is measured from 1.2 to 1.5 V at trim 14 and holds row tail_supply_sensitivity (at most 0.45%/100 mV).
+The trim code needed is found from the tails at trim 0 and 31 (code 63), by linear interpolation to 16 × iref. The trim factor needed is (63.6 + code)/77.56 against the range of 0.820 to 1.220. Row trim_range_mismatch holds every sample two codes inside the range (lowest 2.46 at fast_cold, highest 28.39 at slow_hot). Rows trim_range_sigma and trim_range_trip hold the mean plus and minus three sigma inside 0 to 31: 0.53 at fast_cold, 29.8 at slow_hot, and 30.5 at slow_cold at 1.18 V, about the lowest sampled trip of the supply monitor (1.174 V at slow_hot). These margins are small. The corner spread alone is 21.7 codes of the 31, and the remaining sigma (about 1.2 codes) comes from the core's npn area draws, which 32 devices a side only bring down by a factor of four. The tail change is measured from 1.2 to 1.5 V at trim 14 and holds row tail_supply_sensitivity (at most 0.45%/100 mV).
 
 The unit source's saturation voltage (PSP vdss) is 0.16 V at slow_cold, 0.18 V at tt and 0.21 V at slow_hot. The replica bench prints both the raw ratio (tail_over_replica_pct), which contains the intended 0.66%, and the ratio against the design value (replica_tracking_pct).
 
