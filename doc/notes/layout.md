@@ -55,7 +55,7 @@ The extracted netlist keeps every MOS finger as a device, and the CPU time of th
 | bit 0 | 1 | 1 × 80 µm | 1 × 8 µm, 1 × 8 µm |
 | dummies | | 4 × 320 µm and 4 × 80 µm | |
 
-The hv model gives a 320 µm finger less current per width than an 80 µm finger at the same gate voltage: 2.8%, 2.5% and 2.0% at −40, 27 and 105 °C (an ngspice operating point of single devices at 0.5 V drain, mos_tt, 2026-12-21). The parts drawn in 80 µm fingers (steering, bits 1 and 0, one main unit) are therefore that much heavier than the rest, which moved tail_split from −0.105 to −0.277 unit. The replica in cal_sense and the vbn reference in trim_mirror keep fingers of about 80 µm, so the DAC tail now falls about 2.4% against them (see Design failures).
+The hv model gives a 320 µm finger less current per width than an 80 µm finger at the same gate voltage: 2.8%, 2.5% and 2.0% at −40, 27 and 105 °C (an ngspice operating point of single devices at 0.5 V drain, mos_tt, 2026-12-21). The parts drawn in 80 µm fingers (steering, bits 1 and 0, one main unit) are therefore that much heavier than the rest, which moved tail_split from −0.105 to −0.277 unit. The replica in cal_sense and the vbn reference in trim_mirror first kept fingers of about 80 µm, so the DAC tail fell about 2.4% against them (see Design failures). The replica now has eight of its units in two wide fingers and one in a unit finger, and the reference is three 320 µm fingers (bias notes).
 
 CPU time of one run at tt, from `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with other simulations sharing the machine. CONFIG was a copy of the models configuration that lists rf_core with its layout (extracted, 2026-12-20) or a copy of the configuration before that change (schematic), and for the wide fingers `signoff/arrow_taper.toml` itself (2026-12-21). The schematic sparam and noise times include the trim search that these testbenches run first.
 
@@ -67,7 +67,7 @@ CPU time of one run at tt, from `/usr/bin/time` around `signoff sim CONFIG BENCH
 | calibration (both VDDD values) | 662 | over 1,050 for one value, stopped | 1,094 | |
 | whole | 336 | | 745 | |
 
-With 80 µm fingers (156 hv and 57 lv devices) the extracted core made the transient testbenches 1.7 to 2.2 times slower than the schematic and the small-signal ones 2.4 to 4 times. On the wide fingers only sparam has been run (2026-12-21, with itl1=500 and itl2=200 in the deck options). Its trim search ended at code 15 as before and the trim search with words 0 to 5 took about a minute of wall time, but ngspice found no operating point for words 6, 11, 12 and 14, each of which spent minutes in gmin and source stepping. The run took 1,075 s of user time and measured no row, so it gives no CPU figure that compares with the others.
+With 80 µm fingers (156 hv and 57 lv devices) the extracted core made the transient testbenches 1.7 to 2.2 times slower than the schematic and the small-signal ones 2.4 to 4 times. On the wide fingers only sparam has been run (2026-12-21, with itl1=500 and itl2=200 in the deck options). Its trim search ended at code 15 as before and the trim search with words 0 to 5 took about a minute of wall time, but ngspice found no operating point for words 6, 11, 12 and 14, each of which spent minutes in gmin and source stepping. The run took 1,075 s of user time and measured no row, so it gives no CPU figure that compares with the others. In the CI sign-off of commit 8d70503 (2026-12-21), with the solver settings of the bias and RF notes, a converged sparam run took 176 to 421 s, calibration 466 s, whole 886 s and cm_stability 205 s on average, while eight simulations shared the eight cores (README, Testbenches and CPU time).
 
 ## Verification
 
