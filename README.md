@@ -21,7 +21,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C1, `bash .ci/run` in a clean clone of commit 8d70503 on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. Later commits change only documents and `signoff/pending`. Every RF and whole-circuit figure is from the extracted rf_core (signoff labels the models configuration's figures "on the schematic" because the blocks around the core are schematics). The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
+The figures below come from C1, `bash .ci/run` in a clean clone of commit 8d70503 on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. Later commits change only documents and `signoff/pending`. C2, the same `bash .ci/run` of commit c285645, which differs from 8d70503 only in `signoff/pending` and documents, gave the same figures and ended in SIGNOFF OPEN for arrow_taper and SIGNOFF PASS for rf_core. Every RF and whole-circuit figure is from the extracted rf_core (signoff labels the models configuration's figures "on the schematic" because the blocks around the core are schematics). The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Every testbench simulates the extracted rf_core, except startup, replica and sup
 | flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 150 s of wall time on 2 cores | 1 |
 | core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 |
 
-C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci/run`), against the budget of 150 CPU minutes and the target of 30 minutes on 8 cores. A sparam or compression run that finds no operating point spends many minutes in gmin and source stepping before it fails, which gives the long tails of those benches. Without such runs the sign-off takes about 300 CPU minutes, of which calibration, whole and slow_ramp take three quarters. Their step count is set by the clock edges and the comparator, so drawing the DAC in 320 µm fingers (70 MOS devices in place of 213) cut little from them.
+C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci/run`), and C2, with nothing else running on the machine, 50 minutes and 345 CPU minutes, against the budget of 150 CPU minutes and the target of 30 minutes on 8 cores. A sparam or compression run that finds no operating point spends many minutes in gmin and source stepping before it fails, which gives the long tails of those benches. Without such runs the sign-off takes about 300 CPU minutes, of which calibration, whole and slow_ramp take three quarters. Their step count is set by the clock edges and the comparator, so drawing the DAC in 320 µm fingers (70 MOS devices in place of 213) cut little from them.
 
 ## Open items
 
@@ -149,6 +149,6 @@ C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci
 
 - On the extracted core, ngspice finds no DC operating point in a few runs of the static testbenches. In C1 these were sparam samples 3, 4 and 6 at tt and noise at slow_cold and fast_cold, so rows phase_rms_mismatch and noise_figure are on the pending list with the figures of the runs that converged (the stretch row input_p1db also lost slow_hot). The solution is unique, and a 6 µs pseudo-transient reproduces the Newton solution to 1e-8, but every fixed solver setting tried diverges in some runs, and which runs fail moves with any change to the circuit or the options. The attempts and the analysis are recorded in `doc/attempts/operating_point.md`. A testbench driver that reruns a failed operating point with another solver setting, in a separate ngspice run, would close these rows.
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold (`make slow-ramp-mismatch`, 18 runs of about 12 CPU minutes) has not been run, so the design review's sampled slow-ramp case has no record yet (pending, slow_ramp_mismatch).
-- CI takes longer than it should: C1 used 401 CPU minutes and 61 minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes, so a 2-core machine would not finish CI within its 120 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about 40% of the calibration's simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
+- CI takes longer than it should: C2 used 345 CPU minutes and 50 minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes, so a 2-core machine would not finish CI within its 120 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about 40% of the calibration's simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
 - The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.2% at tt and 25.6 to 27.9% at the other corners in C1). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C1). A sixth trim bit or a wider LSB would widen it.
