@@ -30,7 +30,9 @@ rgain0 gain_s gain0 50
 set num_threads = 1
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_error) v(xdut.sense_rep) v(xdut.sense_ref)
 + v(vcc_bias) i(vvga_meter) i(viref_meter) v(xdut.vbn) v(clk)
-option klu
+* the figures are settled averages and the search's decisions, which come out the same at
+* reltol 1e-3 as at the project's 1e-4 in half the steps; the tone benches keep 1e-4
+option klu reltol=1e-3
 * steps of up to 10 ns between the clock edges
 tran 1n $&t_stop 0 10n
 

@@ -35,7 +35,9 @@ bdrive vcc_offset 0 v = v(target) - v(vcc_ramp)
 .control
 set num_threads = 1
 save v(target) v(bias_ready) v(cal_done) v(cal_error) i(vvga_meter) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-option klu
+* the figures are settled averages and the search's decisions, which come out the same at
+* reltol 1e-3 as at the project's 1e-4 in half the steps; the tone benches keep 1e-4
+option klu reltol=1e-3
 * steps of up to 10 ns between the clock edges
 tran 2n $&t_stop 0 10n
 
