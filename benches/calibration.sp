@@ -8,7 +8,7 @@ vrf_src rf_s 0 dc 0
 * gain word held at the highest gain, or with gain_toggle = 1 switched between words 15
 * and 0 every 150 ns from the reset release to t_toggle_stop, through the whole search
 .param gain_toggle = 0
-.param t_toggle_stop = 8u
+.param t_toggle_stop = 5.6u
 .param toggles = {floor((t_toggle_stop - t_reset) / 300n)}
 .csparam gain_toggle = {gain_toggle}
 vgain_word gain_s 0 pulse({vddd} {vddd * (1 - gain_toggle)} {t_reset + 75n} 1n 1n 149n 300n {toggles})
@@ -17,9 +17,9 @@ rgain2 gain_s gain2 50
 rgain1 gain_s gain1 50
 rgain0 gain_s gain0 50
 
-* a normal calibration ends 6 us after the reset release, and the tail is read 0.5 us later
+* a normal calibration ends 3.6 us after the reset release, and the tail is read 0.5 us later
 * a late supply moves the whole sequence, so the stop time follows it
-.param t_stop = {8u + vcc_delay}
+.param t_stop = {5.6u + vcc_delay}
 .csparam t_stop = {t_stop}
 .csparam iref_target = {iref_target}
 * iref_on is swept with --at for the open-reference case, and signoff asks that the deck name it

@@ -18,7 +18,7 @@ vgain0 gain0 0 {vddd}
 .param slow_rate = 30k
 .param rise_rate = 300k
 .param t_settle = 2u
-.param t_stop = 13.2u
+.param t_stop = 10.8u
 .csparam t_stop = {t_stop}
 .csparam t_settle = {t_settle}
 .csparam rise_rate = {rise_rate}

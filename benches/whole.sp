@@ -6,7 +6,7 @@ arrow_taper whole circuit, calibration then the 16 gain words and a 60 GHz tone
 * gain word counts up 0..15 from t_words, 200 ns a word, then wraps to 0
 * the code follows each word at the second rising clock edge, t_code later, and every
 * figure is read t_read after that, once the kick of the code change on vbn has gone
-.param t_words = 7.6u
+.param t_words = 5.2u
 .param t_word = 200n
 .param t_code = 150n
 .param t_read = 120n

@@ -379,3 +379,47 @@ Corner and mismatch cases
      - The comparator input delay is 40 ns against a decision of up to 34 ns at slow_hot, and each text was
        corrected.
      - Flow bench (rows flow_setup and flow_hold).
+
+A shorter wait before the search
+--------------------------------
+
+The whole-circuit transients (calibration, whole and slow_ramp) took three quarters of the CI time, and
+the 32-clock wait after bias_ready was about 40% of their simulated time. The bias core settles within
+0.48 µs of the supply ramp, vbn within 0.3 µs of a trim step, and the hold at code 31 still stops a dead
+bias before any decision, so the wait was cut to 8 clocks. The change was reviewed from the specification
+and the changed plan by reading and hand calculation, with no simulation, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-10
+     - A reference current that reaches its value between the hold's read at code 31 and the end of the
+       search (1.4 to 3.4 µs after the reset release with the short wait) is calibrated against while it
+       is still low. The result is too low by up to 9 codes and ends without cal_error.
+     - major
+     - No change to the logic. With either wait, a reference that comes up after the hold's read gives a
+       wrong code, and the long wait only moved that window 2.4 µs later. The reference must be present
+       when rst_n rises, which the integration notes state. A missing reference still ends in cal_error,
+       and one that comes up after the hold has expired gets a normal search.
+     - Logic bench cases for an open reference and for a reference that comes up after the expired hold
+       (row logic_bench). The calibration bench's open-reference run.
+   * - CR-11
+     - Read windows moved 2.4 µs earlier would read the slow-ramp bench's tail before VCC is raised.
+     - minor
+     - None needed. The slow-ramp bench raises VCC when cal_done rises, not at a fixed time, and prints its
+       figure only when VCC has been at the corner supply for 2 µs before the read. Its stop time moves
+       from 13.2 to 10.8 µs, which keeps the 0.3 µs of margin that CR-8 left for a monitor tripping at
+       1.237 V at fast_cold. Whole reads the gain words from 5.2 µs and checks cal_done there.
+     - Row tail_calibration_slow_ramp at every corner.
+   * - CR-12
+     - The repeated search takes five steps of four clocks, so the figure of 51 clocks in the changed plan
+       is wrong.
+     - minor
+     - A normal calibration ends 36 clocks after the rising edge of rst_n, and 56 with the repeated search.
+     - Logic bench, exact run lengths (row logic_bench).

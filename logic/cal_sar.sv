@@ -77,7 +77,7 @@ module cal_sar (
       case (state)
         WAIT: begin
           count <= count + 6'd1;
-          if (count == 6'd31) begin
+          if (count == 6'd7) begin
             state  <= ARM;
             count  <= 6'd0;
             trim   <= 5'd31;

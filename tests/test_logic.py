@@ -38,7 +38,7 @@ def test_bench_passes(icarus, tmp_path):
 MUTATIONS = {
     "comp read on the rising edge": ("cal_sar.sv", "always_ff @(negedge clk or negedge rst_n)",
                                      "always_ff @(posedge clk or negedge rst_n)"),
-    "16-clock wait": ("cal_sar.sv", "count == 6'd31", "count == 6'd15"),
+    "4-clock wait": ("cal_sar.sv", "count == 6'd7", "count == 6'd3"),
     "end result not repeated": ("cal_sar.sv", "at_end && !retried", "1'b0"),
     "search without the top-code gate": ("cal_sar.sv", "else if (comp_sample) begin", "else if (1'b1) begin"),
     "decision without a settling clock": ("cal_sar.sv", "if (!settled) settle <= settle + 2'd1;\n          else begin",

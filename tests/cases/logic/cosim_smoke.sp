@@ -1,17 +1,17 @@
 d_cosim smoke test of the calibration logic
 * Rising clock edges fall at 50 ns + k*100 ns and the logic reads comp on the falling
 * edges between them. Reset is released at 237 ns and bias_ready rises at 1.013 us, so
-* the top code is read at 4.7 us and the five decisions at 5.1, 5.5, 5.9, 6.3 and 6.7 us.
+* the top code is read at 2.3 us and the five decisions at 2.7, 3.1, 3.5, 3.9 and 4.3 us.
 * The pattern 1 1 0 0 1 0 leaves trim at 13. The gain word moves from 1 to 4 during the
 * search, and the code must stay 0 until cal_done.
 
 vclk clk 0 pulse(0 1.2 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 237n 0 238n 1.2)
 vg3 g3 0 0
-vg2 g2 0 pwl(0 0 5.3u 0 5.301u 1.2)
+vg2 g2 0 pwl(0 0 2.9u 0 2.901u 1.2)
 vg1 g1 0 0
-vg0 g0 0 pwl(0 1.2 5.3u 1.2 5.301u 0)
-vcomp comp 0 pwl(0 1.2 5.16u 1.2 5.161u 0 6.16u 0 6.161u 1.2 6.46u 1.2 6.461u 0)
+vg0 g0 0 pwl(0 1.2 2.9u 1.2 2.901u 0)
+vcomp comp 0 pwl(0 1.2 2.76u 1.2 2.761u 0 3.76u 0 3.761u 1.2 4.06u 1.2 4.061u 0)
 vready bias_ready 0 pwl(0 0 1.013u 0 1.014u 1.2)
 
 aadc [clk rst_n g3 g2 g1 g0 comp bias_ready] [clk_d rst_n_d g3_d g2_d g1_d g0_d comp_d ready_d] to_digital
@@ -27,14 +27,14 @@ adac [t4_d t3_d t2_d t1_d t0_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d]
 
 .control
 set num_threads=1
-tran 1n 7.5u
-meas tran done_early find v(cal_done) at=6.7u
-meas tran search5 find v(code5) at=5.5u
-meas tran search4 find v(code4) at=5.5u
-meas tran search3 find v(code3) at=5.5u
-meas tran search2 find v(code2) at=5.5u
-meas tran search1 find v(code1) at=5.5u
-meas tran search0 find v(code0) at=5.5u
+tran 1n 5.1u
+meas tran done_early find v(cal_done) at=4.3u
+meas tran search5 find v(code5) at=3.1u
+meas tran search4 find v(code4) at=3.1u
+meas tran search3 find v(code3) at=3.1u
+meas tran search2 find v(code2) at=3.1u
+meas tran search1 find v(code1) at=3.1u
+meas tran search0 find v(code0) at=3.1u
 let gain_code_search = 32*(search5 gt 0.6) + 16*(search4 gt 0.6) + 8*(search3 gt 0.6) + 4*(search2 gt 0.6) + 2*(search1 gt 0.6) + (search0 gt 0.6)
 let last = length(time) - 1
 let trim_code = 16*(v(trim4)[last] gt 0.6) + 8*(v(trim3)[last] gt 0.6) + 4*(v(trim2)[last] gt 0.6) + 2*(v(trim1)[last] gt 0.6) + (v(trim0)[last] gt 0.6)

@@ -7,7 +7,7 @@ module tb_logic;
   localparam realtime SETTLE = 280.0;
   localparam int RESET_CLOCKS = 2;
   localparam int SYNC_CLOCKS = 2;
-  localparam int WAIT_CLOCKS = 32;
+  localparam int WAIT_CLOCKS = 8;
   localparam int STEP_CLOCKS = 4;
   localparam int SAR_CLOCKS = 5 * STEP_CLOCKS;
   localparam int ARM_CLOCKS = 64;

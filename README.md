@@ -93,6 +93,8 @@ The project needs the `signoff` command, which judges every row. Only a run that
 
 Between `arrow_taper` and `arrow_taper_logic` run comp (comparator latch, 1 when the replica is above iref), bias_ready (supply monitor), code[5:0] (DAC code from the gain ROM) and trim[4:0].
 
+The reference current must be flowing when rst_n rises. A reference that comes up during the search is calibrated against while it is still low and gives a low code without cal_error, whereas one that never comes up ends in cal_error.
+
 ## Design
 
 The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
@@ -101,7 +103,7 @@ The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit),
 
 The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
 
-The logic waits until the supply monitor reports bias_ready for 32 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of four clocks each, so the comparator decides 300 ns after each trim change. A normal calibration ends 60 clocks (6.0 µs) after reset is released. If the replica has not read above the reference 64 clocks into the hold, cal_done and cal_error rise at trim 31, and the logic stays armed, so a late supply or reference still gets a normal search. The DAC code is held at 0 until the calibration has finished, so gain word changes never kick vbn during a decision.
+The logic waits until the supply monitor reports bias_ready for 8 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of four clocks each, so the comparator decides 300 ns after each trim change. A normal calibration ends 36 clocks (3.6 µs) after reset is released, and 56 clocks when a result at a range end is searched again. If the replica has not read above the reference 64 clocks into the hold, cal_done and cal_error rise at trim 31, and the logic stays armed, so a late supply or reference still gets a normal search. The DAC code is held at 0 until the calibration has finished, so gain word changes never kick vbn during a decision.
 
 Changes from the plan:
 
