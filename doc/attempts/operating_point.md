@@ -12,7 +12,6 @@ The NaN starts in the self-heating thermal nodes of npn devices whose emitter cu
 | 2 | `noopiter` in the project's spice options, klu removed | sparam at tt and slow_cold with 8 samples each, cm_stability at slow_cold and slow_hot, noise at tt and slow_cold (working tree on 955de58, `signoff sim ... --out build/signoff/nq_*`) | cm_stability and noise converged; sparam failed at tt (nominal, samples 5, 6 and 7) and slow_cold (nominal, samples 1, 3 and 4) |
 | 3 | `itl1=500 itl2=200`, then with `gminfactor=3` | the same benches (`--out build/signoff/it_*` and `gf_*`) | with the limits alone, sparam sample 2, noise at slow_cold and cm_stability at slow_hot failed; with the finer gmin steps too, sparam sample 6 and cm_stability at slow_hot failed |
 | 4 | pseudo-transient alone (`optran 0 0 0 20n 3u 0` after every reset) | noise at slow_cold, cm_stability at slow_hot, sparam at tt | the first two converged, and the first trim-search point of sparam at tt failed with a timestep too small; each point costs about 2.5 times a direct one, and 1 µs of pseudo-transient leaves the tail 0.37% from the DC solution |
-
 | 5 | attempt 3 with a stricter pivot threshold of the sparse solver (`pivrel` 0.1, 0.5 and 0.9), or with klu | the runs that failed in the sign-off of commit 80aebdf (sparam at slow_cold, slow_hot and samples 2, 3 and 4, noise at slow_hot) and sparam at tt and fast_cold, rerun from that sign-off's own decks with `ngspice -b` | `pivrel=0.1` converged 5 of these 7 runs (samples 3 and 4 failed); with 0.5 sample 3 failed, and with 0.9 sample 4 failed while fast_cold and sample 3 converged; klu failed noise at slow_hot and sparam at slow_cold; the runs not named were stopped unfinished |
 | 6 | attempt 3 with self-heating off in the three npns of the bias chain whose emitter current a vbn sink sets (xq_level, xq_rep, xq_ref) | the sign-off decks of commit 80aebdf, sparam and noise at every corner and sparam samples 1 to 6 (7 and 8 were stopped) | noise at fast_cold, sparam at tt and sample 2 failed, and the trim codes moved up by one, because the replica's npn then runs cooler; not kept |
 
