@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run a static RF testbench deck, with a fresh ngspice run for each solver setting until one converges.
+"""Run a static RF testbench deck in new ngspice processes, resuming after a failed analysis with the next solver setting.
 
 usage: static_bench.py BENCH    (sparam, noise, compression or cm_stability; run by signoff as a command)
 
@@ -7,8 +7,10 @@ The deck is benches/BENCH.sp. Its cell includes are replaced by the header and t
 that signoff writes ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the schematics of the other cells of the
 configuration's library and the PDK's standard cells. An operating point of the extracted core
 diverges in a few runs with any one solver setting, and a diverged run leaves state behind that
-makes every later operating point of the same ngspice process fail, so each setting gets a new
-process. Every attempt's deck and log stay in the run folder.
+makes every later operating point of the same ngspice process fail. So an attempt is stopped at its
+first failed analysis, and the next attempt, with the next setting, resumes from what the earlier
+ones finished: the trim code, and for sparam the words written and the lowest drain so far. Every
+attempt's deck and log stay in the run folder.
 """
 import os
 import re
@@ -36,6 +38,9 @@ SETTINGS = [
     ".option gmin=1e-11 gminfactor=10",
 ]
 FAILED = re.compile(r"^(Error|DC solution failed)|simulation\(s\) aborted|Transient op failed", re.M)
+TRIM = re.compile(r"^trim_code = (\d+)\s*$", re.M)
+WORD = re.compile(r"^sparam: word (\d+) written\s*$", re.M)
+DRAIN = re.compile(r"^sparam: drain_min (\S+) at word \d+\s*$", re.M)
 TIMEOUT = 3600
 POLL = 1.0
 
@@ -76,7 +81,29 @@ def deck_body(deck, cells, overridden):
     return body
 
 
-def compose(bench, folder, setting):
+def progress(text, resume):
+    """The resume parameters after an attempt's log: trim code, next word and lowest drain so far.
+
+    Only the log before the first failed analysis counts, because the deck goes on after a failure
+    until the attempt is stopped.
+    """
+    resume = dict(resume)
+    failure = FAILED.search(text)
+    if failure:
+        text = text[:failure.start()]
+    trim = TRIM.findall(text)
+    if trim:
+        resume["trim_resume"] = int(trim[-1])
+    words = WORD.findall(text)
+    if words:
+        resume["word_resume"] = int(words[-1]) + 1
+    drains = DRAIN.findall(text)
+    if drains:
+        resume["drain_resume"] = float(drains[-1])
+    return resume
+
+
+def compose(bench, folder, setting, resume):
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     pdk = Path(os.environ["PDK_ROOT"])
@@ -93,19 +120,29 @@ def compose(bench, folder, setting):
     for cell in cells:
         if cell != "rf_core":
             lines.append(f".include {ROOT / 'circuits' / (cell + '.spice')}")
-    lines += deck_body(ROOT / "benches" / f"{bench}.sp", cells, header_parameters(header.read_text()))
+    header_text = header.read_text()
+    body = deck_body(ROOT / "benches" / f"{bench}.sp", cells, header_parameters(header_text))
+    if body and body[-1].strip().lower() == ".end":
+        body.pop()
+    lines += body
+
+    # a later .param wins in ngspice, so the header's parameters are repeated after the includes,
+    # whose own defaults would otherwise override them, and then the resume point
+    lines += [line for line in header_text.splitlines() if re.match(r"\.param\s", line, re.I)]
+    lines += [f".param {name} = {value}" for name, value in resume.items()]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def attempt(bench, folder, number, setting):
+def attempt(bench, folder, number, setting, resume):
     """Run one attempt; it is stopped at its first failed analysis, since the rest would fail too."""
     deck = folder / f"attempt{number}.sp"
     log = folder / f"attempt{number}.log"
-    deck.write_text(compose(bench, folder, setting))
+    deck.write_text(compose(bench, folder, setting, resume))
     started = time.monotonic()
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
         while process.poll() is None:
             failure = FAILED.search(log.read_text(errors="replace"))
             if failure or time.monotonic() - started > TIMEOUT:
@@ -131,16 +168,26 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         raise BenchError("SIGNOFF_DIR is not set to a folder")
 
-    for number, setting in enumerate(SETTINGS, 1):
-        converged, text, reason = attempt(bench, folder, number, setting)
+    # every setting in turn, from the point that the earlier attempts reached; a point that
+    # fails with every setting ends the run
+    resume = {}
+    failures_here = 0
+    number = 0
+    while True:
+        setting = SETTINGS[number % len(SETTINGS)]
+        number += 1
+        converged, text, reason = attempt(bench, folder, number, setting, resume)
+        label = setting or "project options"
         if converged:
+            print(f"static_bench: attempt {number} ({label}) converged", flush=True)
             break
-        print(f"static_bench: attempt {number} ({setting or 'project options'}) failed: {reason}, "
-              f"see attempt{number}.log", flush=True)
-    else:
-        raise BenchError(f"{bench}: no solver setting converged in {len(SETTINGS)} attempts")
+        print(f"static_bench: attempt {number} ({label}) failed: {reason}, see attempt{number}.log", flush=True)
+        reached = progress(text, resume)
+        failures_here = 1 if reached != resume else failures_here + 1
+        resume = reached
+        if failures_here >= len(SETTINGS):
+            raise BenchError(f"{bench}: the same point failed with all {len(SETTINGS)} solver settings")
 
-    print(f"static_bench: attempt {number} ({setting or 'project options'}) converged", flush=True)
     print(text, flush=True)
     figures = BENCHES[bench]
     if figures:

@@ -13,10 +13,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import static_bench  # noqa: E402
 
 
-def run_driver(tmp_path, converge, bench="cm_stability", header=CASES / "header.spice"):
+def run_driver(tmp_path, converge, bench="cm_stability", header=CASES / "header.spice", progress=""):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=str(CASES / "cells.spice"), SIGNOFF_CORNER="tt",
-               FAKE_CONVERGE=converge, PATH=f"{CASES}{os.pathsep}{os.environ['PATH']}")
+               FAKE_CONVERGE=converge, FAKE_PROGRESS=progress,
+               PATH=f"{CASES}{os.pathsep}{os.environ['PATH']}")
     return subprocess.run([sys.executable, str(DRIVER), bench], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
 
@@ -51,7 +52,55 @@ def test_every_setting_fails(tmp_path):
     run = run_driver(tmp_path, "")
     assert run.returncode != 0
     assert "cm_ring_max" not in run.stdout
-    assert "no solver setting converged" in run.stderr
+    assert "failed with all 4 solver settings" in run.stderr
+    assert (tmp_path / "attempt4.sp").exists() and not (tmp_path / "attempt5.sp").exists()
+
+
+def test_resume_after_progress(tmp_path):
+    run = run_driver(tmp_path, "2", progress="1:7:3:0.412")
+    assert run.returncode == 0, run.stderr
+    first = (tmp_path / "attempt1.sp").read_text()
+    second = (tmp_path / "attempt2.sp").read_text()
+    assert "_resume" not in first
+    assert ".param trim_resume = 7\n" in second
+    assert ".param word_resume = 4\n" in second
+    assert ".param drain_resume = 0.412\n" in second
+    assert second.rstrip().endswith(".end")
+
+
+def test_progress_restarts_the_count_of_settings(tmp_path):
+    # attempt 2 gets further than attempt 1, so the new point gets every setting again
+    run = run_driver(tmp_path, "5", progress="1:7:3:0.5,2:7:5:0.5")
+    assert run.returncode == 0, run.stderr
+    assert ".param word_resume = 6\n" in (tmp_path / "attempt5.sp").read_text()
+    assert ".option gminfactor=10" not in (tmp_path / "attempt5.sp").read_text()
+    assert ".option gmin=1e-11" in (tmp_path / "attempt4.sp").read_text()
+
+
+def test_stuck_point_ends_the_run(tmp_path):
+    run = run_driver(tmp_path, "6", progress="1:7:3:0.5,2:7:5:0.5")
+    assert run.returncode != 0
+    assert not (tmp_path / "attempt6.sp").exists()
+
+
+def test_header_parameters_are_repeated_last(tmp_path):
+    run = run_driver(tmp_path, "1")
+    assert run.returncode == 0, run.stderr
+    lines = (tmp_path / "attempt1.sp").read_text().splitlines()
+    assert lines[-2] == ".param vcc_rail=1"
+    assert lines.index(".param vcc_rail=1") > max(i for i, line in enumerate(lines) if line.startswith(".include"))
+
+
+def test_progress_reads_the_last_of_each():
+    text = "trim_code = 12\nsparam: drain_min 0.6 at word 0\nsparam: word 0 written\nsparam: word 1 written\n"
+    assert static_bench.progress(text, {}) == {"trim_resume": 12, "word_resume": 2, "drain_resume": 0.6}
+    assert static_bench.progress("no progress here\n", {"trim_resume": 3}) == {"trim_resume": 3}
+
+
+def test_progress_stops_at_the_first_failure():
+    text = ("trim_code = 16\nsparam: word 0 written\nError: Transient op failed, timestep too small\n"
+            "sp simulation(s) aborted\nsparam: word 1 written\n")
+    assert static_bench.progress(text, {}) == {"trim_resume": 16, "word_resume": 1}
 
 
 def test_missing_header_fails(tmp_path):

@@ -1,21 +1,28 @@
 * trim code that the calibration reaches at this corner and sample, then the bench runs there
+* a run resumed after a failed analysis takes the code that the earlier attempt found
+.param trim_resume = -1
+.csparam trim_resume = {trim_resume}
 
 .control
 * five dc steps, msb first, with the dac code held at 0 as in the logic until cal_done
 * a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
 alterparam trim_search = 1
 let trim_code = 0
-let trim_bit = 16
-while trim_bit ge 1
-  let trim_trial = trim_code + trim_bit
-  alterparam trim_word = $&trim_trial
-  reset
-  op
-  if v(xdut.sense_rep) ge v(xdut.sense_ref)
-    let trim_code = trim_trial
+if trim_resume ge 0
+  let trim_code = trim_resume
+else
+  let trim_bit = 16
+  while trim_bit ge 1
+    let trim_trial = trim_code + trim_bit
+    alterparam trim_word = $&trim_trial
+    reset
+    op
+    if v(xdut.sense_rep) ge v(xdut.sense_ref)
+      let trim_code = trim_trial
+    end
+    destroy all
+    let trim_bit = floor(trim_bit / 2)
   end
-  destroy all
-  let trim_bit = floor(trim_bit / 2)
 end
 
 * no extra step for the hold at 31: with a monotonic replica it reads what the last step read

@@ -14,5 +14,13 @@ The NaN starts in the self-heating thermal nodes of npn devices whose emitter cu
 | 4 | pseudo-transient alone (`optran 0 0 0 20n 3u 0` after every reset) | noise at slow_cold, cm_stability at slow_hot, sparam at tt | the first two converged, and the first trim-search point of sparam at tt failed with a timestep too small; each point costs about 2.5 times a direct one, and 1 µs of pseudo-transient leaves the tail 0.37% from the DC solution |
 | 5 | attempt 3 with a stricter pivot threshold of the sparse solver (`pivrel` 0.1, 0.5 and 0.9), or with klu | the runs that failed in the sign-off of commit 80aebdf (sparam at slow_cold, slow_hot and samples 2, 3 and 4, noise at slow_hot) and sparam at tt and fast_cold, rerun from that sign-off's own decks with `ngspice -b` | `pivrel=0.1` converged 5 of these 7 runs (samples 3 and 4 failed); with 0.5 sample 3 failed, and with 0.9 sample 4 failed while fast_cold and sample 3 converged; klu failed noise at slow_hot and sparam at slow_cold; the runs not named were stopped unfinished |
 | 6 | attempt 3 with self-heating off in the three npns of the bias chain whose emitter current a vbn sink sets (xq_level, xq_rep, xq_ref) | the sign-off decks of commit 80aebdf, sparam and noise at every corner and sparam samples 1 to 6 (7 and 8 were stopped) | noise at fast_cold, sparam at tt and sample 2 failed, and the trim codes moved up by one, because the replica's npn then runs cooler; not kept |
+| 7 | a `.nodeset` of vbn at 0.76 V (vbn sits at 0.75 to 0.77 V at every corner and trim), alone and with vb2 at VCC | the C2 decks of sparam samples 3, 4 and 6 at tt and at slow_hot and fast_cold, noise at slow_cold and fast_cold, compression at slow_hot, rerun with `ngspice -b` on 2026-12-21 | the failing points of samples 3 and 4, noise at slow_cold and compression at slow_hot converged, but noise at fast_cold still failed, and sparam at slow_hot and fast_cold, which had converged without it, now failed; not kept |
+| 8 | a second and third operating point in the same ngspice run after a failed one (`reset`, then `gminfactor=10`, `pivrel=1e-3`, `gmin=1e-11` or `rshunt=1e12`) | the first trim-search point of sparam sample 3 in C2, which converges in 6 to 9 s with any of these settings in a new process | every retry in the same process failed again, because a diverged run leaves NaN behind that `reset` does not clear; the sign-off also voids any run with an ngspice error |
 
 The sign-off of commit 80aebdf (attempt 3 with the finer gmin steps, the DAC read only at words 0 and 15, so two operating points instead of sixteen, and the DAC drawn in 320 µm fingers) had sparam fail at slow_cold, slow_hot and in samples 2, 3 and 4, and noise at slow_hot. It was stopped after those benches. Commit 8d70503 adds `pivrel=0.1` from attempt 5, and its sign-off is the one the README reports.
+
+## Driver
+
+Since attempt 8, sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench of the sign-off with cell rf_core. It writes the deck from the testbench file, with the header and the extracted rf_core that the sign-off supplies, the schematics of the other cells of the configuration's library and the PDK's standard cells, and runs it in a new ngspice process. An attempt is stopped at its first failed analysis. The next attempt uses the next setting (the project's options, then `gminfactor=10`, then `pivrel=1e-3`, then `gmin=1e-11` with `gminfactor=10`, and round again) and resumes where the earlier ones got to: the trim code, and for sparam the words already written and the lowest DAC drain so far. A point that fails with all four settings ends the run without figures. Each attempt's deck and log stay in the run folder. The solution does not depend on the setting (attempt 4's comparison, and sense voltages within 2.3 µV between the settings of attempt 8).
+
+With the first version of the driver, which repeated the whole deck, `signoff sim signoff/arrow_taper.toml noise --corner slow_cold,fast_cold --samples 0` (2026-12-21) converged at slow_cold on the second attempt (nf_db 4.12) and at fast_cold on the third (2.84), and `signoff sim signoff/arrow_taper.toml sparam --corner tt --samples 8` converged samples 3 and 6 on the second and third attempts, but sample 4 failed with all three settings it then had, each at a different word. With resuming, the second attempt of sample 4 converged from word 2, but word 1 had not been written, because the first attempt's log after its failure had been read as progress (the deck echoes a word as written even when its analysis failed). The driver now reads progress only from the log before the first failure.
