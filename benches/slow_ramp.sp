@@ -18,7 +18,9 @@ vgain0 gain0 0 {vddd}
 .param slow_rate = 30k
 .param rise_rate = 300k
 .param t_settle = 2u
-.param t_stop = 10.8u
+* the stop leaves vcc 2 us at the corner supply before the read for a monitor that trips as high
+* as 1.3 V, the top of its range
+.param t_stop = 13u
 .csparam t_stop = {t_stop}
 .csparam t_settle = {t_settle}
 .csparam rise_rate = {rise_rate}

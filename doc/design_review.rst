@@ -412,10 +412,12 @@ and the changed plan by reading and hand calculation, with no simulation, before
    * - CR-11
      - Read windows moved 2.4 µs earlier would read the slow-ramp bench's tail before VCC is raised.
      - minor
-     - None needed. The slow-ramp bench raises VCC when cal_done rises, not at a fixed time, and prints its
-       figure only when VCC has been at the corner supply for 2 µs before the read. Its stop time moves
-       from 13.2 to 10.8 µs, which keeps the 0.3 µs of margin that CR-8 left for a monitor tripping at
-       1.237 V at fast_cold. Whole reads the gain words from 5.2 µs and checks cal_done there.
+     - None needed for the windows. The slow-ramp bench raises VCC when cal_done rises, not at a fixed time,
+       and prints its figure only when VCC has been at the corner supply for 2 µs before the read. Its stop
+       time first moved from 13.2 to 10.8 µs, which kept the margin that CR-8 left for a monitor tripping at
+       1.237 V, but a mismatch sample at tt that trips at 1.293 V then gave no figure. The stop is now
+       13 µs, which leaves 0.5 µs for a trip at 1.3 V, the top of the monitor's range, at fast_cold. Whole
+       reads the gain words from 5.2 µs and checks cal_done there.
      - Row tail_calibration_slow_ramp at every corner.
    * - CR-12
      - The repeated search takes five steps of four clocks, so the figure of 51 clocks in the changed plan

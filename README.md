@@ -112,6 +112,7 @@ Changes from the plan:
 | The replica is 0.66% smaller than 1/16, not larger | the SAR ends at the highest code with the replica at or below iref, so only a small replica turns truncation into rounding |
 | The reference current passes through an npn matched to the replica's before it reaches iref, so the pin sits near vb2 − Vbe, not near VCC | both sense resistors then carry alpha times an emitter current, which removes up to 0.4% of error at slow_hot |
 | A supply monitor (bias_ready) gates the calibration, and the logic gains an input | reset released early in a VCC ramp otherwise lets the search run on a bias that gives about 82% of its current |
+| The logic waits 8 clocks after bias_ready, not 32 | the bias core settles within 0.48 µs and the hold at trim 31 still stops a dead bias before any decision, and the long wait took 40% of each whole-circuit testbench's simulated time |
 | Each SAR step waits three clocks before the comparator evaluates | vbn carries about 60 pF and the trim mirror's PMOS gate node as much, and at slow_hot vbn is still 0.55 code away 200 ns after the MSB step |
 | The fixed DAC parts pass through one switch each, held on from VDDD | every source then sees one switch drop, as the replica does, and no word change swaps them |
 | The top-code hold is bounded at 64 clocks but stays armed, and the DAC code holds 0 until the calibration has finished | a system can tell a range end from a dead supply, and a code change kicks vbn by 12 to 31 mV for about 50 ns |
