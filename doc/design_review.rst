@@ -235,7 +235,8 @@ operating-point search over VCC, a DAC split into one device a finger).
        mirrors are longer (l = 8 µm in the core, 4 µm in the trim mirror), and an rppd from VCC into the
        trim sum cancels most of the remaining rise.
      - Row tail_supply_sensitivity (bench replica, tail change per 100 mV from 1.2 to 1.5 V at a fixed trim,
-       within ±0.45%) at every corner. The sampled slow-ramp run is not built (pending, slow_ramp_mismatch).
+       within ±0.45%) at every corner. The slow-ramp run over 8 samples at tt and fast_cold (``make
+       slow-ramp-mismatch``, bias notes) ended within 1.51%.
    * - CR-3
      - The trim range does not hold the corners plus three sigma of a 2.9% core, and eight samples with two
        codes of margin do not show it.

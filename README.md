@@ -21,7 +21,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C1, `bash .ci/run` in a clean clone of commit 8d70503 on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. Later commits change only documents and `signoff/pending`. C2, the same `bash .ci/run` of commit c285645, which differs from 8d70503 only in `signoff/pending` and documents, gave the same figures and ended in SIGNOFF OPEN for arrow_taper and SIGNOFF PASS for rf_core. Every RF and whole-circuit figure is from the extracted rf_core (signoff labels the models configuration's figures "on the schematic" because the blocks around the core are schematics). The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
+The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -29,13 +29,13 @@ The figures below come from C1, `bash .ci/run` in a clean clone of commit 8d7050
 | S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 25.8 | 24.1 | 13.8 | 36.7 |
 | Gain control range at 60 GHz | at least 15 dB | 17.1 | 17.6 | 17.4 | 16.8 |
 | RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.81 | 1.85 | 1.82 | 1.88 |
-| RMS phase error, mismatch samples at tt | at most 5° | 1.67 to 2.69 (samples 1, 2, 5, 7, 8); samples 3, 4, 6 have no operating point | | | |
+| RMS phase error, mismatch samples at tt | at most 5° | 1.66 to 2.89 | | | |
 | S11, every word, 57 to 64 GHz | at most −7 dB | −10.1 | −11.3 | −8.8 | −9.9 |
 | S22, every word, 57 to 64 GHz | at most −7 dB | −16.4 | −16.7 | −13.3 | −17.3 |
 | Rollett K, every word, 1 to 100 GHz | above 1 | 11800 | 3520 | 13200 | 2540 |
 | Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 |
 | Lowest DAC drain, words 0 and 15 | at least 0.26 V | 0.545 | 0.378 | 0.469 | 0.610 |
-| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.28 | no operating point | 6.34 | no operating point |
+| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.28 | 4.12 | 6.34 | 2.84 |
 | Bias core settling after the fast supply ramp (the slow ramp settles at once) | at most 2 µs | 0.70 | 0.68 | 0.88 | 0.54 |
 | Tail error after calibration | at most 4% | 0.34, 0.45 | 0.58, 0.62 | 0.29, 0.35 | 0.72, 0.85 |
 | Tail error after calibration, mismatch samples at tt | at most 4% | 0.21 to 0.61 | | | |
@@ -65,7 +65,7 @@ The rows of the design review and the bias chain, from the same run:
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
 | The bias fault (replica width typo) caught by replica_tracking_block | caught | caught | |
 
-The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB, and slow_hot found no operating point in C1.
+The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold, −16.5 dBm at slow_hot and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB.
 
 ## Running
 
@@ -150,8 +150,7 @@ C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci
 
 `signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built.
 
-- On the extracted core, ngspice finds no DC operating point in a few runs of the static testbenches. In C1 these were sparam samples 3, 4 and 6 at tt and noise at slow_cold and fast_cold, so rows phase_rms_mismatch and noise_figure are on the pending list with the figures of the runs that converged (the stretch row input_p1db also lost slow_hot). The solution is unique, and a 6 µs pseudo-transient reproduces the Newton solution to 1e-8, but every fixed solver setting tried diverges in some runs, and which runs fail moves with any change to the circuit or the options. The attempts and the analysis are recorded in `doc/attempts/operating_point.md`. A testbench driver that reruns a failed operating point with another solver setting, in a separate ngspice run, would close these rows.
-- The slow-ramp calibration over 8 mismatch samples at tt and fast_cold (`make slow-ramp-mismatch`, 18 runs of about 12 CPU minutes) has not been run, so the design review's sampled slow-ramp case has no record yet (pending, slow_ramp_mismatch).
-- CI takes longer than it should: C2 used 345 CPU minutes and 50 minutes of wall time on 8 cores, against a budget of 150 CPU minutes and a target of 30 minutes, so a 2-core machine would not finish CI within its 120 minutes. Drawing the DAC in 320 µm fingers (70 MOS devices instead of 213) cut little from the long transients, whose step count is set by the clock edges. The calibration, whole and slow_ramp testbenches take most of the time, and the 32-clock wait before the search is about 40% of the calibration's simulated time, so a shorter wait (the bias settles within 0.9 µs) is the largest remaining cut. It changes the calibration sequence and needs its own review.
-- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.2% at tt and 25.6 to 27.9% at the other corners in C1). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
-- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C1). A sixth trim bit or a wider LSB would widen it.
+- CI takes longer than it should (see testbenches and CPU time above).
+- The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
+- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.2% at tt and 25.6 to 27.8% at the other corners in C3). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
+- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C3). A sixth trim bit or a wider LSB would widen it.

@@ -70,6 +70,17 @@ Testbench `slow_ramp` runs the whole circuit with the logic, with VCC driven thr
 
 Both runs are `signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 0` on 2026-12-21. The first ran in a copy of commit e143669 with this testbench and harness added, and it misses row tail_calibration_slow_ramp (at most 4%). The second ran on the drawn and extracted rf_core and took 17 CPU minutes. The row was not run at tt, slow_cold and slow_hot here. At the slow corners VCC rises only from about 1.22 to 1.3 V after the search.
 
+The CI sign-off of commit 94cf53f (C3) ran the row at every corner: 0.43% at tt, 0.62% at slow_cold, 0.85% at slow_hot and 0.85% at fast_cold.
+
+Over 8 mismatch samples at tt and at fast_cold (`make slow-ramp-mismatch`, that is `signoff sim signoff/arrow_taper.toml slow_ramp --corner tt --samples 8` and the same at fast_cold, on 2026-12-21 with commit d24b84e, run with `-j 2`), every sample ended in range and within the 4% of the calibration rows:
+
+| Corner | Search at (V), lowest and highest | Tail error (%), each sample 1 to 8 | Worst (%) |
+|---|---|---|---|
+| tt | 1.179, 1.293 | 0.21, 1.04, 0.43, 0.69, 0.56, 1.51, 0.41, 0.25 | 1.51 over the samples |
+| fast_cold | 1.184, 1.275 | 0.01, 0.73, 0.25, 0.62, 0.15, 0.24, 0.74, 0.63 | 0.85 at the nominal corner, 0.74 over the samples |
+
+Sample 8 trips at 1.293 V at tt and 1.275 V at fast_cold. With the stop at 10.8 µs of commit 94cf53f its VCC reached the corner supply less than 2 µs before the read, so it printed no figure in a first run of both corners, and the stop is now 13 µs. Samples 1 to 7 of that first run gave the same figures within 0.001 percentage points.
+
 Whole-circuit calibration (testbench `calibration`), on the circuits before the matching and supply changes and not run again here:
 
 | Corner | VDDD (V) | Final code | cal_error | Tail error (%) | Replica tracking (%) |
@@ -115,4 +126,4 @@ The trim range rows are met with little room. A sixth trim bit or a wider LSB wo
 
 stage_bias still rises with VCC, and its base diodes stay single devices, so each stage current keeps about 10% of area sigma.
 
-The slow_ramp row was run at fast_cold only, and the calibration and whole testbenches were not run on the changed bias chain here.
+The calibration, whole and slow_ramp testbenches run on the current bias chain in every CI sign-off (README results).
