@@ -21,7 +21,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
+The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. C4, the same `bash .ci/run` of commit 1465953, which adds the 13 µs stop of the slow-ramp testbench and documents, gave the same figures (slow_ramp within 0.0002 percentage points) and the same verdicts. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The rows that are not met are on the pending list with their figures. The stretc
 | Command | What it does |
 |---|---|
 | `make whole` | the main job: the whole circuit at tt (supply ramp, calibration with the logic in the loop, all 16 gain words, a 60 GHz tone at words 15 and 0) |
-| `make test` | the project's tests (pytest: measurement code, ROM table, logic bench and its mutations, d_cosim smoke test, flow report parsing, noise pad) |
+| `make test` | the project's tests (pytest: measurement code, ROM table, logic bench and its mutations, d_cosim smoke test, flow report parsing, noise pad, the static testbench driver) |
 | `make signoff` | `signoff run signoff/arrow_taper.toml`, every bench at every corner and mismatch sample |
 | `make flow` | the logic through the OpenROAD flow on ihp-sg13g2 |
 | `make slow-ramp-mismatch` | the slow-ramp calibration over 8 mismatch samples at tt and fast_cold, too long for CI |
@@ -125,26 +125,28 @@ Design failures met while building each block are kept in `doc/notes/`, the revi
 
 ## Testbenches and CPU time
 
-Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The time a run is the span between the start of its deck and the end of its log in C1, where eight simulations shared the eight cores, and each ngspice run uses one thread, so it stands for the CPU time.
+Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench with cell rf_core. It writes each deck with the header and the extracted rf_core that signoff supplies and the schematics of the other cells, stops an attempt at its first failed operating point and resumes in a new ngspice process with the next solver setting (operating-point notes in `doc/attempts/`). Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The time a run is the span between the start of its deck and the end of its log in C4, where eight simulations shared the eight cores, and each ngspice run uses one thread, so it stands for the CPU time.
 
 | Testbench | What it runs | Figures | Time a run (s), mean and longest | Runs a sign-off |
 |---|---|---|---|---|
-| sparam | trim search, `.sp` from 1 to 100 GHz in all 16 words, DAC drains at words 0 and 15 | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 462, 1736 | 12 |
-| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 154, 247 | 4 |
-| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 513, 669 | 4 |
-| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 205, 235 | 4 |
-| startup | bias chain on a fast and a slow supply ramp | settle_us | 51, 53 | 4 |
-| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 33, 40 | 36 |
-| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 51, 52 | 8 |
-| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 18, 22 | 20 |
-| calibration | whole circuit with the logic: supply ramp, reset, wait, search | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 466, 552 | 16 |
-| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 886, 1050 | 4 |
-| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply | tail_error_pct, search_vcc_v | 666, 743 | 4 |
+| sparam | trim search, `.sp` from 1 to 100 GHz in all 16 words, DAC drains at words 0 and 15 | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 276, 517 | 12 |
+| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 254, 570 | 4 |
+| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 590, 856 | 4 |
+| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 232, 264 | 4 |
+| startup | bias chain on a fast and a slow supply ramp | settle_us | 62, 66 | 4 |
+| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 37, 46 | 36 |
+| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 59, 63 | 8 |
+| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 19, 25 | 20 |
+| calibration | whole circuit with the logic: supply ramp, reset, wait, search, at reltol 1e-3 | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 185, 208 | 16 |
+| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 776, 944 | 4 |
+| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply, at reltol 1e-3 | tail_error_pct, search_vcc_v | 422, 464 | 4 |
 | logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | a few | 1 |
-| flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 150 s of wall time on 2 cores | 1 |
+| flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | 210 s of wall time | 1 |
 | core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 |
 
-C1 took 61 minutes of wall time and 401 CPU minutes of user time (`time bash .ci/run`), and C2, with nothing else running on the machine, 50 minutes and 345 CPU minutes, against the budget of 150 CPU minutes and the target of 30 minutes on 8 cores. A sparam or compression run that finds no operating point spends many minutes in gmin and source stepping before it fails, which gives the long tails of those benches. Without such runs the sign-off takes about 300 CPU minutes, of which calibration, whole and slow_ramp take three quarters. Their step count is set by the clock edges and the comparator, so drawing the DAC in 320 µm fingers (70 MOS devices in place of 213) cut little from them.
+In C4 the longest noise run (fast_cold) needed three attempts, and the other noise run at slow_cold and sparam samples 3, 4 and 6 two. The figures of calibration and slow_ramp at reltol 1e-3 equal those at the project's 1e-4 (the tail error of tt sample 1 and slow_hot to six digits, in half the steps), while the testbenches with a 60 GHz tone keep 1e-4, because a looser Newton tolerance misreads the tone by up to 3.8 dB.
+
+C4 took 44 minutes of wall time and 293 CPU minutes of user time (`time bash .ci/run`), and C3, with the slow-ramp mismatch runs sharing the machine, 56 minutes and 294 CPU minutes. C2 (commit c285645) took 50 minutes and 345 CPU minutes. The budget is 150 CPU minutes and the target 30 minutes on 8 cores, so neither is met, and a 2-core machine would need about 150 minutes. Calibration, whole, sparam and compression take about two thirds. The benches that C4 shares with C2 unchanged (replica, comparator_offset, startup) ran 12 to 22% slower in C4 than in C2, so part of the gap is the machine's speed on the day.
 
 ## Open items
 
