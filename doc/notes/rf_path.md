@@ -100,7 +100,7 @@ The noise bench drives the input through a noiseless 50 ohm source resistor, and
 | K below zero with 10 fF cross-coupled phase capacitors in the gain stage, and 1 fF same-side capacitors were the only useful value | the gain stage's own Ccb cancels, so any added capacitor is pure feedback | no phase capacitors, larger gain-stage devices instead |
 | Mismatch sample 5 at tt gave 5.3 degrees of phase error | single Nx=7 devices, so rb and mismatch both large | two Nx=7 devices at each gain-stage position |
 | Mismatch samples 6 and 8 at tt gave 5.4 and 5.2 degrees of phase error | one area draw per instance, so the single Nx=3 input devices missed CN and the two instances at each gain-stage position left main and steering unbalanced | three Nx=1 instances a side in the input pair, seven Nx=2 at each gain-stage position |
-| slow_hot mismatch sample 8 has no operating point (timestep too small in the input pair) | not resolved; the nominal slow_hot run converges | open |
+| slow_hot mismatch sample 8 has no operating point (timestep too small in the input pair) | not resolved; the nominal slow_hot run converges | the sign-off draws its mismatch samples at tt, so this slow_hot sample is not run again; not resolved |
 | The RF benches ran at trim 14 at every corner, so the tail and both stage currents were about 14% under their calibrated value at slow_hot and 16% over it at fast_cold | the trim was a fixed parameter of the static harness | each bench first searches the trim code on the sense nodes, as the calibration does |
 | The first differential kick, at the supply step, raised the early common-mode slew up to 40 times at c1, so the common-mode ratio read low | the antiphase kick leaks into the common mode through the baluns | the kick comes 2 ns after the step, after the common-mode windows |
 | On the extracted core the operating point diverged in the noise bench at tt, slow_cold and fast_cold and in mismatch samples 1, 4, 6 and 7 of the sparam bench (commit 9cb65f2), with gmin and source stepping failing and the transient operating point stopping in a main-pair npn of the gain stage | not found; the same circuits converged on the schematic core, and the rebuilt bias chain with its many HBT instances came in at the same time | klu and a 1 Tohm shunt on every node for the trim search's operating points let the noise bench converge at tt (4.27 dB), slow_hot and fast_cold, but not at slow_cold; the same settings made the sparam bench's word operating points diverge at tt, so only the noise bench uses them (commit a1d0b68); rows noise_figure, phase_rms_mismatch, common_mode_ringing and differential_ringing stay open; later, longer Newton and gmin-step limits, finer gmin steps and a stricter pivot threshold (`itl1=500 itl2=200 gminfactor=3 pivrel=0.1`), with the DAC drains read at words 0 and 15 only, converged every corner of sparam and cm_stability but not sparam samples 3, 4 and 6, noise at slow_cold and fast_cold or compression at slow_hot (CI sign-off of commit 8d70503); the attempts are recorded under doc/attempts; the static benches now run through a driver (benches/static_bench.py) that stops an attempt at its first failed analysis and resumes in a new ngspice process with the next solver setting, and every corner and sample converged in the CI sign-off of commit 94cf53f (C3), sparam samples 3, 4 and 6 and noise at slow_cold on the second attempt and noise at fast_cold on the third |
