@@ -64,6 +64,7 @@ The rows of the design review and the bias chain, from the same run:
 | Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.53 and 29.8 | fast_cold, slow_hot |
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
 | The bias fault (replica width typo) caught by replica_tracking_block | caught | caught | |
+| The logic fault (range end typed 30 instead of 31) caught by logic_bench, added after C4 | caught | not run in C3 or C4 | |
 
 The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold, −16.5 dBm at slow_hot and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB.
 
@@ -150,7 +151,7 @@ C4 took 44 minutes of wall time and 293 CPU minutes of user time (`time bash .ci
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet, and the model and logic faults are not built.
+`signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet and the model fault are not built.
 
 - CI takes longer than it should (see testbenches and CPU time above).
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).

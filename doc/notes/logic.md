@@ -50,6 +50,8 @@ The search assumes that the replica current has settled 8 clocks after bias_read
 
 The bench runs every threshold from 0 to 31 and checks the exact length of each run, a dead supply, a supply that comes up 5 µs after reset, a supply and a reference that come up only after the top-code hold has run out (the search must then run and end without cal_error), a bias_ready fall in the expired hold, gain word changes in the expired hold (the code must stay 0), the code held at 0 through a calibration at word 15, an open iref, a current that rises over 0.5 and 1 µs from 3.5 µs after the release, a single and a repeated end result, gain word changes during calibration and a reset in the middle of a search. For bias_ready it runs a supply that never becomes ready, a rise 2 µs after the release, a fall in the middle of a search with a rise 3 µs later, a fall during the repeated search, a fall after cal_done and a one-clock low pulse in the wait. Every output is checked for X and Z just after reset is asserted (before any clock edge) and after every clock edge from then on.
 
+The sign-off's planted logic fault (`tests/faults/range_end_typo.patch`) types the top of the trim range as 30 in the SAR's range-end test. The logic bench must catch it (row logic_bench), because a search that ends at 30 is then repeated and reported with cal_error.
+
 `make test` also runs a d_cosim smoke test in ngspice (`tests/cases/logic/cosim_smoke.sp`), which loads `build/logic/arrow_taper_logic.vvp` and expects trim 13 with cal_done from a comp pattern, with bias_ready rising 1 µs after the reset release, and code 0 in the middle of the search while the gain word moves. The d_cosim input vector is `clk rst_n gain[3:0] comp bias_ready` and the output vector `trim[4:0] code[5:0] cal_done cal_error`, both in port order.
 
 ## Figures that need a finished calibration
