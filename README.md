@@ -21,7 +21,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. C4, the same `bash .ci/run` of commit 1465953, which adds the 13 µs stop of the slow-ramp testbench and documents, gave the same figures (slow_ramp within 0.0002 percentage points) and the same verdicts. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
+The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. C4, the same `bash .ci/run` of commit 1465953, which adds the 13 µs stop of the slow-ramp testbench and documents, gave the same figures (slow_ramp within 0.0002 percentage points) and the same verdicts. C5, the same `bash .ci/run` of commit 05ef721, which adds the planted logic fault, gave the figures of C4 exactly, with both faults caught and the same verdicts. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The rows of the design review and the bias chain, from the same run:
 | Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.53 and 29.8 | fast_cold, slow_hot |
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
 | The bias fault (replica width typo) caught by replica_tracking_block | caught | caught | |
-| The logic fault (range end typed 30 instead of 31) caught by logic_bench, added after C4 | caught | not run in C3 or C4 | |
+| The logic fault (range end typed 30 instead of 31) caught by logic_bench, added after C4 | caught | caught in C5 | |
 
 The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold, −16.5 dBm at slow_hot and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB.
 
@@ -147,7 +147,7 @@ Every testbench simulates the extracted rf_core, except startup, replica and sup
 
 In C4 the longest noise run (fast_cold) needed three attempts, and the other noise run at slow_cold and sparam samples 3, 4 and 6 two. The figures of calibration and slow_ramp at reltol 1e-3 equal those at the project's 1e-4 (the tail error of tt sample 1 and slow_hot to six digits, in half the steps), while the testbenches with a 60 GHz tone keep 1e-4, because a looser Newton tolerance misreads the tone by up to 3.8 dB.
 
-C4 took 44 minutes of wall time and 293 CPU minutes of user time (`time bash .ci/run`), and C3, with the slow-ramp mismatch runs sharing the machine, 56 minutes and 294 CPU minutes. C2 (commit c285645) took 50 minutes and 345 CPU minutes. The budget is 150 CPU minutes and the target 30 minutes on 8 cores, so neither is met, and a 2-core machine would need about 150 minutes. Calibration, whole, sparam and compression take about two thirds. The benches that C4 shares with C2 unchanged (replica, comparator_offset, startup) ran 12 to 22% slower in C4 than in C2, so part of the gap is the machine's speed on the day.
+C4 took 44 minutes of wall time and 293 CPU minutes of user time (`time bash .ci/run`), C5 42 minutes and 285 CPU minutes, and C3, with the slow-ramp mismatch runs sharing the machine, 56 minutes and 294 CPU minutes. C2 (commit c285645) took 50 minutes and 345 CPU minutes. The budget is 150 CPU minutes and the target 30 minutes on 8 cores, so neither is met, and a 2-core machine would need about 150 minutes. Calibration, whole, sparam and compression take about two thirds. The benches that C4 shares with C2 unchanged (replica, comparator_offset, startup) ran 12 to 22% slower in C4 than in C2, so part of the gap is the machine's speed on the day.
 
 ## Open items
 
