@@ -409,7 +409,8 @@ and the changed plan by reading and hand calculation, with no simulation, before
        when rst_n rises, which the integration notes state. A missing reference still ends in cal_error,
        and one that comes up after the hold has expired gets a normal search.
      - Logic bench cases for an open reference and for a reference that comes up after the expired hold
-       (row logic_bench). The calibration bench's open-reference run.
+       (row logic_bench). The calibration bench's open-reference run in the recorded runs above was made
+       with the 32-clock wait and has not been repeated with the 8-clock one.
    * - CR-11
      - Read windows moved 2.4 µs earlier would read the slow-ramp bench's tail before VCC is raised.
      - minor
