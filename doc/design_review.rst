@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the
 specification. Each finding below gives the failing case, its severity, the fix taken and the test or
-run that covers it. A finding whose test has not run yet is marked open, with the reason. Figures are
-from the schematic unless stated, and the run that made each is named in the last column.
+run that covers it. A finding whose test has not run yet is marked open, with the reason. Each figure
+names its run and whether it comes from the schematic or the extracted core.
 
 First review
 ------------
@@ -79,9 +79,10 @@ First review
    * - DR-9
      - Calibration that starts on reset alone takes code 31 on a late VCC and code 0 on a missing iref.
      - major
-     - A 32-clock wait, a hold at code 31 until the replica reads above the reference, and one repeat of
-       a result of 0 or 31 before cal_error. The wait now also counts only while the supply monitor
-       reports bias_ready (second review, case 1).
+     - A wait after reset release, a hold at code 31 until the replica reads above the reference, and one
+       repeat of a result of 0 or 31 before cal_error. The wait counts only while the supply monitor
+       reports bias_ready (second review, case 1), and it was shortened from 32 to 8 clocks (CR-10 to
+       CR-12).
      - The logic bench (row logic_bench) runs the late supply, the open iref and the range ends. Bench
        calibration at tt with VCC delayed 5 µs after reset release and with iref open, run once and
        listed under Recorded runs.
@@ -112,8 +113,8 @@ First review
      - major
      - Tanks centred at 61 to 62 GHz at tt and stage currents of about 6.9 and 11.6 mA in the common-emitter
        stages.
-     - Row s21_max at every corner on the schematic (17.1 dB at slow_hot). The extracted core is not
-       drawn yet (open).
+     - Row s21_max at every corner on the extracted core (13.8 dB at slow_hot in the CI sign-off of
+       commit 94cf53f, 17.1 dB on the schematic before the core was drawn).
    * - DR-14
      - The CPU budget counted one whole-circuit transient of sixteen.
      - minor
@@ -138,18 +139,21 @@ Second review
        current, and a dead VCC can leave the comparator latch in a random state.
      - major
      - The comparator latch is cleared to "below" by rst_n and holds when no input can discharge. A supply
-       monitor raises bias_ready at 1.21 to 1.24 V, and the logic waits 32 clocks of bias_ready before it
-       starts. The bias currents still rise 1.3 to 2.4% per 100 mV above the trip, so on a 1 ms ramp the
-       tail ends 1.4 to 8.3% high (open).
+       monitor raises bias_ready at 1.21 to 1.24 V, and the logic waits 8 clocks of bias_ready before it
+       starts (32 before CR-10). With the first bias chain the currents rose 1.3 to 2.4% per 100 mV above
+       the trip, so on a 1 ms ramp the tail ended 1.4 to 8.3% high. The bias chain was made less
+       sensitive to the supply (CR-2).
      - Row monitor_supply_margin (trip below 1.3 V) at every corner. The logic bench runs bias_ready low,
-       late, glitching and falling in the search. The slow-ramp residual is on the pending list.
+       late, glitching and falling in the search. Row tail_calibration_slow_ramp at every corner, met
+       within 0.43 to 0.85% on the extracted core in the CI sign-off of commit 94cf53f.
    * - SR-2
      - Rows that bind the extracted core could be signed off on the schematic.
      - major
-     - The extracted-core rows (s21_max, phase_rms, s11, s22) come with the drawn core, in a configuration
-       of kind analog for rf_core that holds them at every corner on the extracted netlist.
-     - Not built yet. The rule is on the pending list with the drawn core, and these rows stay pending
-       until it runs.
+     - rf_core is drawn (layout/rf_core.py) and has its own configuration of kind analog with DRC, LVS and
+       the tail_split row. The models configuration lists rf_core with its layout, so every RF and
+       whole-circuit bench simulates the extracted netlist.
+     - Rows s21_max, phase_rms, s11 and s22 at every corner on the extracted core, and signoff/rf_core.toml
+       (DRC clean, LVS match) in every CI run.
    * - SR-3
      - A replica 0.66% large adds to the SAR's truncation instead of cancelling it.
      - major
