@@ -51,7 +51,12 @@ foreach ramp 100e-9 20e-6
   let t_stop = ramp_time + 4e-6
   let t_from = t_stop - 200e-9
   let final = 0
-  tran 2n $&t_stop
+  * the slow ramp moves vcc by only 1.4 mV in 20 ns, so its step ceiling is ten times that of the fast one
+  if ramp_time gt 1u
+    tran 2n $&t_stop 0 20n
+  else
+    tran 2n $&t_stop
+  end
   let core = i(vcore_meter)
   meas tran final avg core from=$&t_from to=$&t_stop
   if final > 10u
