@@ -17,8 +17,8 @@ MERGE_SECONDS = 5e-9
 
 
 def read_wave(path):
-    """wrdata of v(clk), v(vbn), trim4 .. trim0: each vector as time, value."""
-    columns = 2 * (2 + TRIM_BITS)
+    """wrdata of v(clk), v(vbn), trim4 .. trim0, cal_done, cal_error: each vector as time, value."""
+    columns = 2 * (4 + TRIM_BITS)
     table = read_table(path, columns)
     if len(table) < 3:
         raise FigureError(f"{path}: fewer than three rows")
@@ -30,7 +30,8 @@ def read_wave(path):
     # two steps closer than the printed digits read as one time; keep the later point
     keep = np.append(np.diff(time) > 0, True)
     table = table[keep]
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5::2]
+    bits = table[:, 5:5 + 2 * TRIM_BITS:2]
+    return table[:, 0], table[:, 1], table[:, 3], bits, table[:, -3], table[:, -1]
 
 
 def rising_edges(time, signal, level):
@@ -111,9 +112,19 @@ def read_level(path):
     return level
 
 
+def finished_in_range(done, error, level):
+    """cal_done high and cal_error low at the end of the run."""
+    return bool(done[-1] > level and error[-1] < level)
+
+
 def main(folder):
     level = read_level(folder / "calibration_level.txt")
-    time, clock, vbn, bits = read_wave(folder / "calibration_wave.txt")
+    time, clock, vbn, bits, done, error = read_wave(folder / "calibration_wave.txt")
+    # the row then fails for want of a figure
+    if not finished_in_range(done, error, level):
+        print(f"calibration_figures: not finished in range (cal_done {done[-1]:.3g} V, "
+              f"cal_error {error[-1]:.3g} V at the end), so no strobe figures")
+        return
     worst_mv, worst_codes = strobe_settling(time, clock, vbn, bits, level)
     print(f"vbn_strobe_mv = {worst_mv:.4f}")
     print(f"vbn_strobe_codes = {worst_codes:.4f}")

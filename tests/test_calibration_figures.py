@@ -40,10 +40,12 @@ def wave(changes, tau, volts_per_code, end=3e-6):
     return time, clock(time), vbn, bits, level
 
 
-def write(folder, time, clock_wave, vbn, bits, level=LEVEL):
+def write(folder, time, clock_wave, vbn, bits, level=LEVEL, done=VDDD, error=0.0):
+    """The deck's wrdata; cal_done and cal_error are held at one level, or given as waves."""
     columns = [time, clock_wave, time, vbn]
     for bit in range(5):
         columns += [time, bits[:, bit]]
+    columns += [time, np.broadcast_to(done, time.shape), time, np.broadcast_to(error, time.shape)]
     np.savetxt(folder / "calibration_wave.txt", np.column_stack(columns))
     (folder / "calibration_level.txt").write_text(f"{level}\n")
 
@@ -102,7 +104,7 @@ def test_repeated_time_reads_and_falling_time_fails(tmp_path):
     repeated = np.insert(time, 1000, time[1000])
     insert = lambda values: np.insert(values, 1000, values[1000], axis=0)
     write(tmp_path, repeated, insert(clock_wave), insert(vbn), insert(bits))
-    read_time, _, read_vbn, _ = figures.read_wave(tmp_path / "calibration_wave.txt")
+    read_time, *_ = figures.read_wave(tmp_path / "calibration_wave.txt")
     assert len(read_time) == len(time)
     assert np.all(np.diff(read_time) > 0)
     falling = time.copy()
@@ -110,6 +112,36 @@ def test_repeated_time_reads_and_falling_time_fails(tmp_path):
     write(tmp_path, falling, clock_wave, vbn, bits)
     with pytest.raises(figures.FigureError):
         figures.read_wave(tmp_path / "calibration_wave.txt")
+
+
+def test_unfinished_calibration_prints_no_strobe_figures(tmp_path):
+    # hold at 31 still running, then the expired hold (cal_done and cal_error high), then done in range
+    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.3e-6, 31), (0.7e-6, 16)], 50e-9, 2e-3)
+    expired = np.where(time > 2e-6, VDDD, 0.0)
+    for done, error in [(0.0, 0.0), (VDDD, VDDD), (expired, expired), (0.0, VDDD)]:
+        write(tmp_path, time, clock_wave, vbn, bits, done=done, error=error)
+        result = run_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert "vbn_strobe" not in result.stdout.replace("no strobe figures", "")
+        assert "not finished in range" in result.stdout
+    # a flag that falls before the end counts as its end value
+    late_done = np.where(time > 2e-6, VDDD, 0.0)
+    write(tmp_path, time, clock_wave, vbn, bits, done=late_done, error=VDDD - late_done)
+    result = run_script(tmp_path)
+    assert "vbn_strobe_codes = " in result.stdout
+
+
+def test_wave_without_the_flags_fails(tmp_path):
+    # the fourteen columns of the earlier deck, without cal_done and cal_error
+    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.3e-6, 31), (0.7e-6, 16)], 50e-9, 2e-3)
+    columns = [time, clock_wave, time, vbn]
+    for bit in range(5):
+        columns += [time, bits[:, bit]]
+    np.savetxt(tmp_path / "calibration_wave.txt", np.column_stack(columns))
+    (tmp_path / "calibration_level.txt").write_text(f"{LEVEL}\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "fields, expected 18" in result.stderr
 
 
 def test_no_search_fails(tmp_path):
@@ -127,6 +159,13 @@ def test_change_without_strobe_fails():
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
+    assert run_script(tmp_path).returncode != 0
+    time, clock_wave, vbn, bits, _ = wave([(0.01e-6, 16), (0.3e-6, 31), (0.7e-6, 16)], 50e-9, 2e-3)
+    write(tmp_path, time, clock_wave, vbn, bits)
+    (tmp_path / "calibration_level.txt").unlink()
+    assert run_script(tmp_path).returncode != 0
+    write(tmp_path, time, clock_wave, vbn, bits)
+    (tmp_path / "calibration_wave.txt").unlink()
     assert run_script(tmp_path).returncode != 0
     with pytest.raises(figures.FigureError):
         figures.read_wave(CASES / "garbled_wave.txt")
