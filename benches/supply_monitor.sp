@@ -9,17 +9,27 @@ supply monitor against the bias blocks on one slow vcc ramp
 .param t_start = 10u
 .param t_ramp = 50u
 .param t_hold = 10u
+* with falling = 1 (a row's at) vcc then falls at the same rate to v_low, for the release; the rows
+* of the rising trip run without the fall, which stalled the transient in one mismatch sample
+.param falling = 0
+.param v_low = 1.0
+.param t_fall = {t_ramp * (vdd - v_low) / vdd}
+.param t_low = 2u
 .param iref_target = 0.5m
+.csparam falling = {falling}
 .csparam t_start = {t_start}
 .csparam t_top = {t_start + t_ramp}
-.csparam t_stop = {t_start + t_ramp + t_hold}
+.csparam t_high_end = {t_start + t_ramp + t_hold}
+.csparam t_bottom = {t_start + t_ramp + t_hold + t_fall}
+.csparam t_stop = {t_start + t_ramp + t_hold + falling * (t_fall + t_low)}
 .csparam level = {vddd / 2}
 .csparam vdd_value = {vdd}
 .func bit(value, k) {floor(value / 2 ** k) - 2 * floor(value / 2 ** (k + 1))}
 
-* vcc ramps up with vddd already up
-* no falling ramp: the kit's npn with self-heating stalls the transient at the monitor's release
-vcc_src vcc_s 0 pwl(0 0 {t_start} 0 {t_start + t_ramp} {vdd})
+* vcc ramps up with vddd already up and holds
+* the fall ends at 1 V, under every release, because the npn with self-heating stalls near zero current
+vcc_src vcc_s 0 pwl(0 0 {t_start} 0 {t_start + t_ramp} {vdd} {t_start + t_ramp + t_hold} {vdd}
++ {t_start + t_ramp + t_hold + t_fall} {v_low})
 rcc_supply vcc_s vcc 0.05
 vcore_meter vcc vcc_core 0
 vstage_meter vcc vcc_stage 0
@@ -106,14 +116,21 @@ let tail = i(vmain_meter) + i(vsteer_meter)
 let replica_drop = v(vcc) - v(sense_rep)
 let stage = i(vstage_meter)
 let up = (time gt t_start) and (time lt t_top)
+let rise_part = time le t_high_end
+let down = (time gt t_high_end) and (time lt t_bottom)
 
 * ready edges, counted over each ramp
 let high = v(ready) gt level
 let n = length(high)
 let rising = high[1,n-1] and not high[0,n-2]
+let dropping = high[0,n-2] and not high[1,n-1]
 * a mean times a length is not an exact count in floating point, so each count is rounded
 let rises_up = floor(mean(rising * up[1,n-1]) * (n - 1) + 0.5)
-let rises_all = floor(mean(rising) * (n - 1) + 0.5)
+let rises_all = floor(mean(rising * rise_part[1,n-1]) * (n - 1) + 0.5)
+let rises_down = floor(mean(rising * (1 - rise_part[1,n-1])) * (n - 1) + 0.5)
+let falls_up = floor(mean(dropping * rise_part[1,n-1]) * (n - 1) + 0.5)
+let falls_down = floor(mean(dropping * down[1,n-1]) * (n - 1) + 0.5)
+let falls_all = floor(mean(dropping) * (n - 1) + 0.5)
 let t_begin = t_start - 1u
 meas tran ready_at_zero find v(ready) at=$&t_begin
 meas tran t_trip when v(ready)=$&level rise=1
@@ -133,7 +150,7 @@ foreach name core iref1 iref3 tail replica_drop stage
   end
 end
 
-meas tran monitor_current avg i(vmonitor_meter) from=$&t_top to=$&t_stop
+meas tran monitor_current avg i(vmonitor_meter) from=$&t_top to=$&t_high_end
 echo "monitor supply current $&monitor_current A, ready at vcc 0: $&ready_at_zero V"
 echo "ready edges: $&rises_all rising, $&rises_up on the rising ramp"
 
@@ -147,6 +164,21 @@ if valid
   echo "supply_margin_mv = $&supply_margin_mv"
 else
   echo "supply monitor: ready was high at vcc 0, chattered or rose outside the ramp, no figures"
+end
+
+* release on the falling ramp, once the rising trip stands
+if falling eq 1
+  echo "ready edges after the hold: $&falls_down falling on the falling ramp, $&falls_all in all, $&rises_down rising"
+  let released = valid and (falls_up eq 0) and (falls_all eq 1) and (falls_down eq 1) and (rises_down eq 0)
+  if released
+    meas tran t_release when v(ready)=$&level fall=1
+    meas tran release_v find v(vcc) at=$&t_release
+    let hysteresis_mv = (trip_v - release_v) * 1000
+    echo "monitor_release_v = $&release_v"
+    echo "monitor_hysteresis_mv = $&hysteresis_mv"
+  else
+    echo "supply monitor: no rising trip, or ready fell outside the falling ramp or chattered, no release figures"
+  end
 end
 .endc
 .end
