@@ -9,6 +9,9 @@ replica tracking of the tail dac, one vbn, gain stage as load
 .param trim_word = 14
 .param iref_target = 0.5m
 .param vcc_level = {vdd}
+* the sampled trim-range rows run with trim_only = 1, which skips the tracking and supply points
+.param trim_only = 0
+.csparam trim_only = {trim_only}
 .csparam iref_target = {iref_target}
 * the replica is made 0.66% small on purpose; tracking is judged against that design ratio
 .param replica_shortfall = 0.0066
@@ -94,40 +97,42 @@ let trim_factor_needed = 0
 let tail_supply_pct = 0
 let ok = 1
 
-foreach word 63 0
-  alterparam code = $word
-  reset
-  tran 10n 4u
-  let end = length(time) - 1
-  let tail = -i(vvga_src)[end]
-  let drop_rep = v(vcc_bias)[end] - v(sense_rep)[end]
-  let drop_ref = v(vcc_bias)[end] - v(sense_ref)[end]
-  if tail < 1m
-    let ok = 0
-  end
-  if drop_ref < 0.1
-    let ok = 0
-  end
-  let replica = iref_target * drop_rep / drop_ref
-  let ratio = (tail / (16 * replica) - 1) * 100
-  let tracking = (tail * (1 - replica_shortfall) / (16 * replica) - 1) * 100
-  let lowest = v(xdac.main_d)[end]
-  foreach node xdac.d0 xdac.d1 xdac.d2 xdac.d3 xdac.d4 xdac.d5 xdac.steer_d
-    if v($node)[end] < lowest
-      let lowest = v($node)[end]
+if trim_only eq 0
+  foreach word 63 0
+    alterparam code = $word
+    reset
+    tran 10n 4u
+    let end = length(time) - 1
+    let tail = -i(vvga_src)[end]
+    let drop_rep = v(vcc_bias)[end] - v(sense_rep)[end]
+    let drop_ref = v(vcc_bias)[end] - v(sense_ref)[end]
+    if tail < 1m
+      let ok = 0
     end
-  end
-  let replica_drain = v(xsense.rep_drain)[end]
-  let vbn_level = v(vbn)[end]
-  echo "code $word: tail $&tail replica $&replica ratio $&ratio tracking $&tracking lowest drain $&lowest replica drain $&replica_drain vbn $&vbn_level"
-  if abs(ratio) > abs(worst_ratio)
-    let worst_ratio = ratio
-  end
-  if abs(tracking) > abs(worst_tracking)
-    let worst_tracking = tracking
-  end
-  if lowest < drain_min
-    let drain_min = lowest
+    if drop_ref < 0.1
+      let ok = 0
+    end
+    let replica = iref_target * drop_rep / drop_ref
+    let ratio = (tail / (16 * replica) - 1) * 100
+    let tracking = (tail * (1 - replica_shortfall) / (16 * replica) - 1) * 100
+    let lowest = v(xdac.main_d)[end]
+    foreach node xdac.d0 xdac.d1 xdac.d2 xdac.d3 xdac.d4 xdac.d5 xdac.steer_d
+      if v($node)[end] < lowest
+        let lowest = v($node)[end]
+      end
+    end
+    let replica_drain = v(xsense.rep_drain)[end]
+    let vbn_level = v(vbn)[end]
+    echo "code $word: tail $&tail replica $&replica ratio $&ratio tracking $&tracking lowest drain $&lowest replica drain $&replica_drain vbn $&vbn_level"
+    if abs(ratio) > abs(worst_ratio)
+      let worst_ratio = ratio
+    end
+    if abs(tracking) > abs(worst_tracking)
+      let worst_tracking = tracking
+    end
+    if lowest < drain_min
+      let drain_min = lowest
+    end
   end
 end
 
@@ -151,26 +156,30 @@ let trim_factor_needed = (63.6 + trim_code_needed) / 77.56
 echo "tail at trim 0 $&tail_low, at trim 31 $&tail_high"
 
 * tail against vcc at trim 14, from 1.2 to 1.5 V
-alterparam trim_word = 14
-alterparam vcc_level = 1.2
-reset
-tran 10n 4u
-let end = length(time) - 1
-let tail_120 = -i(vvga_src)[end]
-alterparam vcc_level = 1.5
-reset
-tran 10n 4u
-let end = length(time) - 1
-let tail_150 = -i(vvga_src)[end]
-let tail_supply_pct = (tail_150 / tail_120 - 1) * 100 / 3
+if trim_only eq 0
+  alterparam trim_word = 14
+  alterparam vcc_level = 1.2
+  reset
+  tran 10n 4u
+  let end = length(time) - 1
+  let tail_120 = -i(vvga_src)[end]
+  alterparam vcc_level = 1.5
+  reset
+  tran 10n 4u
+  let end = length(time) - 1
+  let tail_150 = -i(vvga_src)[end]
+  let tail_supply_pct = (tail_150 / tail_120 - 1) * 100 / 3
+end
 
 if ok
   echo "trim_code_needed = $&trim_code_needed"
   echo "trim_factor_needed = $&trim_factor_needed"
-  echo "tail_supply_pct = $&tail_supply_pct"
-  echo "tail_over_replica_pct = $&worst_ratio"
-  echo "replica_tracking_pct = $&worst_tracking"
-  echo "dac_drain_min_v = $&drain_min"
+  if trim_only eq 0
+    echo "tail_supply_pct = $&tail_supply_pct"
+    echo "tail_over_replica_pct = $&worst_ratio"
+    echo "replica_tracking_pct = $&worst_tracking"
+    echo "dac_drain_min_v = $&drain_min"
+  end
 else
   echo "replica bench: a point gave no tail or no reference drop, no figures"
 end
