@@ -36,7 +36,7 @@ bdrive vcc_offset 0 v = v(target) - v(vcc_ramp)
 
 .control
 set num_threads = 1
-save v(target) v(bias_ready) v(cal_done) v(cal_error) i(vvga_meter) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(target) v(bias_ready) v(cal_done) v(cal_error) i(vvga_meter) i(viref_meter) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * the figures are settled averages and the search's decisions, which come out the same at
 * reltol 1e-3 as at the project's 1e-4 in half the steps; the tone benches keep 1e-4
 option klu reltol=1e-3
@@ -54,10 +54,11 @@ meas tran search_v find v(target) at=$&t_done
 meas tran final_v find v(target) at=$&final
 let t_top = t_done + (vdd_value - search_v) / rise_rate
 
-* tail against 16 times iref, averaged once settled
+* tail against 16 times the reference that flowed, both averaged once settled
 meas tran tail_avg avg i(vvga_meter) from=$&window to=$&t_stop
+meas tran iref_avg avg i(viref_meter) from=$&window to=$&t_stop
 let tail = tail_avg
-let tail_error_pct = abs(tail / (16 * iref_target) - 1) * 100
+let reference = iref_avg
 
 meas tran b4 find v(trim4) at=$&final
 meas tran b3 find v(trim3) at=$&final
@@ -73,11 +74,13 @@ echo "trip $&trip_v V, search ended at $&search_v V, end $&final_v V, code $&cod
 let settled = (t_top + t_settle) lt window
 let in_range = (done gt level) and (error lt level)
 let at_supply = abs(final_v - vdd_value) lt 1m
-if settled and in_range and at_supply
+let flowing = reference gt 0.1 * iref_target
+if settled and in_range and at_supply and flowing
+  let tail_error_pct = abs(tail / (16 * reference) - 1) * 100
   echo "search_vcc_v = $&search_v"
   echo "tail_error_pct = $&tail_error_pct"
 else
-  echo "slow ramp: calibration not done, ended at a range end, or vcc not settled at the corner supply, no figure"
+  echo "slow ramp: calibration not done, ended at a range end, no reference, or vcc not settled at the corner supply, no figure"
 end
 .endc
 .end
