@@ -70,7 +70,7 @@ Testbench `slow_ramp` runs the whole circuit with the logic, with VCC driven thr
 
 Both runs are `signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold --samples 0` on 2026-12-21. The first ran in a copy of commit e143669 with this testbench and harness added, and it misses row tail_calibration_slow_ramp (at most 4%). The second ran on the drawn and extracted rf_core and took 17 CPU minutes. The row was not run at tt, slow_cold and slow_hot here. At the slow corners VCC rises only from about 1.22 to 1.3 V after the search.
 
-The CI sign-off of commit 94cf53f (C3) ran the row at every corner: 0.43% at tt, 0.62% at slow_cold, 0.85% at slow_hot and 0.85% at fast_cold.
+The CI sign-off of commit 94cf53f (C3) ran the row at every corner: 0.43% at tt, 0.62% at slow_cold, 0.85% at slow_hot and 0.85% at fast_cold. The slow-ramp figure is taken against 16 times the measured reference since commit d8bdb6c, as in the calibration testbench, and is printed only for a calibration that ended with cal_done high and cal_error low, a reference of at least a tenth of its target and VCC 2 µs at the corner supply before the read. With the bench reference at its nominal value the figures are the same to every printed digit before and after (`signoff sim signoff/arrow_taper.toml slow_ramp --corner fast_cold,tt --samples 0`, commits 4077ebb and d8bdb6c): 0.4267% with the search at 1.22295 V at tt, and 0.8508% at 1.21713 V at fast_cold.
 
 Over 8 mismatch samples at tt and at fast_cold (`make slow-ramp-mismatch`, that is `signoff sim signoff/arrow_taper.toml slow_ramp --corner tt --samples 8` and the same at fast_cold, on 2026-12-21 with commit d24b84e, run with `-j 2`), every sample ended in range and within the 4% of the calibration rows:
 
@@ -80,6 +80,59 @@ Over 8 mismatch samples at tt and at fast_cold (`make slow-ramp-mismatch`, that 
 | fast_cold | 1.184, 1.275 | 0.01, 0.73, 0.25, 0.62, 0.15, 0.24, 0.74, 0.63 | 0.85 at the nominal corner, 0.74 over the samples |
 
 Sample 8 trips at 1.293 V at tt and 1.275 V at fast_cold. With the stop at 10.8 µs of commit 94cf53f its VCC reached the corner supply less than 2 µs before the read, so it printed no figure in a first run of both corners, and the stop is now 13 µs. Samples 1 to 7 of that first run gave the same figures within 0.001 percentage points.
+
+### Calibration testbench
+
+Testbench `calibration` runs the whole circuit with the logic: the supply ramp, reset, the wait, the hold at trim 31 and the search. The transient halts when cal_done rises and then stops 850 ns after the clock edge that raised it, which is 5.6 µs for a normal calibration, as the fixed stop was before. The tail, the reference and the two sense drops are averaged over the last 300 ns. A limit of 12 µs (plus any VCC delay) leaves room for the top-code hold to expire after 64 clocks, so a part whose replica never reads above the reference now ends with cal_done and cal_error high instead of undecided at code 31. The tail error is taken against 16 times the measured reference current, not the nominal 0.5 mA. The tail error, the replica figures (tail_over_replica_pct, replica_tracking_pct) and the strobe figures of `calibration_figures.py` (vbn_strobe_mv, vbn_strobe_codes) are printed only when cal_done is high and cal_error low at the read and a reference of at least a tenth of its target flows. Otherwise the deck and the script each print why, and the rows tail_calibration, replica_tracking and vbn_strobe_settling fail for want of a figure. The script reads cal_done and cal_error from the same waveform as vbn and the trim bits, and fails on a missing or garbled file.
+
+The runs below are `signoff sim signoff/arrow_taper.toml calibration --samples 0` with the `--corner` and `--at` given, on the schematic blocks around the extracted rf_core, on 2026-12-21. "Before" is commit 4077ebb, "after" the calibration testbench of commit 572b09a (the runs with the reference at 1.1 and 2 times and the open-reference runs were made with the same deck before its threshold file moved ahead of the transient, a change that leaves the simulation alone).
+
+| Case | Code | cal_done, cal_error | Tail error (%) | Replica tracking (%) | vbn at the strobe (code) | Stopped at (µs) |
+|---|---|---|---|---|---|---|
+| tt, VDDD 1.08 V, before | 15 | 1, 0 | 0.339663 | −0.0278284 | 0.0414 | 5.6 |
+| tt, VDDD 1.08 V, after | 15 | 1, 0 | 0.339663 | −0.0278284 | 0.0414 | 5.6 |
+| tt, VDDD 1.32 V, before | 15 | 1, 0 | 0.446175 | −0.122847 | 0.0414 | 5.6 |
+| tt, VDDD 1.32 V, after | 15 | 1, 0 | 0.446175 | −0.122847 | 0.0414 | 5.6 |
+| tt, VDDD 1.08 V, reference at 1.1 times (`--at iref_on=1.1`), after | 23 | 1, 0 | 0.3826 | −0.0212 | 0.0413 | 5.6 |
+| tt, VDDD 1.08 V, reference at 2 times (`--at iref_on=2`), after | 31 | 1, 1 | none | none | none | 9.6 |
+
+With the reference at 1.1 times its value the tail (8.834 mA) reads 0.38% from 16 times the reference, where the comparison with the nominal 8 mA would read 10.4%. With the reference at twice its value the replica never reads above it, the hold expires 64 clocks after it began (8.75 µs), and the run stops at 9.6 µs with no figure. Before the change such a part was read at 5.6 µs at code 31 with both flags low.
+
+The open-reference case of the design review was run again on the 8-clock wait (`--corner slow_cold,fast_cold --at iref_on=0`, both VDDD values, after). The replica reads above the absent reference at every decision, so the search ends at code 0, searches again from the range end and finishes with cal_done and cal_error high 56 clocks after the reset release, at 6.75 µs. Each run printed the lines below and no tail error, replica or strobe figure, and signoff reported the rows tail_calibration, replica_tracking and vbn_strobe_settling as not measured at both corners and both VDDD values.
+
+| Corner | VDDD (V) | Code | cal_done, cal_error | Tail (mA) | Reference (A) | Replica drop (V) | Reference drop (mV) | Stopped at (µs) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1.08 | 0 | 1, 1 | 5.595 | −2e-19 | 0.2282 | −0.005 | 7.6 |
+| slow_cold | 1.32 | 0 | 1, 1 | 5.593 | −1e-19 | 0.2283 | −0.013 | 7.6 |
+| fast_cold | 1.08 | 0 | 1, 1 | 7.436 | 2e-18 | 0.2490 | 0.003 | 7.6 |
+| fast_cold | 1.32 | 0 | 1, 1 | 7.426 | −1e-18 | 0.2490 | −0.004 | 7.6 |
+
+Against the nominal 8 mA these tails are 30.1% low at slow_cold and 7.1% low at fast_cold, which no figure reports because cal_error flags the part.
+
+### Testbench CPU time
+
+A normal calibration run spends its time after the reset release, where every clock period takes about 150 time points (about 25 within 10 ns of the rising edge, 30 after the falling edge and 35 in between), at about 5 newton iterations a point on the extracted rf_core. At tt and VDDD 1.08 V the run took 36404 iterations for 7457 points and 188 s of CPU, of which the operating point and the supply ramp up to the reset release take about an eighth. The calibration stop above leaves a normal run exactly as long as before, with the same time points and figures.
+
+The cuts below leave every figure unchanged to the digits that the deck prints. CPU is the user time of `signoff sim` (`/usr/bin/time`, niced, on the machine shared with other runs) with the testbench of commit 4077ebb before and of this branch after, on 2026-12-21.
+
+| Testbench | Change | Run | CPU before (s) | CPU after (s) | Figures |
+|---|---|---|---|---|---|
+| startup | the slow 20 µs ramp with a 20 ns step ceiling instead of 2 ns, the fast ramp as before | `--corner tt,slow_cold,slow_hot,fast_cold --samples 0` | 190.5 | 53.0 | settle_us 0.69771, 0.67707, 0.88306, 0.54037 and 0 after the slow ramp, before and after |
+| replica | the sampled trim-range rows run with `trim_only = 1`, only the tails at trim 0 and 31 | `--corner slow_cold --samples 8 --at vdd=1.18` (after with `--at trim_only=1`), nominal and 8 samples | 288.1 | 101.3 | trim_code_needed of each run equal (26.528, 26.0337, 24.8031, 25.7384, 26.488, 26.4611, 24.6795, 28.9128, 23.773) |
+| replica | none at the nominal corners, which still run every point | `--corner tt --samples 0` | 23.4 | 21.4 | all six figures equal |
+
+In CI, where replica ran 32 sampled runs of the 36 and startup 4, these take about 16 CPU minutes off, from 1332 to about 560 s for replica and from 248 to about 70 s for startup. The supply monitor's rows run without the falling ramp, so its CI cost is unchanged, and a run with the fall (`falling = 1`) takes about 1.6 times one without.
+
+These cuts were tried and not taken, because they move a printed figure:
+
+| Testbench | Change | CPU | Figure before and after |
+|---|---|---|---|
+| calibration | `xtrtol=3`, which keeps trtol at 3 where ngspice lowers it to 1 for the XSPICE bridges | 188 to 131 s (tt, VDDD 1.08 V) | replica_tracking_pct −0.0278284 to −0.0279876, tail_error_pct 0.339663 both |
+| calibration | `xtrtol=7` | stopped at 3.17 µs, time step too small in an npn of the bias core | none |
+| calibration | the read 300 ns earlier (550 ns after the cal_done edge) | 5% of the run | tail_error_pct 0.339662 to 0.339658 (averages of the same waveform taken outside ngspice), because the tail still creeps by about 1e-6 |
+| slow_ramp | stop 2.3 µs after VCC reaches the corner supply, following the sequence | 25% fewer time points at tt and fast_cold | tail_error_pct 0.4267 both at tt, 0.8508 to 0.8506 at fast_cold (from the waveform of the same run), because the tail creeps by about 3e-6 a microsecond after the supply step |
+| replica | transients of 2 or 3 µs instead of 4 µs | 25 to 50% | the tail at 2 µs is 2e-4 and at 3 µs 5e-6 from its value at 4 µs, which moves trim_code_needed in the fourth to sixth digit |
+| comparator_offset | 2 ns step ceiling instead of 0.5 ns | 56 to 43 s (tt, sample 2) | comparator_offset_mv 0.638782 to 0.638697 |
 
 Whole-circuit calibration (testbench `calibration`), on the circuits before the matching and supply changes and not run again here:
 
@@ -117,6 +170,7 @@ The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 | The core PMOS at l = 12 µm settled in 2.03 µs at slow_hot, over the 2 µs row | four times the gate capacitance on pgate | l = 8 µm, 0.88 µs |
 | With the DAC redrawn in 320 µm fingers, the tail fell about 2.4% against the replica and the vbn reference, which kept 80 µm fingers, and tail_supply_sensitivity read 0.454%/100 mV at slow_cold | the current per width of sg13_hv_nmos falls by 2 to 2.8% from 80 to 320 µm fingers, and the reference's drain behaviour changed with it | replica as 2 × 317.88 µm and 1 × 79.47 µm, reference as 3 × 320 µm, compensating rppd from 140 to 130 µm, now tracking −0.12 to 0.09% and 0.01 to 0.40%/100 mV (replica testbench, every corner and sample, 2026-12-21, commit 4b8d8b5) |
 | The replica bench's operating points failed or found a wrong state in 2 to 5 of 16 mismatch samples with the multi-device core | the cold operating point from full supply, in ngspice, not the circuit (a transient from a supply ramp settles normally) | every point of the replica bench is a 4 µs transient from a bias supply ramp |
+| The calibration testbench crashed (signal 11) at tt and VDDD 1.32 V, once its transient had been halted at cal_done and again at the read, but not at 1.08 V or in the open-reference runs | ngspice 45 crashed on the `echo ... > calibration_level.txt` that followed the second halt, in both runs of that case; the cause inside ngspice was not found | the threshold file is written before the transient, and the run then ended normally at both VDDD values |
 
 ## Not met or not run
 

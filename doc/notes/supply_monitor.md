@@ -33,6 +33,23 @@ Schematic, testbench `supply_monitor` (VCC ramped from 0 to the corner supply ov
 
 The trip now moves only 6 mV over the corners (1.205 to 1.237 V before). Row monitor_supply_margin_mismatch holds the eight samples at slow_hot and slow_cold, whose lowest supply margin is 51 mV (slow_hot, sample 2). With single devices one sigma of the copy alone moved the trip by about 58 mV.
 
+### Release and hysteresis
+
+With `falling = 1` (`--at falling=1`) the testbench holds VCC for 10 µs after the rising ramp and lowers it at the same rate (the corner supply over 50 µs) to 1.0 V, then holds it for 2 µs. It prints the release (monitor_release_v, VCC where ready falls) and the hysteresis (monitor_hysteresis_mv, trip minus release) only when the rising trip stands and ready falls exactly once, on the falling ramp. The rows of the rising trip run with `falling = 0`, whose transient ends at the end of the hold as before. At the four corners (`--corner tt,slow_cold,slow_hot,fast_cold --samples 0`, testbench of commits 4077ebb and 1177e72) the trip (1.22144, 1.22003, 1.21863 and 1.21657 V), the supply margin (78.562, 79.969, 81.365 and 83.425 mV) and the bias-ready margin are the same to every printed digit before and after. The runs are `signoff sim signoff/arrow_taper.toml supply_monitor --at falling=1` on the schematic, 2026-12-21, with the testbench of commit 1177e72 at the corners (`--corner tt,slow_cold,slow_hot,fast_cold --samples 0`) and the same fall before the `falling` parameter was added for the samples (`--corner slow_hot,slow_cold --samples 8`).
+
+| Corner | Trip (V) | Release (V) | Hysteresis (mV) | Release over 8 samples (V) | Hysteresis over 8 samples (mV) |
+|---|---|---|---|---|---|
+| tt | 1.2214 | 1.1412 | 80.3 | | |
+| slow_cold | 1.2200 | 1.1444 | 75.7 | 1.143 to 1.176 | 73.1 to 79.6 |
+| slow_hot | 1.2186 | 1.1309 | 87.8 | 1.126 to 1.177 (7 samples) | 85.0 to 93.5 (7 samples) |
+| fast_cold | 1.2166 | 1.1426 | 74.0 | | |
+
+In slow_hot sample 2 the falling ramp stopped at 76.4 µs with a time step too small in the npn of the monitor's Widlar diode (xq_wa_1), at the release. That sample gives no release figure, and a run with the fall in it would lose its rising trip as well, which is why the fall is kept out of the rows of the trip.
+
+The hysteresis is about twice the 40 mV that the 1/16 pull-up leg gives, because the monitor lags the ramp. With both ramps five times slower (250 µs, tt, the same deck run by hand) the trip was 1.2090 V, the release 1.1531 V and the hysteresis 55.9 mV. A lag in proportion to the ramp rate puts the static trip near 1.206 V, the static release near 1.156 V and the static hysteresis near 50 mV, and adds about 15 mV to the trip on the 50 µs ramp, so the supply margin that row monitor_supply_margin judges there is about 15 mV smaller than the static one.
+
+The release lies under 1.18 V, the lowest VCC at which the trim range is checked (row trim_range_trip). A supply that dips to between the release and 1.18 V during the search therefore does not restart the calibration, and the search runs where no row covers the trim range.
+
 The bias-ready margin is the trip voltage minus the lowest VCC from which every bias current (core, both stage references, tail, replica drop and stage_bias supply) stays within 1% of its value at the corner supply. It stays negative, because stage_bias still rises with VCC, but the tail itself now moves by at most 0.3%/100 mV (bias notes). A calibration made at the trip of a slow ramp is covered by the slow_ramp testbench and its row (bias notes).
 
 ## Design failures met
@@ -50,4 +67,4 @@ The bias-ready margin is the trip voltage minus the lowest VCC from which every 
 
 ## Testbench in CI
 
-The testbench holds trim at 16, as the logic does until bias_ready rises. It ramps VCC up only and holds it, so it measures the trip, the supply margin and the bias-ready margin on the rising ramp and no release. The falling ramp stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. The hysteresis of 33 to 50 mV was measured with that earlier testbench. The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
+The testbench holds trim at 16, as the logic does until bias_ready rises. In CI it ramps VCC up and holds it (`falling = 0`), so it measures the trip, the supply margin and the bias-ready margin on the rising ramp. The falling ramp runs only with `falling = 1`, which no row asks for. It stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. With self-heating now off on the multi-device groups the falling ramp completes at every corner and in 15 of the 16 samples at the slow corners (above). The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
