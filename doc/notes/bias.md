@@ -107,7 +107,7 @@ The open-reference case of the design review was run again on the 8-clock wait (
 | fast_cold | 1.08 | 0 | 1, 1 | 7.436 | 2e-18 | 0.2490 | 0.003 | 7.6 |
 | fast_cold | 1.32 | 0 | 1, 1 | 7.426 | −1e-18 | 0.2490 | −0.004 | 7.6 |
 
-Against the nominal 8 mA these tails are 30.1% low at slow_cold and 7.1% low at fast_cold, which no figure reports because cal_error flags the part.
+Against the nominal 8 mA these tails are 30.1% low at slow_cold and 7.1% low at fast_cold, which no figure reports because cal_error flags the part. The same four runs with the testbench of commit 4077ebb stopped at 5.6 µs in the middle of the repeated search (trim 4, cal_done and cal_error low). The deck printed no tail or replica figure, and `calibration_figures.py` failed with no strobe after the trim change at 5.551 µs, so signoff voided every run. The four runs took 744 s of CPU before and 1106 s after, because each now runs on to 7.6 µs.
 
 ### Testbench CPU time
 
