@@ -67,4 +67,4 @@ The bias-ready margin is the trip voltage minus the lowest VCC from which every 
 
 ## Testbench in CI
 
-The testbench holds trim at 16, as the logic does until bias_ready rises. In CI it ramps VCC up and holds it (`falling = 0`), so it measures the trip, the supply margin and the bias-ready margin on the rising ramp. The falling ramp runs only with `falling = 1`, which no row asks for. It stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. With self-heating now off on the multi-device groups the falling ramp completes at every corner and in 15 of the 16 samples at the slow corners (above). The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
+The testbench holds trim at 16, as the logic does until bias_ready rises. In CI it ramps VCC up and holds it (`falling = 0`), so it measures the trip, the supply margin and the bias-ready margin on the rising ramp. The falling ramp runs only with `falling = 1`, which no row asks for. It stopped the transient at the release in the monitor's or the core's npn with self-heating, at slow_hot and fast_cold, once the gain stage was split into smaller devices. With self-heating now off on the multi-device groups the falling ramp completes at every corner and in 15 of the 16 samples at the slow corners. The sixteenth still stops at the release, in a Widlar diode unit whose self-heating is off (above), so the stall is not only the thermal nodes. The ramp runs at reltol 1e-3, with up to 100 newton iterations a time point and `rshunt=1e12`, because with ten iterations a point some mismatch samples stopped at the trip.
