@@ -32,6 +32,14 @@ vtone_low_on tone_2 tone_3 sin(0 {tone_emf} 60g {tone_low} 0 0)
 vtone_low_off tone_3 0 sin(0 {-tone_emf} 60g {tone_low + tone_length} 0 0)
 
 .param t_stop = {tone_low + tone_length + 10p}
+
+* breakpoints 2 ns ahead of each tone window and at both its ends, because steps of up to 10 ns
+* would otherwise pass over the 1.2 ns window; each code change sits on a clock edge, which is a
+* breakpoint already
+vstep_marks step_marks 0 pwl(0 0 {tone_high - 2n} 0 {tone_high} 0 {tone_high + tone_length} 0
++ {tone_low - 2n} 0 {tone_low} 0 {tone_low + tone_length} 0)
+rstep_marks step_marks 0 1meg
+
 .csparam t_stop = {t_stop}
 .csparam t_words = {t_words}
 .csparam t_word = {t_word}
@@ -41,15 +49,17 @@ vtone_low_off tone_3 0 sin(0 {-tone_emf} 60g {tone_low + tone_length} 0 0)
 .csparam tone_low = {tone_low}
 .csparam tone_length = {tone_length}
 .csparam level = {vddd / 2}
+* iref_on is swept with --at for the open-reference case, and signoff asks that the deck name it
+.csparam reference_on = {iref_on}
 
 .control
 set num_threads = 1
 save v(rfout) v(vcc_s) v(vddd_s) i(vin_meter) i(vvga_meter) i(vout_meter) i(vbias_meter) i(vddd_src)
-+ v(cal_done) v(cal_error) v(trim4)
++ v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.vbn)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * klu only, because a looser reltol damps the 60 GHz tone in the tanks and misreads the range
 option klu
-* steps of at most 1 ns, so that no tone window is stepped over
-tran 1n $&t_stop
+tran 1n $&t_stop 0 10n
 
 * the logic holds trim at 16 in reset; a vvp that failed to load leaves every output at 0,
 * and this measure then fails and voids the run
@@ -78,29 +88,20 @@ meas tran swing_high pp v(rfout) from=$&high_from to=$&high_to
 meas tran swing_low pp v(rfout) from=$&low_from to=$&low_to
 let range_db = 20 * log10(swing_high / swing_low)
 
-* tail dip at each word change, against the settled tail just before it
-let tail_dip_pct = 0
-let change = 1
-while change le 16
-  let code_at = t_words + change * t_word + t_code
-  let before_from = code_at - 50n
-  let before_to = code_at - 5n
-  let after_to = code_at + 50n
-  if after_to gt t_stop
-    let after_to = t_stop
-  end
-  meas tran settled avg i(vvga_meter) from=$&before_from to=$&before_to
-  meas tran lowest min i(vvga_meter) from=$&code_at to=$&after_to
-  let dip = (settled - lowest) / settled * 100
-  echo "whole: word change $&change, tail dip $&dip %"
-  if dip gt tail_dip_pct
-    let tail_dip_pct = dip
-  end
-  let change = change + 1
-end
+* waveforms for the tail dip and the vbn recovery at each code change (benches/whole_figures.py)
+wrdata whole_wave.txt v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim4) v(trim3) v(trim2)
++ v(trim1) v(trim0) v(xdut.vbn) i(vvga_meter)
+echo "$&level $&t_words $&t_word $&t_code" > whole_schedule.txt
 
+* final trim code and flags, read at the first word change
+meas tran b4 find v(trim4) at=$&t_words
+meas tran b3 find v(trim3) at=$&t_words
+meas tran b2 find v(trim2) at=$&t_words
+meas tran b1 find v(trim1) at=$&t_words
+meas tran b0 find v(trim0) at=$&t_words
 meas tran done find v(cal_done) at=$&t_words
 meas tran error find v(cal_error) at=$&t_words
+let code = 16 * (b4 gt level) + 8 * (b3 gt level) + 4 * (b2 gt level) + 2 * (b1 gt level) + (b0 gt level)
 let cal_done = (done gt level) * (logic_alive gt 0)
 let cal_error = error gt level
 
@@ -111,7 +112,7 @@ else
   echo "whole: calibration not finished in range (cal_done $&cal_done, cal_error $&cal_error), so no range"
 end
 echo "power_mw = $&power_mw"
-echo "tail_dip_pct = $&tail_dip_pct"
+echo "code = $&code"
 echo "cal_done = $&cal_done"
 echo "cal_error = $&cal_error"
 .endc

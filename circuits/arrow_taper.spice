@@ -21,18 +21,15 @@ xcomp sense_ref sense_rep clk_buf rst_buf comp_raw vddd vss comparator
 xmonitor vcc_bias vddd vss bias_ready iptat supply_monitor
 
 * logic to analog gates
-xbuf_code5 gate5 code5 vddd vss sg13g2_buf_2
-xbuf_code4 gate4 code4 vddd vss sg13g2_buf_2
-xbuf_code3 gate3 code3 vddd vss sg13g2_buf_2
-xbuf_code2 gate2 code2 vddd vss sg13g2_buf_2
-xbuf_code1 gate1 code1 vddd vss sg13g2_buf_2
-xbuf_code0 gate0 code0 vddd vss sg13g2_buf_2
-xinv_code5 gate_n5 code5 vddd vss sg13g2_inv_2
-xinv_code4 gate_n4 code4 vddd vss sg13g2_inv_2
-xinv_code3 gate_n3 code3 vddd vss sg13g2_inv_2
-xinv_code2 gate_n2 code2 vddd vss sg13g2_inv_2
-xinv_code1 gate_n1 code1 vddd vss sg13g2_inv_2
-xinv_code0 gate_n0 code0 vddd vss sg13g2_inv_2
+* each bit's switch pair is driven make before break, so the bit's drain never floats
+xdrive5 code5 gate5 gate_n5 vddd vss switch_driver l_series=23u
+xdrive4 code4 gate4 gate_n4 vddd vss switch_driver l_series=46u
+xdrive3 code3 gate3 gate_n3 vddd vss switch_driver l_series=92u
+xdrive2 code2 gate2 gate_n2 vddd vss switch_driver l_series=92u
+xdrive1 code1 gate1 gate_n1 vddd vss switch_driver l_series=92u
+xdrive0 code0 gate0 gate_n0 vddd vss switch_driver l_series=92u
+
+* trim, clock, reset and comparator buffers
 xbuf_trim4 tgate4 trim4 vddd vss sg13g2_buf_1
 xbuf_trim3 tgate3 trim3 vddd vss sg13g2_buf_1
 xbuf_trim2 tgate2 trim2 vddd vss sg13g2_buf_1
@@ -78,3 +75,43 @@ xdec_bias2 vcc_bias vss cap_cmim w=28u l=28u
 xdec_vddd1 vddd vss cap_cmim w=28u l=28u
 xdec_vddd2 vddd vss cap_cmim w=28u l=28u
 .ends arrow_taper
+
+.subckt switch_driver code gate_main gate_steer vddd vss l_series=92u
+
+* cross-coupled nands, smallest cells, as they drive only the buffers
+* a gate is released only once its partner's sense node is high
+xinv_code code_inv code vddd vss sg13g2_inv_1
+xnand_main main_pre code_inv steer_sense vddd vss sg13g2_nand2_1
+xnand_steer steer_pre code main_sense vddd vss sg13g2_nand2_1
+
+* gate drive
+* the series rppd slows every gate edge, because the charge that a fast gate edge pushes through
+* the switch's overlap and channel into the tail dips the tail current by 20% for a nanosecond.
+* 23 um (12 kohm) gives bit 5 a 10 to 90% edge of 9 to 11 ns, and the smaller bits get longer ones.
+* buf_1 is enough, because the resistor sets the edge
+xbuf_main main_drive main_pre vddd vss sg13g2_buf_1
+xbuf_steer steer_drive steer_pre vddd vss sg13g2_buf_1
+xr_main main_drive gate_main vss rppd w=0.5u l={l_series}
+xr_steer steer_drive gate_steer vss rppd w=0.5u l={l_series}
+
+* partner sense
+* buffer, then 48 kohm into 0.29 pF, so the partner is released 14 to 18 ns after the change,
+* once this gate is within 4% of vddd at every corner
+xlevel_main main_level gate_main vddd vss sg13g2_buf_1
+xlevel_steer steer_level gate_steer vddd vss sg13g2_buf_1
+xrs_main main_level main_sense vss rppd w=0.5u l=92u
+xrs_steer steer_level steer_sense vss rppd w=0.5u l=92u
+xcs_main main_sense vss cap_cmim w=14u l=14u
+xcs_steer steer_sense vss cap_cmim w=14u l=14u
+
+* wire estimates, local runs of about 10 um
+cw_code_inv code_inv vss 2f
+cw_main_pre main_pre vss 2f
+cw_steer_pre steer_pre vss 2f
+cw_main_drive main_drive vss 2f
+cw_steer_drive steer_drive vss 2f
+cw_main_level main_level vss 2f
+cw_steer_level steer_level vss 2f
+cw_main_sense main_sense vss 2f
+cw_steer_sense steer_sense vss 2f
+.ends switch_driver
