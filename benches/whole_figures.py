@@ -85,13 +85,17 @@ def lowest(time, values, start, stop):
     return min(values[inside].min(), np.interp(start, time, values), np.interp(stop, time, values))
 
 
-def check_schedule(changes, t_words, t_word, t_code):
-    """Every scheduled word change must show as a code change."""
+def word_changes(changes, t_words, t_word, t_code):
+    """Numbers of the code changes that the scheduled word changes made; every one must be there."""
     moments = np.array([change[0] for change in changes])
+    numbers = []
     for word in range(1, WORD_CHANGES + 1):
         due = t_words + word * t_word + t_code
-        if len(moments) == 0 or np.min(np.abs(moments - due)) > SCHEDULE_TOLERANCE:
+        distance = np.abs(moments - due)
+        if np.min(distance) > SCHEDULE_TOLERANCE:
             raise FigureError(f"no code change at word change {word}, due at {due:.4g} s")
+        numbers.append(int(np.argmin(distance)))
+    return numbers
 
 
 def tail_dips(time, current, changes):
@@ -169,17 +173,20 @@ def main(folder):
     changes = trim_changes(time, code_values(code_bits, level))
     if not changes:
         raise FigureError("the DAC code never changed")
-    check_schedule(changes, t_words, t_word, t_code)
+    judged = word_changes(changes, t_words, t_word, t_code)
 
     dips = tail_dips(time, current, changes)
     slope = volts_per_code(time, vbn, trim_bits, level, changes[0][0])
     recoveries = recovery_times(time, vbn, changes, BAND_CODES * slope)
-    for (moment, before, after), dip, recovery in zip(changes, dips, recoveries):
+    # the first code comes one clock after the search's last decision, while the tail and vbn
+    # still settle from that trim change, so only the word changes are judged
+    for number, ((moment, before, after), dip, recovery) in enumerate(zip(changes, dips, recoveries)):
+        note = "" if number in judged else ", not a word change, not judged"
         print(f"whole: code {before} to {after} at {moment * 1e6:.4f} us, tail dip {dip:.3f} %, "
-              f"vbn back within {BAND_CODES} code in {recovery * 1e9:.1f} ns")
-    print(f"tail_dip_pct = {max(dips):.4f}")
+              f"vbn back within {BAND_CODES} code in {recovery * 1e9:.1f} ns{note}")
+    print(f"tail_dip_pct = {max(dips[number] for number in judged):.4f}")
     print(f"vbn_mv_per_code = {slope * 1e3:.4f}")
-    print(f"vbn_recovery_ns = {max(recoveries) * 1e9:.2f}")
+    print(f"vbn_recovery_ns = {max(recoveries[number] for number in judged) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -101,14 +101,23 @@ def test_worst_dip_and_recovery_in_either_order():
         assert max(recoveries) == pytest.approx(10e-9 * math.log(50), rel=0.03)
 
 
-def test_rise_is_not_a_dip_and_calibration_end_counts():
-    # a rise of the tail after a change is no dip, and the change at the calibration's end is judged
-    time, code_bits, trim_bits, vbn, current = wave(dips={0: 3.0, 6: -8.0})
+def test_rise_is_not_a_dip():
+    time, code_bits, trim_bits, vbn, current = wave(dips={6: -8.0, 8: 3.0})
     changes = figures.trim_changes(time, figures.code_values(code_bits, LEVEL))
     dips = figures.tail_dips(time, current, changes)
-    assert dips[0] == pytest.approx(3.0, abs=0.05)
     assert dips[6] == pytest.approx(0.0, abs=0.01)
     assert max(dips) == pytest.approx(3.0, abs=0.05)
+
+
+def test_calibration_end_is_printed_but_not_judged(tmp_path):
+    # the first code comes while the trim still settles, so its dip and kick stay out of the figures
+    write(tmp_path, *wave(dips={0: 9.0, 4: 2.0}, kicks={0: 20.0, 4: 1.0}))
+    result = run_script(tmp_path)
+    values = figures_of(result)
+    assert values["tail_dip_pct"] == pytest.approx(2.0, abs=0.05)
+    assert values["vbn_recovery_ns"] == pytest.approx(10 * math.log(10), rel=0.03)
+    assert "code 0 to 5 at 2.5000 us, tail dip 9.0" in result.stdout
+    assert "not a word change, not judged" in result.stdout
 
 
 def test_slope_from_the_search_near_the_final_code():
