@@ -16,7 +16,7 @@
 
 ## Gain ROM
 
-The gain word is registered, decoded and registered again, so a new word reaches the code pins two clocks later. Until the calibration has finished, the code register holds 0 whatever the word. A code change kicks vbn by 12 to 31 mV for about 50 ns, and the code register is clocked on the same rising edge on which the comparator decides, so a word change one clock before a decision moved the final trim by one code at tt. The first code other than 0 therefore comes one clock after cal_done, after the last decision. The gain is proportional to I_main − I_steer = 10 + 2·code units. Word 15 is code 63 (136 units) and the other words lie on a grid of 16/15 dB below it at the nearest code, except word 0, which is rounded down to code 5 so that the range on paper is 16.65 dB rather than 15.82 dB.
+The gain word is registered, decoded and registered again, so a new word reaches the code pins two clocks later. Until the calibration has finished, the code register holds 0 whatever the word. With the earlier buffer and inverter drive of the DAC switches a code change kicked vbn by 12 to 31 mV for about 50 ns, and the code register is clocked on the same rising edge on which the comparator decides, so a word change one clock before a decision moved the final trim by one code at tt. The switch drivers now break only after they make (DAC switch drive notes), and the hold stays, because any code change still moves vbn by a fraction of a code. The first code other than 0 therefore comes one clock after cal_done, after the last decision. The gain is proportional to I_main − I_steer = 10 + 2·code units. Word 15 is code 63 (136 units) and the other words lie on a grid of 16/15 dB below it at the nearest code, except word 0, which is rounded down to code 5 so that the range on paper is 16.65 dB rather than 15.82 dB.
 
 | Word | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The sign-off's planted logic fault (`tests/faults/range_end_typo.patch`) types t
 
 ## Figures that need a finished calibration
 
-The calibration bench prints tail_error_pct, and the whole bench range_db, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. With the reference open (`signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0 --at iref_on=0 --at vddd=1.08`, 2026-12-20 at 23:46, calibration bench of commit f38d31b) the search ended at trim 0 with cal_done and cal_error high, and signoff reported the rows tail_calibration and replica_tracking as not measured.
+The calibration bench prints tail_error_pct, and the whole bench range_db, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. The calibration bench prints its replica and strobe figures under the same condition, and takes the tail error against 16 times the reference current that flows. The open-reference runs on the 8-clock wait, which end at trim 0 with cal_done and cal_error high and print none of these figures, are in the bias notes. The whole bench with the reference open is in the DAC switch drive notes: the search was still running at the first word change, and rows function, function_typical, power and tail_dip were reported as not measured.
 
 ## Gain word during the search
 
