@@ -48,6 +48,17 @@ vtone9 tone8 0 sin(0 {emf(level9) - emf(level8)} 60g {9 * window} 0 0)
 set num_threads = 1
 save v(rfout)
 tran 1p $&t_stop
+
+let wave_finite = 0
+if length(time) gt 1
+  if abs(mean(v(rfout))) lt 10
+    let wave_finite = 1
+  end
+end
+if wave_finite eq 0
+  echo "Error: compression: no finite output wave"
+  quit 1
+end
 linearize v(rfout)
 wrdata compression_wave.txt v(rfout)
 

@@ -15,6 +15,17 @@ rload rfout 0 50 noisy=0
 set num_threads = 1
 noise v(rfout) vsource lin 3 59e9 61e9
 setplot noise1
+
+let noise_finite = 0
+if length(inoise_spectrum) eq 3
+  if abs(mean(inoise_spectrum)) lt 1
+    let noise_finite = 1
+  end
+end
+if noise_finite eq 0
+  echo "Error: noise: no finite input noise"
+  quit 1
+end
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Figures of the sparam and noise benches, from the files that their decks write.
 
-usage: rf_figures.py sparam|noise [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, else the current one)
+usage: rf_figures.py sparam|sparam-band|noise [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, else the current one)
+
+sparam-band reads a sweep of 57 to 64 GHz alone, as a mismatch sample writes it, and gives the
+figures of the band only.
 """
 import math
 import os
@@ -92,7 +95,7 @@ def phase_rms(s21):
     return np.degrees(np.sqrt((deviation ** 2).mean(axis=0)))
 
 
-def sparam_figures(folder):
+def sparam_figures(folder, band_only=False):
     words = []
     for word in range(WORDS):
         words.append(read_sparam(sparam_file(folder, word)))
@@ -100,7 +103,9 @@ def sparam_figures(folder):
     for word, (other, _) in enumerate(words):
         if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=REL, atol=0):
             raise FigureError(f"word {word}: frequency grid differs from word 0")
-    if not covers(frequency, *BAND) or not covers(frequency, *SPAN):
+    if not covers(frequency, *BAND):
+        raise FigureError("the sweep does not cover 57 to 64 GHz")
+    if not band_only and not covers(frequency, *SPAN):
         raise FigureError("the sweep does not cover 1 to 100 GHz")
     band = within(frequency, *BAND)
     span = within(frequency, *SPAN)
@@ -110,17 +115,20 @@ def sparam_figures(folder):
     s = {name: np.array([parameters[name] for _, parameters in words]) for name in ("s11", "s21", "s12", "s22")}
 
     highest = WORDS - 1
-    k = np.array([rollett_k({name: s[name][word] for name in s}) for word in range(WORDS)])
-    mu = np.array([edwards_sinsky_mu({name: s[name][word] for name in s}) for word in range(WORDS)])
-    return {
+    figures = {
         "s21_max_db": db(s["s21"][highest][band]).min(),
         "gain_range_db": db(s["s21"][highest][spot]) - db(s["s21"][0][spot]),
         "phase_rms_deg": phase_rms(s["s21"][:, band]).max(),
         "s11_max_db": db(s["s11"][:, band]).max(),
         "s22_max_db": db(s["s22"][:, band]).max(),
-        "k_min": k[:, span].min(),
-        "mu_min": mu[:, span].min(),
     }
+    if band_only:
+        return figures
+    k = np.array([rollett_k({name: s[name][word] for name in s}) for word in range(WORDS)])
+    mu = np.array([edwards_sinsky_mu({name: s[name][word] for name in s}) for word in range(WORDS)])
+    figures["k_min"] = k[:, span].min()
+    figures["mu_min"] = mu[:, span].min()
+    return figures
 
 
 def noise_figures(folder):
@@ -139,12 +147,15 @@ def noise_figures(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("sparam", "noise"):
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("sparam", "sparam-band", "noise"):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = sparam_figures(folder) if argv[1] == "sparam" else noise_figures(folder)
+        if argv[1] == "noise":
+            figures = noise_figures(folder)
+        else:
+            figures = sparam_figures(folder, band_only=argv[1] == "sparam-band")
     except FigureError as error:
         print(f"rf_figures: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,11 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam word_resume = {word_resume}
 .csparam drain_resume = {drain_resume}
 
+* a mismatch sample feeds only the phase error in the band, so it sweeps 57 to 64 GHz on the
+* same 0.5 GHz grid and skips the drains
+.param band_only = 0
+.csparam band_only = {band_only}
+
 .control
 set num_threads = 1
 let drain_min = drain_resume
@@ -25,9 +30,9 @@ let word_index = word_resume
 while word_index lt 16
   alterparam word = $&word_index
   reset
-  if (word_index eq 0) or (word_index eq 15)
+  if (band_only eq 0) and ((word_index eq 0) or (word_index eq 15))
     op
-    let drains = vector(10)
+    let drains = vector(10) * 0 + 100
     let drains[0] = v(xdut.xcore.tail_main)
     let drains[1] = v(xdut.xcore.tail_steer)
     let drains[2] = v(xdut.xcore.xdac_d0)
@@ -39,6 +44,14 @@ while word_index lt 16
     let drains[8] = v(xdut.xcore.xdac_main_d)
     let drains[9] = v(xdut.xcore.xdac_steer_d)
     let word_min = minimum(drains)
+    let drains_finite = 0
+    if abs(mean(drains)) lt 10
+      let drains_finite = 1
+    end
+    if drains_finite eq 0
+      echo "Error: sparam: no finite drain voltages at word $&word_index"
+      quit 1
+    end
     if word_min < drain_min
       let drain_min = word_min
     end
@@ -46,7 +59,25 @@ while word_index lt 16
     destroy all
   end
 
-  sp lin 199 1e9 100e9
+  if band_only eq 0
+    let sweep_points = 199
+    sp lin 199 1e9 100e9
+  else
+    let sweep_points = 15
+    sp lin 15 57e9 64e9
+  end
+
+  * a failed or unfinished sweep stops the run before the word counts as written
+  let sweep_finite = 0
+  if length(frequency) eq sweep_points
+    if abs(mean(abs(S_1_1)) + mean(abs(S_2_1)) + mean(abs(S_1_2)) + mean(abs(S_2_2))) lt 1e30
+      let sweep_finite = 1
+    end
+  end
+  if sweep_finite eq 0
+    echo "Error: sparam: no finite sweep at word $&word_index"
+    quit 1
+  end
   if word_index lt 10
     wrdata sparam_word0{$&word_index}.txt S_1_1 S_2_1 S_1_2 S_2_2
   else
@@ -56,6 +87,8 @@ while word_index lt 16
   destroy all
   let word_index = word_index + 1
 end
-echo "dac_drain_min_v = $&drain_min"
+if band_only eq 0
+  echo "dac_drain_min_v = $&drain_min"
+end
 .endc
 .end

@@ -10,10 +10,13 @@ diverges in a few runs with any one solver setting, and a diverged run leaves st
 makes every later operating point of the same ngspice process fail. So an attempt is stopped at its
 first failed analysis, and the next attempt, with the next setting, resumes from what the earlier
 ones finished: the trim code, and for sparam the words written and the lowest drain so far. Every
-attempt's deck and log stay in the run folder.
+attempt's deck and log stay in the run folder. An error in the deck, its includes or the models
+ends the run at once with ngspice's own message, since no setting mends it.
 """
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -30,14 +33,31 @@ BENCHES = {
     "cm_stability": None,
 }
 
-# the project's options come first from the header; each later attempt adds its own
+# the project's options come first from the header; each later attempt adds its own, and the
+# last one starts cold, as a run without the initial guess does
 SETTINGS = [
-    "",
-    ".option gminfactor=10",
-    ".option pivrel=1e-3",
-    ".option gmin=1e-11 gminfactor=10",
+    ("", True),
+    (".option gminfactor=10", True),
+    (".option pivrel=1e-3", True),
+    (".option gmin=1e-11 gminfactor=10", True),
+    ("", False),
 ]
-FAILED = re.compile(r"^(Error|DC solution failed)|simulation\(s\) aborted|Transient op failed", re.M)
+# the seed run skips the plain newton start, which fails after 500 iterations at every cold
+# operating point of the core before gmin stepping takes over
+SEED_SETTING = ".option noopiter"
+GUESS_VOLTAGES = "initial_guess.txt"
+GUESS_DECK = "initial_guess.spice"
+# an analysis that did not converge, which the next setting may mend
+CONVERGENCE = re.compile(r"^DC solution failed|simulation\(s\) aborted|Transient op failed"
+                         r"|operating point could not be simulated|[Tt]imestep too small"
+                         r"|^Error: [a-z_ ]+: no finite", re.M)
+# errors in the deck, its includes or the models, which no solver setting mends
+FATAL = re.compile(r"^ERROR|Could not find include file|^Error on line|unknown subckt|can't find model"
+                   r"|could not find a valid modelname|Unable to find definition of model"
+                   r"|unknown parameter|Undefined parameter|Expression err|Cannot compute substitute"
+                   r"|Simulation interrupted due to error|incomplete or empty netlist"
+                   r"|is not a valid .* line, ignored|no such command available", re.M)
+FAILED = re.compile(f"{CONVERGENCE.pattern}|{FATAL.pattern}|^Error", re.M)
 TRIM = re.compile(r"^trim_code = (\d+)\s*$", re.M)
 WORD = re.compile(r"^sparam: word (\d+) written\s*$", re.M)
 DRAIN = re.compile(r"^sparam: drain_min (\S+) at word \d+\s*$", re.M)
@@ -47,6 +67,28 @@ POLL = 1.0
 
 class BenchError(Exception):
     pass
+
+
+def failure_lines(text):
+    """The log from the line of its first failure on, or nothing."""
+    failure = FAILED.search(text)
+    if not failure:
+        return []
+    start = text.rfind("\n", 0, failure.start()) + 1
+    return text[start:].splitlines()
+
+
+def fatal_message(text):
+    """ngspice's own words for the first failure of a log, unless it is one that another setting may mend."""
+    lines = failure_lines(text)
+    if not lines or CONVERGENCE.search(lines[0]):
+        return ""
+    message = [lines[0].strip()]
+    for line in lines[1:4]:
+        if not line.startswith((" ", "\t")) or not line.strip():
+            break
+        message.append(line.strip())
+    return " ".join(message)
 
 
 def library_cells(config):
@@ -81,6 +123,11 @@ def deck_body(deck, cells, overridden):
     return body
 
 
+def mismatch_sample():
+    """signoff sets the seed for a mismatch sample and leaves it empty at a corner."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def progress(text, resume):
     """The resume parameters after an attempt's log: trim code, next word and lowest drain so far.
 
@@ -103,7 +150,30 @@ def progress(text, resume):
     return resume
 
 
-def compose(bench, folder, setting, resume):
+def nodesets(text):
+    """.nodeset lines from ngspice's print all of an operating point.
+
+    Only circuit nodes take a nodeset, so branch currents and device-internal nodes (names with #)
+    are left out.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*([^\s=#@]+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"initial guess: {line.strip()!r} is not a voltage") from None
+        if not math.isfinite(value):
+            raise BenchError(f"initial guess: {line.strip()!r} is not finite")
+        lines.append(f".nodeset v({match.group(1)})={value!r}")
+    if not lines:
+        raise BenchError("initial guess: no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def compose(bench, folder, setting, resume, guess=None):
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     pdk = Path(os.environ["PDK_ROOT"])
@@ -120,6 +190,8 @@ def compose(bench, folder, setting, resume):
     for cell in cells:
         if cell != "rf_core":
             lines.append(f".include {ROOT / 'circuits' / (cell + '.spice')}")
+    if guess:
+        lines.append(f".include {guess}")
     header_text = header.read_text()
     body = deck_body(ROOT / "benches" / f"{bench}.sp", cells, header_parameters(header_text))
     if body and body[-1].strip().lower() == ".end":
@@ -129,35 +201,64 @@ def compose(bench, folder, setting, resume):
     # a later .param wins in ngspice, so the header's parameters are repeated after the includes,
     # whose own defaults would otherwise override them, and then the resume point
     lines += [line for line in header_text.splitlines() if re.match(r"\.param\s", line, re.I)]
+    if bench == "sparam" and mismatch_sample():
+        lines.append(".param band_only = 1")
     lines += [f".param {name} = {value}" for name, value in resume.items()]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def attempt(bench, folder, number, setting, resume):
+def attempt(bench, folder, name, setting, resume, guess=None):
     """Run one attempt; it is stopped at its first failed analysis, since the rest would fail too."""
-    deck = folder / f"attempt{number}.sp"
-    log = folder / f"attempt{number}.log"
-    deck.write_text(compose(bench, folder, setting, resume))
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(compose(bench, folder, setting, resume, guess))
     started = time.monotonic()
     with open(log, "w") as handle:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         while process.poll() is None:
-            failure = FAILED.search(log.read_text(errors="replace"))
+            failure = failure_lines(log.read_text(errors="replace"))
             if failure or time.monotonic() - started > TIMEOUT:
                 process.kill()
                 process.wait()
-                reason = f"'{failure.group(0).strip()}'" if failure else f"timed out after {TIMEOUT} s"
+                reason = f"'{failure[0].strip()}'" if failure else f"timed out after {TIMEOUT} s"
                 return False, log.read_text(errors="replace"), reason
-            time.sleep(POLL)
+            try:
+                process.wait(timeout=POLL)
+            except subprocess.TimeoutExpired:
+                pass
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        return False, text, f"ngspice exit status {process.returncode}"
-    failure = FAILED.search(text)
+    failure = failure_lines(text)
     if failure:
-        return False, text, f"'{failure.group(0).strip()}'"
+        return False, text, f"'{failure[0].strip()}'"
+    if process.returncode != 0:
+        raise BenchError(f"{bench}: ngspice exit status {process.returncode} with no analysis failure in "
+                         f"{name}.log")
     return True, text, ""
+
+
+def seed(bench, folder):
+    """The initial guess for every later operating point: the first point of the trim search, found cold.
+
+    Started from it, a point of the core converges in about 20 newton iterations against about 1100
+    from cold. A seed run that does not converge leaves the attempts to start cold.
+    """
+    voltages = folder / GUESS_VOLTAGES
+    voltages.unlink(missing_ok=True)
+    converged, text, reason = attempt(bench, folder, "seed", SEED_SETTING, {"trim_seed": 1})
+    if not converged:
+        fatal = fatal_message(text)
+        if fatal:
+            raise BenchError(f"{bench}: seed.log: {fatal}")
+        print(f"static_bench: seed run failed: {reason}, see seed.log; the attempts start cold", flush=True)
+        return None
+    if not voltages.is_file():
+        raise BenchError(f"{bench}: the seed run wrote no {GUESS_VOLTAGES}")
+    guess = folder / GUESS_DECK
+    guess.write_text(nodesets(voltages.read_text()))
+    print(f"static_bench: seed run converged, initial guess in {GUESS_DECK}", flush=True)
+    return guess
 
 
 def main():
@@ -168,28 +269,40 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         raise BenchError("SIGNOFF_DIR is not set to a folder")
 
+    guess = seed(bench, folder)
+    settings = SETTINGS if guess else [(options, False) for options, with_guess in SETTINGS if with_guess]
+
     # every setting in turn, from the point that the earlier attempts reached; a point that
     # fails with every setting ends the run
     resume = {}
     failures_here = 0
     number = 0
     while True:
-        setting = SETTINGS[number % len(SETTINGS)]
+        options, with_guess = settings[number % len(settings)]
         number += 1
-        converged, text, reason = attempt(bench, folder, number, setting, resume)
-        label = setting or "project options"
+        converged, text, reason = attempt(bench, folder, f"attempt{number}", options, resume,
+                                          guess if with_guess else None)
+        label = (options or "project options") + (", initial guess" if with_guess else "")
         if converged:
             print(f"static_bench: attempt {number} ({label}) converged", flush=True)
             break
+        fatal = fatal_message(text)
+        if fatal:
+            raise BenchError(f"{bench}: attempt{number}.log: {fatal}")
         print(f"static_bench: attempt {number} ({label}) failed: {reason}, see attempt{number}.log", flush=True)
         reached = progress(text, resume)
         failures_here = 1 if reached != resume else failures_here + 1
         resume = reached
-        if failures_here >= len(SETTINGS):
-            raise BenchError(f"{bench}: the same point failed with all {len(SETTINGS)} solver settings")
+        if failures_here >= len(settings):
+            raise BenchError(f"{bench}: the same point failed with all {len(settings)} solver settings")
 
     print(text, flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"static_bench: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s over {number} attempts and the seed run",
+          flush=True)
     figures = BENCHES[bench]
+    if bench == "sparam" and mismatch_sample():
+        figures = ["python3", "benches/rf_figures.py", "sparam-band"]
     if figures:
         run = subprocess.run(figures, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
                              capture_output=True, text=True)

@@ -101,6 +101,57 @@ def test_sparam_narrow_sweep(tmp_path):
     assert code != 0 and not values
 
 
+def keep_rows(folder, low_ghz, high_ghz):
+    for word in range(16):
+        path = folder / f"sparam_word{word:02d}.txt"
+        rows = [line for line in path.read_text().splitlines() if low_ghz <= float(line.split()[0]) / 1e9 <= high_ghz]
+        path.write_text("\n".join(rows) + "\n")
+
+
+BAND_FIGURES = ("s21_max_db", "gain_range_db", "phase_rms_deg", "s11_max_db", "s22_max_db")
+
+
+@pytest.mark.parametrize("case", ["ordered", "reversed"])
+def test_band_sweep_known_answers(tmp_path, case):
+    sparam_cases.write_case(tmp_path, case)
+    keep_rows(tmp_path, 57, 64)
+    code, values = figures("sparam-band", tmp_path)
+    assert code == 0
+    expected = {"ordered": sparam_cases.ORDERED, "reversed": sparam_cases.REVERSED}[case]
+    check(values, {name: expected[name] for name in BAND_FIGURES})
+
+
+def test_band_sweep_gives_the_band_figures_of_a_full_sweep(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    _, full = figures("sparam", tmp_path)
+    code, band = figures("sparam-band", tmp_path)
+    assert code == 0
+    assert band == {name: full[name] for name in BAND_FIGURES}
+
+
+def test_full_figures_need_the_full_sweep(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    keep_rows(tmp_path, 57, 64)
+    code, values = figures("sparam", tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("low, high", [(58, 64), (57, 63)])
+def test_band_sweep_short_of_the_band(tmp_path, low, high):
+    sparam_cases.write_case(tmp_path, "ordered")
+    keep_rows(tmp_path, low, high)
+    code, values = figures("sparam-band", tmp_path)
+    assert code != 0 and not values
+
+
+def test_band_sweep_missing_word(tmp_path):
+    sparam_cases.write_case(tmp_path, "ordered")
+    keep_rows(tmp_path, 57, 64)
+    os.remove(tmp_path / "sparam_word15.txt")
+    code, values = figures("sparam-band", tmp_path)
+    assert code != 0 and not values
+
+
 def write_noise(folder, density):
     lines = [f"{f:.6e} {density:.6e}" for f in (59e9, 60e9, 61e9)]
     (folder / "noise.txt").write_text("\n".join(lines) + "\n")

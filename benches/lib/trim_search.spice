@@ -3,6 +3,10 @@
 .param trim_resume = -1
 .csparam trim_resume = {trim_resume}
 
+* a seed run stops after the first point and leaves its node voltages for the initial guess
+.param trim_seed = 0
+.csparam trim_seed = {trim_seed}
+
 .control
 * five dc steps, msb first, with the dac code held at 0 as in the logic until cal_done
 * a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
@@ -17,6 +21,22 @@ else
     alterparam trim_word = $&trim_trial
     reset
     op
+
+    * a point that gives no finite sense voltages fails here, because the comparison below
+    * would read it as a cleared bit
+    let sense_finite = 0
+    if (abs(v(xdut.sense_rep)) lt 10) and (abs(v(xdut.sense_ref)) lt 10)
+      let sense_finite = 1
+    end
+    if sense_finite eq 0
+      echo "Error: trim search: no finite sense voltages at trim $&trim_trial"
+      quit 1
+    end
+    if trim_seed gt 0.5
+      print all > initial_guess.txt
+      echo "trim search: seed written"
+      quit 0
+    end
     if v(xdut.sense_rep) ge v(xdut.sense_ref)
       let trim_code = trim_trial
     end
