@@ -19,17 +19,40 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .param band_only = 0
 .csparam band_only = {band_only}
 
+* the rom's codes and the logic supply, for the loop that sets each word's code sources by alter
+.csparam rom_code_0 = {gain_rom(0)}
+.csparam rom_code_1 = {gain_rom(1)}
+.csparam rom_code_2 = {gain_rom(2)}
+.csparam rom_code_3 = {gain_rom(3)}
+.csparam rom_code_4 = {gain_rom(4)}
+.csparam rom_code_5 = {gain_rom(5)}
+.csparam rom_code_6 = {gain_rom(6)}
+.csparam rom_code_7 = {gain_rom(7)}
+.csparam rom_code_8 = {gain_rom(8)}
+.csparam rom_code_9 = {gain_rom(9)}
+.csparam rom_code_10 = {gain_rom(10)}
+.csparam rom_code_11 = {gain_rom(11)}
+.csparam rom_code_12 = {gain_rom(12)}
+.csparam rom_code_13 = {gain_rom(13)}
+.csparam rom_code_14 = {gain_rom(14)}
+.csparam rom_code_15 = {gain_rom(15)}
+.csparam code_vddd = {vddd}
+
 .control
 set num_threads = 1
 let drain_min = drain_resume
 
-* each word rebuilds the circuit, so its dc point follows the new code
+* each word's code goes onto the code sources by alter, because a reset costs more than the
+* operating point
 * dac drains at the two ends of the code range, where the main and the steering tails are highest
 * and so every drain is lowest
 let word_index = word_resume
 while word_index lt 16
-  alterparam word = $&word_index
-  reset
+  let word_code = rom_code_{$&word_index}
+  foreach code_pin 0 1 2 3 4 5
+    let code_level = code_vddd * (floor(word_code / 2 ^ $code_pin) - 2 * floor(word_code / 2 ^ ($code_pin + 1)))
+    alter vcode{$code_pin} dc = $&code_level
+  end
   if (band_only eq 0) and ((word_index eq 0) or (word_index eq 15))
     op
     let drains = vector(10) * 0 + 100

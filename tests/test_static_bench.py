@@ -209,25 +209,42 @@ def test_fatal_message_reads_the_first_failure(text, message):
     assert static_bench.fatal_message(text) == message
 
 
-def run_trim_search(tmp_path, lines):
+def run_trim_search(tmp_path, lines, parameters=()):
     deck = tmp_path / "trim.sp"
     deck.write_text("\n".join(["trim search", ".param trim_word = 0", ".param trim_search = 0",
                                f".include {CASES / 'trim_dut.spice'}", *lines,
                                f".include {ROOT / 'benches' / 'lib' / 'trim_search.spice'}",
-                               ".control", "echo trim search over", ".endc", ".end", ""]))
+                               ".control", "echo trim search over", ".endc", *parameters, ".end", ""]))
     return subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
 
 
 def test_trim_search_finds_the_crossing(tmp_path):
     # the replica reads at or above the reference up to code 9
-    run = run_trim_search(tmp_path, ["xdut arrow_taper"])
+    run = run_trim_search(tmp_path, ["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper"])
     assert run.returncode == 0, run.stdout + run.stderr
     assert "trim_code = 9\n" in run.stdout
     assert "trim search over" in run.stdout
 
 
-@pytest.mark.parametrize("lines", [["xdut arrow_taper", ".param sense_ref_volts = 1e6"],
-                                   ["xdut arrow_taper_open"]])
+def test_trim_search_reads_the_logic_supply(tmp_path):
+    # the stand-in scales the code by vddd, so trial levels from any other supply would miss the crossing
+    run = run_trim_search(tmp_path, ["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper"], [".param vddd = 1.08"])
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "trim_code = 9\n" in run.stdout
+
+
+def test_trim_search_seed_stops_after_the_first_point(tmp_path):
+    run = run_trim_search(tmp_path, ["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper"], [".param trim_seed = 1"])
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "trim search: seed written" in run.stdout
+    assert "trim_code" not in run.stdout and "trim search over" not in run.stdout
+    guess = static_bench.nodesets((tmp_path / "initial_guess.txt").read_text())
+    # code 16 on the pins: the replica reads 0.395 - 0.16 V
+    assert ".nodeset v(xdut.sense_rep)=0.235" in guess and ".nodeset v(trim4)=1.2" in guess
+
+
+@pytest.mark.parametrize("lines", [["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper", ".param sense_ref_volts = 1e6"],
+                                   ["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper_open"]])
 def test_trim_search_stops_without_finite_sense_voltages(tmp_path, lines):
     run = run_trim_search(tmp_path, lines)
     assert run.returncode != 0

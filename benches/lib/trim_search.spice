@@ -6,20 +6,27 @@
 * a seed run stops after the first point and leaves its node voltages for the initial guess
 .param trim_seed = 0
 .csparam trim_seed = {trim_seed}
+.csparam trim_vddd = {vddd}
 
 .control
 * five dc steps, msb first, with the dac code held at 0 as in the logic until cal_done
 * a bit is cleared when the replica current reads above iref (sense_rep below sense_ref)
-alterparam trim_search = 1
 let trim_code = 0
 if trim_resume ge 0
   let trim_code = trim_resume
 else
+  alterparam trim_search = 1
+  alterparam trim_word = 16
+  reset
   let trim_bit = 16
   while trim_bit ge 1
     let trim_trial = trim_code + trim_bit
-    alterparam trim_word = $&trim_trial
-    reset
+
+    * each trial goes onto the trim sources by alter, because a reset costs more than the point
+    foreach trim_pin 0 1 2 3 4
+      let trim_level = trim_vddd * (floor(trim_trial / 2 ^ $trim_pin) - 2 * floor(trim_trial / 2 ^ ($trim_pin + 1)))
+      alter vtrim{$trim_pin} dc = $&trim_level
+    end
     op
 
     * a point that gives no finite sense voltages fails here, because the comparison below
