@@ -241,6 +241,7 @@ def test_trim_search_seed_stops_after_the_first_point(tmp_path):
     guess = static_bench.nodesets((tmp_path / "initial_guess.txt").read_text())
     # code 16 on the pins: the replica reads 0.395 - 0.16 V
     assert ".nodeset v(xdut.sense_rep)=0.235" in guess and ".nodeset v(trim4)=1.2" in guess
+    assert "sense_finite" not in guess and "trim_" not in guess
 
 
 @pytest.mark.parametrize("lines", [["xdut trim4 trim3 trim2 trim1 trim0 arrow_taper", ".param sense_ref_volts = 1e6"],

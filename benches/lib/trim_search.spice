@@ -28,6 +28,9 @@ else
       alter vtrim{$trim_pin} dc = $&trim_level
     end
     op
+    if trim_seed gt 0.5
+      print all > initial_guess.txt
+    end
 
     * a point that gives no finite sense voltages fails here, because the comparison below
     * would read it as a cleared bit
@@ -40,7 +43,6 @@ else
       quit 1
     end
     if trim_seed gt 0.5
-      print all > initial_guess.txt
       echo "trim search: seed written"
       quit 0
     end
