@@ -5,13 +5,18 @@ usage: static_bench.py BENCH    (sparam, noise, compression or cm_stability; run
 
 The deck is benches/BENCH.sp. Its cell includes are replaced by the header and the extracted rf_core
 that signoff writes ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the schematics of the other cells of the
-configuration's library and the PDK's standard cells. An operating point of the extracted core
-diverges in a few runs with any one solver setting, and a diverged run leaves state behind that
-makes every later operating point of the same ngspice process fail. So an attempt is stopped at its
-first failed analysis, and the next attempt, with the next setting, resumes from what the earlier
-ones finished: the trim code, and for sparam the words written and the lowest drain so far. Every
-attempt's deck and log stay in the run folder. An error in the deck, its includes or the models
-ends the run at once with ngspice's own message, since no setting mends it.
+configuration's library and the PDK's standard cells.
+
+A seed run first finds the first point of the trim search and keeps its node voltages. The first
+attempt takes them as nodesets, which bring every later point to convergence in a few newton
+iterations where they hold (tt and its mismatch samples); it is given up at the first point that
+still needs gmin stepping. An operating point of the extracted core diverges in a few runs with any
+one solver setting, and a diverged run leaves state behind that makes every later operating point
+of the same ngspice process fail. So an attempt is stopped at its first failed analysis, and the
+next attempt, with the next setting, resumes from what the earlier ones finished: the trim code,
+and for sparam the words written and the lowest drain so far. An error in the deck, its includes
+or the models ends the run at once with ngspice's own message, since no setting mends it. Every
+attempt's deck and log stay in the run folder.
 """
 import math
 import os
@@ -33,20 +38,24 @@ BENCHES = {
     "cm_stability": None,
 }
 
-# the project's options come first from the header; each later attempt adds its own, and the
-# last one starts cold, as a run without the initial guess does
+# the project's options come first from the header; each attempt adds its own
+# noopiter skips the plain newton start, which fails at every cold operating point of the core
+# and leaves a state from which gmin stepping takes up to three times longer; the last setting
+# keeps that start, as the project's options alone
 SETTINGS = [
-    ("", True),
-    (".option gminfactor=10", True),
-    (".option pivrel=1e-3", True),
-    (".option gmin=1e-11 gminfactor=10", True),
-    ("", False),
+    ".option noopiter",
+    ".option noopiter gminfactor=10",
+    ".option noopiter pivrel=1e-3",
+    ".option noopiter gmin=1e-11 gminfactor=10",
+    "",
 ]
-# the seed run skips the plain newton start, which fails after 500 iterations at every cold
-# operating point of the core before gmin stepping takes over
 SEED_SETTING = ".option noopiter"
 GUESS_VOLTAGES = "initial_guess.txt"
 GUESS_DECK = "initial_guess.spice"
+# an attempt with the initial guess is given up at the first point that needs gmin stepping,
+# because the nodesets then slow every iteration and pull each gmin step back to the guess
+GUESS_MISSED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping|^Note: Transient op started",
+                          re.M)
 # an analysis that did not converge, which the next setting may mend
 CONVERGENCE = re.compile(r"^DC solution failed|simulation\(s\) aborted|Transient op failed"
                          r"|operating point could not be simulated|[Tt]imestep too small"
@@ -209,7 +218,11 @@ def compose(bench, folder, setting, resume, guess=None):
 
 
 def attempt(bench, folder, name, setting, resume, guess=None):
-    """Run one attempt; it is stopped at its first failed analysis, since the rest would fail too."""
+    """Run one attempt; it is stopped at its first failed analysis, since the rest would fail too.
+
+    An attempt with the initial guess is also stopped at the first point that the guess does not
+    bring to convergence by itself.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(compose(bench, folder, setting, resume, guess))
@@ -218,11 +231,18 @@ def attempt(bench, folder, name, setting, resume, guess=None):
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         while process.poll() is None:
-            failure = failure_lines(log.read_text(errors="replace"))
-            if failure or time.monotonic() - started > TIMEOUT:
+            text = log.read_text(errors="replace")
+            failure = failure_lines(text)
+            missed = guess and GUESS_MISSED.search(text)
+            if failure or missed or time.monotonic() - started > TIMEOUT:
                 process.kill()
                 process.wait()
-                reason = f"'{failure[0].strip()}'" if failure else f"timed out after {TIMEOUT} s"
+                if failure:
+                    reason = f"'{failure[0].strip()}'"
+                elif missed:
+                    reason = "the initial guess needed gmin stepping"
+                else:
+                    reason = f"timed out after {TIMEOUT} s"
                 return False, log.read_text(errors="replace"), reason
             try:
                 process.wait(timeout=POLL)
@@ -232,6 +252,8 @@ def attempt(bench, folder, name, setting, resume, guess=None):
     failure = failure_lines(text)
     if failure:
         return False, text, f"'{failure[0].strip()}'"
+    if guess and GUESS_MISSED.search(text):
+        return False, text, "the initial guess needed gmin stepping"
     if process.returncode != 0:
         raise BenchError(f"{bench}: ngspice exit status {process.returncode} with no analysis failure in "
                          f"{name}.log")
@@ -239,10 +261,10 @@ def attempt(bench, folder, name, setting, resume, guess=None):
 
 
 def seed(bench, folder):
-    """The initial guess for every later operating point: the first point of the trim search, found cold.
+    """The initial guess: the node voltages of the first point of the trim search, found cold.
 
-    Started from it, a point of the core converges in about 20 newton iterations against about 1100
-    from cold. A seed run that does not converge leaves the attempts to start cold.
+    At tt a point of the core converges from it in 8 to 17 newton iterations against 640 from cold
+    with noopiter. A seed run that does not converge leaves the attempts to start cold.
     """
     voltages = folder / GUESS_VOLTAGES
     voltages.unlink(missing_ok=True)
@@ -269,19 +291,20 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         raise BenchError("SIGNOFF_DIR is not set to a folder")
 
+    # the project's options with the initial guess first, then every setting in turn from the
+    # point that the earlier attempts reached; a point that fails with every setting ends the run
     guess = seed(bench, folder)
-    settings = SETTINGS if guess else [(options, False) for options, with_guess in SETTINGS if with_guess]
-
-    # every setting in turn, from the point that the earlier attempts reached; a point that
-    # fails with every setting ends the run
+    plan = [("", guess)] if guess else []
     resume = {}
     failures_here = 0
     number = 0
     while True:
-        options, with_guess = settings[number % len(settings)]
+        if number < len(plan):
+            options, with_guess = plan[number]
+        else:
+            options, with_guess = SETTINGS[(number - len(plan)) % len(SETTINGS)], None
         number += 1
-        converged, text, reason = attempt(bench, folder, f"attempt{number}", options, resume,
-                                          guess if with_guess else None)
+        converged, text, reason = attempt(bench, folder, f"attempt{number}", options, resume, with_guess)
         label = (options or "project options") + (", initial guess" if with_guess else "")
         if converged:
             print(f"static_bench: attempt {number} ({label}) converged", flush=True)
@@ -289,12 +312,15 @@ def main():
         fatal = fatal_message(text)
         if fatal:
             raise BenchError(f"{bench}: attempt{number}.log: {fatal}")
-        print(f"static_bench: attempt {number} ({label}) failed: {reason}, see attempt{number}.log", flush=True)
+        print(f"static_bench: attempt {number} ({label}) stopped: {reason}, see attempt{number}.log", flush=True)
         reached = progress(text, resume)
-        failures_here = 1 if reached != resume else failures_here + 1
+        if with_guess:
+            failures_here = 0
+        else:
+            failures_here = 1 if reached != resume else failures_here + 1
         resume = reached
-        if failures_here >= len(settings):
-            raise BenchError(f"{bench}: the same point failed with all {len(settings)} solver settings")
+        if failures_here >= len(SETTINGS):
+            raise BenchError(f"{bench}: the same point failed with all {len(SETTINGS)} solver settings")
 
     print(text, flush=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -14,10 +14,10 @@ import static_bench  # noqa: E402
 
 
 def run_driver(tmp_path, converge, bench="cm_stability", header=CASES / "header.spice", progress="", fatal="",
-               seed="", seed_run=""):
+               seed="", seed_run="", gmin=""):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=str(CASES / "cells.spice"), SIGNOFF_CORNER="tt", SIGNOFF_SEED=seed,
-               FAKE_CONVERGE=converge, FAKE_PROGRESS=progress, FAKE_FATAL=fatal, FAKE_SEED=seed_run,
+               FAKE_CONVERGE=converge, FAKE_PROGRESS=progress, FAKE_FATAL=fatal, FAKE_SEED=seed_run, FAKE_GMIN=gmin,
                PATH=f"{CASES}{os.pathsep}{os.environ['PATH']}")
     return subprocess.run([sys.executable, str(DRIVER), bench], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
@@ -30,23 +30,25 @@ def test_first_setting_converges(tmp_path):
     assert not (tmp_path / "attempt2.sp").exists()
 
 
-def test_third_setting_converges_after_two_failures(tmp_path):
+def test_third_attempt_converges_after_two_failures(tmp_path):
     run = run_driver(tmp_path, "3")
     assert run.returncode == 0, run.stderr
     assert "cm_ring_max = 0.003" in run.stdout
     assert "cm_ring_max = 0.001" not in run.stdout
-    assert run.stdout.count("failed") == 2
+    assert run.stdout.count("stopped") == 2
     decks = [(tmp_path / f"attempt{number}.sp").read_text() for number in (1, 2, 3)]
-    assert ".option gminfactor=10" not in decks[0] and ".option pivrel=1e-3" not in decks[0]
-    assert ".option gminfactor=10" in decks[1]
-    assert ".option pivrel=1e-3" in decks[2]
+    assert "initial_guess.spice" in decks[0] and "noopiter" not in decks[0]
+    assert ".option noopiter\n" in decks[1] and "initial_guess.spice" not in decks[1]
+    assert ".option noopiter gminfactor=10\n" in decks[2]
 
 
-def test_last_setting_converges(tmp_path):
-    run = run_driver(tmp_path, "4")
+def test_last_setting_keeps_the_plain_newton_start(tmp_path):
+    run = run_driver(tmp_path, "6")
     assert run.returncode == 0, run.stderr
-    assert "cm_ring_max = 0.004" in run.stdout
-    assert ".option gmin=1e-11 gminfactor=10" in (tmp_path / "attempt4.sp").read_text()
+    assert "cm_ring_max = 0.006" in run.stdout
+    assert ".option noopiter gmin=1e-11 gminfactor=10\n" in (tmp_path / "attempt5.sp").read_text()
+    last = (tmp_path / "attempt6.sp").read_text()
+    assert "noopiter" not in last and "initial_guess" not in last
 
 
 def test_every_setting_fails(tmp_path):
@@ -54,7 +56,7 @@ def test_every_setting_fails(tmp_path):
     assert run.returncode != 0
     assert "cm_ring_max" not in run.stdout
     assert "failed with all 5 solver settings" in run.stderr
-    assert (tmp_path / "attempt5.sp").exists() and not (tmp_path / "attempt6.sp").exists()
+    assert (tmp_path / "attempt6.sp").exists() and not (tmp_path / "attempt7.sp").exists()
 
 
 def test_resume_after_progress(tmp_path):
@@ -71,11 +73,11 @@ def test_resume_after_progress(tmp_path):
 
 def test_progress_restarts_the_count_of_settings(tmp_path):
     # attempt 2 gets further than attempt 1, so the new point gets every setting again
-    run = run_driver(tmp_path, "5", progress="1:7:3:0.5,2:7:5:0.5")
+    run = run_driver(tmp_path, "6", progress="1:7:3:0.5,2:7:5:0.5")
     assert run.returncode == 0, run.stderr
-    assert ".param word_resume = 6\n" in (tmp_path / "attempt5.sp").read_text()
-    assert ".option gminfactor=10" not in (tmp_path / "attempt5.sp").read_text()
-    assert ".option gmin=1e-11" in (tmp_path / "attempt4.sp").read_text()
+    assert ".param word_resume = 6\n" in (tmp_path / "attempt6.sp").read_text()
+    assert "gmin=1e-11" not in (tmp_path / "attempt6.sp").read_text()
+    assert ".option noopiter gmin=1e-11" in (tmp_path / "attempt5.sp").read_text()
 
 
 def test_stuck_point_ends_the_run(tmp_path):
@@ -84,16 +86,31 @@ def test_stuck_point_ends_the_run(tmp_path):
     assert (tmp_path / "attempt6.sp").exists() and not (tmp_path / "attempt7.sp").exists()
 
 
-def test_seed_gives_every_attempt_but_the_last_its_initial_guess(tmp_path):
-    run = run_driver(tmp_path, "5")
+def test_only_the_first_attempt_takes_the_initial_guess(tmp_path):
+    run = run_driver(tmp_path, "3")
     assert run.returncode == 0, run.stderr
     seed = (tmp_path / "seed.sp").read_text()
     assert ".option noopiter\n" in seed and ".param trim_seed = 1\n" in seed
     include = f".include {tmp_path / 'initial_guess.spice'}\n"
-    for number in (1, 2, 3, 4):
-        deck = (tmp_path / f"attempt{number}.sp").read_text()
-        assert include in deck and "trim_seed" not in deck and "noopiter" not in deck
-    assert include not in (tmp_path / "attempt5.sp").read_text()
+    first = (tmp_path / "attempt1.sp").read_text()
+    assert include in first and "trim_seed" not in first and "noopiter" not in first
+    for number in (2, 3):
+        assert include not in (tmp_path / f"attempt{number}.sp").read_text()
+
+
+def test_guess_that_needs_gmin_stepping_is_given_up(tmp_path):
+    run = run_driver(tmp_path, "1,2", gmin="1", progress="1:9:4:0.5")
+    assert run.returncode == 0, run.stderr
+    assert "the initial guess needed gmin stepping" in run.stdout
+    assert "cm_ring_max = 0.002" in run.stdout and "cm_ring_max = 0.001" not in run.stdout
+    second = (tmp_path / "attempt2.sp").read_text()
+    assert ".option noopiter\n" in second and ".param trim_resume = 9\n" in second
+
+
+def test_cold_attempt_may_use_gmin_stepping(tmp_path):
+    run = run_driver(tmp_path, "1", gmin="1", seed_run="fail")
+    assert run.returncode == 0, run.stderr
+    assert "cm_ring_max = 0.001" in run.stdout
 
 
 def test_initial_guess_holds_the_circuit_nodes(tmp_path):
@@ -107,9 +124,10 @@ def test_failed_seed_leaves_the_attempts_cold(tmp_path):
     run = run_driver(tmp_path, "", seed_run="fail")
     assert run.returncode != 0
     assert "seed run failed" in run.stdout
-    assert "failed with all 4 solver settings" in run.stderr
-    assert "initial_guess" not in (tmp_path / "attempt1.sp").read_text()
-    assert not (tmp_path / "attempt5.sp").exists()
+    assert "failed with all 5 solver settings" in run.stderr
+    first = (tmp_path / "attempt1.sp").read_text()
+    assert "initial_guess" not in first and ".option noopiter\n" in first
+    assert (tmp_path / "attempt5.sp").exists() and not (tmp_path / "attempt6.sp").exists()
 
 
 def test_failed_seed_then_converged_attempt(tmp_path):
