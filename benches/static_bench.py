@@ -50,6 +50,9 @@ SETTINGS = [
     "",
 ]
 SEED_SETTING = ".option noopiter"
+# from the guess a point of the core converges in under 20 newton iterations, so a plain start
+# that needs more than 100 has missed and ends early
+GUESS_SETTING = ".option itl1=100"
 GUESS_VOLTAGES = "initial_guess.txt"
 GUESS_DECK = "initial_guess.spice"
 # an attempt with the initial guess is given up at the first point that needs gmin stepping,
@@ -294,7 +297,7 @@ def main():
     # the project's options with the initial guess first, then every setting in turn from the
     # point that the earlier attempts reached; a point that fails with every setting ends the run
     guess = seed(bench, folder)
-    plan = [("", guess)] if guess else []
+    plan = [(GUESS_SETTING, guess)] if guess else []
     resume = {}
     failures_here = 0
     number = 0

@@ -37,7 +37,7 @@ def test_third_attempt_converges_after_two_failures(tmp_path):
     assert "cm_ring_max = 0.001" not in run.stdout
     assert run.stdout.count("stopped") == 2
     decks = [(tmp_path / f"attempt{number}.sp").read_text() for number in (1, 2, 3)]
-    assert "initial_guess.spice" in decks[0] and "noopiter" not in decks[0]
+    assert "initial_guess.spice" in decks[0] and ".option itl1=100\n" in decks[0] and "noopiter" not in decks[0]
     assert ".option noopiter\n" in decks[1] and "initial_guess.spice" not in decks[1]
     assert ".option noopiter gminfactor=10\n" in decks[2]
 

@@ -21,6 +21,33 @@ The sign-off of commit 80aebdf (attempt 3 with the finer gmin steps, the DAC rea
 
 ## Driver
 
-Since attempt 8, sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench of the sign-off with cell rf_core. It writes the deck from the testbench file, with the header and the extracted rf_core that the sign-off supplies, the schematics of the other cells of the configuration's library and the PDK's standard cells, and runs it in a new ngspice process. An attempt is stopped at its first failed analysis. The next attempt uses the next setting (the project's options, then `gminfactor=10`, then `pivrel=1e-3`, then `gmin=1e-11` with `gminfactor=10`, and round again) and resumes where the earlier ones got to: the trim code, and for sparam the words already written and the lowest DAC drain so far. A point that fails with all four settings ends the run without figures. Each attempt's deck and log stay in the run folder. The solution does not depend on the setting (attempt 4's comparison, and sense voltages within 2.3 µV between the settings of attempt 8).
+Since attempt 8, sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench of the sign-off with cell rf_core. It writes the deck from the testbench file, with the header and the extracted rf_core that the sign-off supplies, the schematics of the other cells of the configuration's library and the PDK's standard cells, and runs it in a new ngspice process. An attempt is stopped at its first failed analysis. The next attempt uses the next setting and resumes where the earlier ones got to: the trim code, and for sparam the words already written and the lowest DAC drain so far. A point that fails with every setting ends the run without figures. Each attempt's deck and log stay in the run folder. The solution does not depend on the setting (attempt 4's comparison, and sense voltages within 2.3 µV between the settings of attempt 8).
+
+Only a failed analysis is retried: an operating point that did not converge, a transient that stopped with a time step too small, or a sense voltage or S-parameter sweep that is missing or not finite. An error in the deck, its includes or the models (a missing file, an unknown model, subcircuit or parameter, a line that ngspice ignores, or an exit status without a failed analysis) ends the run at once with ngspice's own message, because no setting mends it.
+
+The settings, in order, are:
+
+1. the project's options with the initial guess below, for one attempt;
+2. `noopiter`, then `noopiter` with `gminfactor=10`, with `pivrel=1e-3`, and with `gmin=1e-11 gminfactor=10`;
+3. the project's options alone, with the plain Newton start;
+
+and round again from the first of group 2 while each attempt gets further than the last.
 
 With the first version of the driver, which repeated the whole deck, `signoff sim signoff/arrow_taper.toml noise --corner slow_cold,fast_cold --samples 0` (2026-12-21) converged at slow_cold on the second attempt (nf_db 4.12) and at fast_cold on the third (2.84), and `signoff sim signoff/arrow_taper.toml sparam --corner tt --samples 8` converged samples 3 and 6 on the second and third attempts, but sample 4 failed with all three settings it then had, each at a different word. With resuming, the second attempt of sample 4 converged from word 2, but word 1 had not been written, because the first attempt's log after its failure had been read as progress (the deck echoes a word as written even when its analysis failed). The driver now reads progress only from the log before the first failure.
+
+## Initial guess
+
+Every cold operating point of the core begins with a plain Newton iteration that fails after the 500 iterations of `itl1`, and gmin stepping then takes over from the state that it leaves. The table gives the operating points of the sparam deck at tt (word 15, trim 15) and of the trim search's first two points at slow_hot (codes 16 and 24, DAC code 0), rerun with `ngspice -b` from the decks of `signoff sim signoff/arrow_taper.toml sparam --corner tt` and `noise --corner slow_hot` on commit 0f8638d. CPU seconds are ngspice's own, on a shared machine.
+
+| Start | tt, word 15 | slow_hot, code 16 | slow_hot, code 24 |
+|---|---|---|---|
+| Cold, the project's options | 1141 iterations, 4.9 s | 5536 iterations, 24.6 s | 2673 iterations, 7.7 s |
+| Cold, `noopiter` | 640 iterations, 3.0 s | 1989 iterations, 8.9 s | 1974 iterations, 7.6 s |
+| Nodesets on every circuit node from another point | 8 to 17 iterations, 0.3 to 0.4 s | gmin stepping, 34.6 s | gmin stepping |
+| The same without the thermal nodes | | gmin stepping, 24.1 s | gmin stepping, 24.0 s |
+| Nodesets with `noopiter` | | gmin stepping, 20.4 s | |
+| `klu` | 2093 iterations, 8.0 s | | |
+
+With the nodesets of another point, the tt point converges within 7e-5 of the cold one (worst node voltage, relative, in the comparator's latch) and the in-band S-parameters of word 15 within 1e-6 dB and 3e-5 degrees, so every sparam figure prints unchanged. `noopiter` alone lands within 2.4e-6. At slow_hot the nodesets fail even at the seed's own point, and each iteration then takes about 12 ms against 4.4 ms without them, most likely because the nodeset conductances change the pivot order of the sparse solver. `klu` converges more slowly and cannot take a nodeset on a node without a diagonal element in its matrix.
+
+The driver therefore starts with a seed run, which finds the trim search's first point cold with `noopiter` and prints its node voltages (`initial_guess.txt`). It writes them as `.nodeset` lines (`initial_guess.spice`) for circuit nodes only, leaving out branch currents and device-internal nodes. The first attempt takes them and is stopped at the first point that still needs gmin stepping, and the cold attempts then go on from there with `noopiter`. The trim search puts each trial on the trim sources and sparam each word's code on the code sources with `alter`, because a `reset` (0.8 s) costs more than an operating point from the guess.
