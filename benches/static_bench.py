@@ -276,7 +276,8 @@ def seed(bench, folder):
         fatal = fatal_message(text)
         if fatal:
             raise BenchError(f"{bench}: seed.log: {fatal}")
-        print(f"static_bench: seed run failed: {reason}, see seed.log; the attempts start cold", flush=True)
+        print(f"static_bench: seed run failed: {reason}, see seed.log; the attempts start cold with the next "
+              f"setting", flush=True)
         return None
     if not voltages.is_file():
         raise BenchError(f"{bench}: the seed run wrote no {GUESS_VOLTAGES}")
@@ -296,16 +297,18 @@ def main():
 
     # the project's options with the initial guess first, then every setting in turn from the
     # point that the earlier attempts reached; a point that fails with every setting ends the run
+    # a seed run that failed counts as the first setting's failure at the search's first point
     guess = seed(bench, folder)
     plan = [(GUESS_SETTING, guess)] if guess else []
+    skipped = 0 if guess else SETTINGS.index(SEED_SETTING) + 1
     resume = {}
-    failures_here = 0
+    failures_here = skipped
     number = 0
     while True:
         if number < len(plan):
             options, with_guess = plan[number]
         else:
-            options, with_guess = SETTINGS[(number - len(plan)) % len(SETTINGS)], None
+            options, with_guess = SETTINGS[(number - len(plan) + skipped) % len(SETTINGS)], None
         number += 1
         converged, text, reason = attempt(bench, folder, f"attempt{number}", options, resume, with_guess)
         label = (options or "project options") + (", initial guess" if with_guess else "")

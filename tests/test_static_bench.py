@@ -126,8 +126,9 @@ def test_failed_seed_leaves_the_attempts_cold(tmp_path):
     assert "seed run failed" in run.stdout
     assert "failed with all 5 solver settings" in run.stderr
     first = (tmp_path / "attempt1.sp").read_text()
-    assert "initial_guess" not in first and ".option noopiter\n" in first
-    assert (tmp_path / "attempt5.sp").exists() and not (tmp_path / "attempt6.sp").exists()
+    assert "initial_guess" not in first and ".option noopiter gminfactor=10\n" in first
+    assert ".option noopiter\n" not in first
+    assert (tmp_path / "attempt4.sp").exists() and not (tmp_path / "attempt5.sp").exists()
 
 
 def test_failed_seed_then_converged_attempt(tmp_path):
