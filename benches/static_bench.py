@@ -42,14 +42,16 @@ BENCHES = {
 # noopiter skips the plain newton start, which fails at every cold operating point of the core
 # and leaves a state from which gmin stepping takes up to three times longer; the last setting
 # keeps that start, as the project's options alone
+# gminfactor=10 comes first because noopiter with the project's finer gmin steps failed the trim
+# search's second point at aligned_slow, aligned_fast and fast_hot_low, where it converged
 SETTINGS = [
-    ".option noopiter",
     ".option noopiter gminfactor=10",
+    ".option noopiter",
     ".option noopiter pivrel=1e-3",
     ".option noopiter gmin=1e-11 gminfactor=10",
     "",
 ]
-SEED_SETTING = ".option noopiter"
+SEED_SETTING = SETTINGS[0]
 # from the guess a point of the core converges in under 20 newton iterations, so a plain start
 # that needs more than 100 has missed and ends early
 GUESS_SETTING = ".option itl1=100"

@@ -38,8 +38,8 @@ def test_third_attempt_converges_after_two_failures(tmp_path):
     assert run.stdout.count("stopped") == 2
     decks = [(tmp_path / f"attempt{number}.sp").read_text() for number in (1, 2, 3)]
     assert "initial_guess.spice" in decks[0] and ".option itl1=100\n" in decks[0] and "noopiter" not in decks[0]
-    assert ".option noopiter\n" in decks[1] and "initial_guess.spice" not in decks[1]
-    assert ".option noopiter gminfactor=10\n" in decks[2]
+    assert ".option noopiter gminfactor=10\n" in decks[1] and "initial_guess.spice" not in decks[1]
+    assert ".option noopiter\n" in decks[2]
 
 
 def test_last_setting_keeps_the_plain_newton_start(tmp_path):
@@ -90,7 +90,7 @@ def test_only_the_first_attempt_takes_the_initial_guess(tmp_path):
     run = run_driver(tmp_path, "3")
     assert run.returncode == 0, run.stderr
     seed = (tmp_path / "seed.sp").read_text()
-    assert ".option noopiter\n" in seed and ".param trim_seed = 1\n" in seed
+    assert ".option noopiter gminfactor=10\n" in seed and ".param trim_seed = 1\n" in seed
     include = f".include {tmp_path / 'initial_guess.spice'}\n"
     first = (tmp_path / "attempt1.sp").read_text()
     assert include in first and "trim_seed" not in first and "noopiter" not in first
@@ -104,7 +104,7 @@ def test_guess_that_needs_gmin_stepping_is_given_up(tmp_path):
     assert "the initial guess needed gmin stepping" in run.stdout
     assert "cm_ring_max = 0.002" in run.stdout and "cm_ring_max = 0.001" not in run.stdout
     second = (tmp_path / "attempt2.sp").read_text()
-    assert ".option noopiter\n" in second and ".param trim_resume = 9\n" in second
+    assert ".option noopiter gminfactor=10\n" in second and ".param trim_resume = 9\n" in second
 
 
 def test_cold_attempt_may_use_gmin_stepping(tmp_path):
@@ -126,8 +126,8 @@ def test_failed_seed_leaves_the_attempts_cold(tmp_path):
     assert "seed run failed" in run.stdout
     assert "failed with all 5 solver settings" in run.stderr
     first = (tmp_path / "attempt1.sp").read_text()
-    assert "initial_guess" not in first and ".option noopiter gminfactor=10\n" in first
-    assert ".option noopiter\n" not in first
+    assert "initial_guess" not in first and ".option noopiter\n" in first
+    assert "gminfactor=10" not in first
     assert (tmp_path / "attempt4.sp").exists() and not (tmp_path / "attempt5.sp").exists()
 
 
