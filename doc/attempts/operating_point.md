@@ -27,11 +27,11 @@ Only a failed analysis is retried: an operating point that did not converge, a t
 
 The settings, in order, are:
 
-1. the project's options with the initial guess below, for one attempt;
-2. `noopiter`, then `noopiter` with `gminfactor=10`, with `pivrel=1e-3`, and with `gmin=1e-11 gminfactor=10`;
+1. the project's options with the initial guess below and `itl1=100`, for one attempt;
+2. `noopiter` with `gminfactor=10`, then `noopiter` alone, with `pivrel=1e-3`, and with `gmin=1e-11 gminfactor=10`;
 3. the project's options alone, with the plain Newton start;
 
-and round again from the first of group 2 while each attempt gets further than the last.
+and round again from the first of group 2 while each attempt gets further than the last. A seed run that fails counts as the first cold setting's failure, and the cold attempts then start with the second.
 
 With the first version of the driver, which repeated the whole deck, `signoff sim signoff/arrow_taper.toml noise --corner slow_cold,fast_cold --samples 0` (2026-12-21) converged at slow_cold on the second attempt (nf_db 4.12) and at fast_cold on the third (2.84), and `signoff sim signoff/arrow_taper.toml sparam --corner tt --samples 8` converged samples 3 and 6 on the second and third attempts, but sample 4 failed with all three settings it then had, each at a different word. With resuming, the second attempt of sample 4 converged from word 2, but word 1 had not been written, because the first attempt's log after its failure had been read as progress (the deck echoes a word as written even when its analysis failed). The driver now reads progress only from the log before the first failure.
 
@@ -50,4 +50,20 @@ Every cold operating point of the core begins with a plain Newton iteration that
 
 With the nodesets of another point, the tt point converges within 7e-5 of the cold one (worst node voltage, relative, in the comparator's latch) and the in-band S-parameters of word 15 within 1e-6 dB and 3e-5 degrees, so every sparam figure prints unchanged. `noopiter` alone lands within 2.4e-6. At slow_hot the nodesets fail even at the seed's own point, and each iteration then takes about 12 ms against 4.4 ms without them, most likely because the nodeset conductances change the pivot order of the sparse solver. `klu` converges more slowly and cannot take a nodeset on a node without a diagonal element in its matrix.
 
-The driver therefore starts with a seed run, which finds the trim search's first point cold with `noopiter` and prints its node voltages (`initial_guess.txt`). It writes them as `.nodeset` lines (`initial_guess.spice`) for circuit nodes only, leaving out branch currents and device-internal nodes. The first attempt takes them and is stopped at the first point that still needs gmin stepping, and the cold attempts then go on from there with `noopiter`. The trim search puts each trial on the trim sources and sparam each word's code on the code sources with `alter`, because a `reset` (0.8 s) costs more than an operating point from the guess.
+The driver therefore starts with a seed run, which finds the trim search's first point cold with the first cold setting and prints its node voltages (`initial_guess.txt`). It writes them as `.nodeset` lines (`initial_guess.spice`) for circuit nodes only, leaving out branch currents and device-internal nodes. The first attempt takes them, with its plain Newton start cut to 100 iterations, and is stopped at the first point that still needs gmin stepping. The cold attempts then go on from there. In the crossing runs the guess held through sparam and noise at fast_hot_low and missed at the other crossings, where the first cold attempt took over from the point where it missed. The trim search puts each trial on the trim sources and sparam each word's code on the code sources with `alter`, because a `reset` (0.8 s) costs more than an operating point from the guess.
+
+## A ground offset at slow_hot and the trim search's second point
+
+A 6 mV lift of the core's ground against the bias blocks at slow_hot had made the trim search's second point (code 24, DAC code 0) fail with all four settings of the earlier driver. The case was rebuilt with a scratch copy of arrow_taper whose rf_core ground sits on a 6 mV source above vss, in the noise testbench's deck of `signoff sim signoff/arrow_taper.toml noise --corner slow_hot` (commit 2a304ff), and run with `ngspice -b` outside the project, first at code 16 and then at code 24, as the search does.
+
+| Run at slow_hot, lift 6 mV | Code 16 | Code 24 | Sense difference at code 24 |
+|---|---|---|---|
+| The project's options, plain Newton start | converged, 13.8 s | converged, 11.6 s | 10.838643 mV |
+| `noopiter` | converged, 11.5 s | converged, 11.3 s | 10.838641 mV |
+| DC sweep of the lift from 0 to 8 mV in 0.5 mV steps at code 24, each point started from the last | | smooth, no step larger than 0.3 µV in the sense difference, 17.5 s | 10.838641 mV at 6 mV |
+
+The solution at code 24 is the one that the sweep carries over from the unlifted circuit, so the bias loops have no second solution along the way, and in a fresh process the point converges with either start. The earlier failure did not repeat on today's circuits. It belongs to the chaotic failures described at the top of this page, whose set of failing points moves with any small change to the deck.
+
+The same point fails reproducibly at the crossing aligned_slow. With `noopiter` and the project's gmin steps (`gminfactor=3`), code 24 failed in sparam, noise and cm_stability of the crossing runs (commit e390457), and again when run alone without code 16 before it, where dynamic and true gmin stepping, source stepping and the transient fallback all fail and every node ends as NaN. With `gminfactor=10` it converges in 7 s. A DC sweep of the trim source from code 16 to code 24 (bit 3 from 0 to 1.08 V in 10 mV steps, each point from the last) needs gmin stepping only at the step where the trim buffer switches, and ends at a sense difference of 7.514047 mV and vbn of 0.848270 V, against 7.514057 mV and 0.848270 V from the cold point with `gminfactor=10`. The loop has one solution there too, and the failure is the path of the gmin steps. The driver therefore tries `gminfactor=10` first among its cold settings (commit 9451881).
+
+The sweep of the lift also shows what the offset does to the circuit. At code 24 the current of vcc_vga, which is the tail, falls from 7.800 to 7.411 mA (5.0%, 0.83% a millivolt) while the sense difference moves by 3.4 µV, because the DAC's current sources sit on the lifted core ground and the replica on the bias ground, so the calibration cannot see it.

@@ -53,7 +53,7 @@ In 8 mismatch samples at tt, in the earlier runs at trim 14, the phase error ran
 
 ## Trim of the static benches
 
-The static benches (sparam, noise, compression and cm_stability) hold the gain word and the trim as DC levels in `benches/lib/static_harness.spice`. Each first runs `benches/lib/trim_search.spice`, which finds the code that the calibration reaches at the bench's corner and mismatch sample, prints it as trim_code and leaves the bench at that code. The search takes five DC operating points, MSB first, with the DAC code held at 0 as in the logic until the calibration has finished. A bit is cleared when v(sense_rep) lies below v(sense_ref), that is when the replica current is above iref, which is the decision of the comparator. A mismatch sample keeps its draws across the `alterparam` and `reset` of each step.
+The static benches (sparam, noise, compression and cm_stability) hold the gain word and the trim as DC levels in `benches/lib/static_harness.spice`. Each first runs `benches/lib/trim_search.spice`, which finds the code that the calibration reaches at the bench's corner and mismatch sample, prints it as trim_code and leaves the bench at that code. The search takes five DC operating points, MSB first, with the DAC code held at 0 as in the logic until the calibration has finished. A bit is cleared when v(sense_rep) lies below v(sense_ref), that is when the replica current is above iref, which is the decision of the comparator. Each trial code goes onto the trim sources with `alter`, and a point whose sense voltages are missing or not finite fails the run rather than clearing its bit. A mismatch sample keeps its draws across `alter`, `alterparam` and `reset`.
 
 The top-code hold of the logic needs no step of its own. With a replica current that rises with the trim, the last step of a search that has kept every bit reads at code 31 exactly what the hold reads, and a search that clears no bit ends at 31, as the logic does when the hold runs out. trim_at_end is 1 when the search ends at 0 or 31, and the row trim_at_end (at most 0, sparam bench, every corner) fails such a run, so that the RF rows are never judged silently at a range end.
 
@@ -75,16 +75,19 @@ The whole bench prints tail_dip_pct, the largest dip of the total tail current (
 
 ## Testbench CPU time
 
-User CPU of `/usr/bin/time signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, while other simulations shared the machine, before the trim search (runs started at 22:39) and after it (runs started between 22:45 and 23:16, the benches of commit 588ea9f). cm_stability also runs 4 ns instead of 2 ns for the differential kick.
+The static benches spend their time in operating points and in the transients of compression and cm_stability. At tt a cold operating point of the whole arrow_taper with the extracted core takes about 4.9 s (1141 Newton iterations, 500 of them in a plain Newton start that always fails), a `reset` 0.8 s, the 199-point sweep of one word 0.6 s, and a transient time point about 17 ms. The operating-point notes (section Initial guess) give the measurements behind the driver's seed run, its initial guess and the `noopiter` settings. A mismatch sample of sparam sweeps 57 to 64 GHz alone on the same 0.5 GHz grid, without the drain points, since it feeds only row phase_rms_mismatch, and prints only the band's figures.
 
-| Bench | Before (s) | After (s) |
-|---|---|---|
-| sparam | 54 | 69 |
-| noise | 4 | 16 |
-| compression | 192 | 158 |
-| cm_stability | 36 | 89 |
+ngspice's own CPU seconds of `signoff sim signoff/arrow_taper.toml BENCH --corner tt -j 1` on 2026-12-21 while CI and other simulations shared the machine, before (commit 4077ebb, read from /proc every 2 s) and after (commit 0f8638d for sparam, 2a304ff for the others, printed by the driver). The after runs at tt take the initial guess at every point, as the driver of commit e390457 still does there.
 
-The five operating points of the search take about 12 s. The compression run after the change was faster than the one before it, which shows how much the shared machine moves these times.
+| Run | Before (s) | After (s) | Figures |
+|---|---|---|---|
+| sparam, tt | 159 | 23.9 | equal to the printed digits |
+| sparam, tt sample 1 (`--samples 2`) | 150 | 18.4 | phase_rms_deg 1.75893 and the other band figures equal; no K, mu or drain |
+| noise, tt | 36 | 17 | nf_db 4.27525 in both |
+| compression, tt | 426 | 337 | compression_gain_db 29.022 in both, p1db_in_dbm −27.017 against −27.016 |
+| cm_stability, tt | 198 | 150 | cm_ring_max 0.000179961 in both, dm_ring_max 1.17245e-10 against 1.18977e-10 |
+
+The two transient benches read figures at the level of their own integration error. The nine window gains of compression moved by up to 0.0025 dB between the runs (−27.01668 against −27.01628 dBm before rounding), and dm_ring_max is the solver's noise floor, 1e-10 against a limit of 0.1. Both follow the last digits of the operating point that the transient starts from, which the initial guess changes within the Newton tolerance.
 
 ## Noise figure
 
