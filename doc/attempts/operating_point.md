@@ -50,7 +50,7 @@ Every cold operating point of the core begins with a plain Newton iteration that
 
 With the nodesets of another point, the tt point converges within 7e-5 of the cold one (worst node voltage, relative, in the comparator's latch) and the in-band S-parameters of word 15 within 1e-6 dB and 3e-5 degrees, so every sparam figure prints unchanged. `noopiter` alone lands within 2.4e-6. At slow_hot the nodesets fail even at the seed's own point, and each iteration then takes about 12 ms against 4.4 ms without them, most likely because the nodeset conductances change the pivot order of the sparse solver. `klu` converges more slowly and cannot take a nodeset on a node without a diagonal element in its matrix.
 
-The driver therefore starts with a seed run, which finds the trim search's first point cold with the first cold setting and prints its node voltages (`initial_guess.txt`). It writes them as `.nodeset` lines (`initial_guess.spice`) for circuit nodes only, leaving out branch currents and device-internal nodes. The first attempt takes them, with its plain Newton start cut to 100 iterations, and is stopped at the first point that still needs gmin stepping. The cold attempts then go on from there. In the crossing runs the guess held through sparam and noise at fast_hot_low and missed at the other crossings, where the first cold attempt took over from the point where it missed. The trim search puts each trial on the trim sources and sparam each word's code on the code sources with `alter`, because a `reset` (0.8 s) costs more than an operating point from the guess.
+The driver therefore starts with a seed run, which finds the trim search's first point cold with the first cold setting and prints its node voltages (`initial_guess.txt`). It writes them as `.nodeset` lines (`initial_guess.spice`) for circuit nodes only, leaving out branch currents and device-internal nodes. The first attempt takes them, with its plain Newton start cut to 100 iterations, and is stopped at the first point that still needs gmin stepping. The cold attempts then go on from there. In the crossing runs the guess held through the noise testbench at fast_hot_low and missed in the other static testbenches of the crossings, where the cold attempts took over from the point where it missed. The trim search puts each trial on the trim sources and sparam each word's code on the code sources with `alter`, because a `reset` (0.8 s) costs more than an operating point from the guess.
 
 ## A ground offset at slow_hot and the trim search's second point
 
