@@ -42,8 +42,8 @@ BENCHES = {
 # noopiter skips the plain newton start, which fails at every cold operating point of the core
 # and leaves a state from which gmin stepping takes up to three times longer; the last setting
 # keeps that start, as the project's options alone
-# gminfactor=10 comes first because noopiter with the project's finer gmin steps failed the trim
-# search's second point at aligned_slow, aligned_fast and fast_hot_low, where it converged
+# gminfactor=10 comes first because noopiter with the project's finer gmin steps failed a point
+# in five of the seven static runs of the crossings, and gminfactor=10 converged each of them
 SETTINGS = [
     ".option noopiter gminfactor=10",
     ".option noopiter",
