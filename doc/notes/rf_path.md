@@ -77,17 +77,19 @@ The whole bench prints tail_dip_pct, the largest dip of the total tail current (
 
 The static benches spend their time in operating points and in the transients of compression and cm_stability. At tt a cold operating point of the whole arrow_taper with the extracted core takes about 4.9 s (1141 Newton iterations, 500 of them in a plain Newton start that always fails), a `reset` 0.8 s, the 199-point sweep of one word 0.6 s, and a transient time point about 17 ms. The operating-point notes (section Initial guess) give the measurements behind the driver's seed run, its initial guess and the `noopiter` settings. A mismatch sample of sparam sweeps 57 to 64 GHz alone on the same 0.5 GHz grid, without the drain points, since it feeds only row phase_rms_mismatch, and prints only the band's figures.
 
-ngspice's own CPU seconds of `signoff sim signoff/arrow_taper.toml BENCH --corner tt -j 1` on 2026-12-21 while CI and other simulations shared the machine, before (commit 4077ebb, read from /proc every 2 s) and after (commit 0f8638d for sparam, 2a304ff for the others, printed by the driver). The after runs at tt take the initial guess at every point, as the driver of commit e390457 still does there.
+ngspice's own CPU seconds of `signoff sim signoff/arrow_taper.toml BENCH --corner tt -j 1` on 2026-12-21 while CI and other simulations shared the machine, before (commit 4077ebb, read from /proc every 2 s) and after (printed by the driver). The runs after the change at commits 0f8638d and 2a304ff took the initial guess at every point, as the driver of commit 9451881 still does at tt, and that driver's runs (`sparam noise --corner tt`) gave the same figures again.
 
 | Run | Before (s) | After (s) | Figures |
 |---|---|---|---|
-| sparam, tt | 159 | 23.9 | equal to the printed digits |
-| sparam, tt sample 1 (`--samples 2`) | 150 | 18.4 | phase_rms_deg 1.75893 and the other band figures equal; no K, mu or drain |
-| noise, tt | 36 | 17 | nf_db 4.27525 in both |
-| compression, tt | 426 | 337 | compression_gain_db 29.022 in both, p1db_in_dbm −27.017 against −27.016 |
-| cm_stability, tt | 198 | 150 | cm_ring_max 0.000179961 in both, dm_ring_max 1.17245e-10 against 1.18977e-10 |
+| sparam, tt | 159 | 23.9 (0f8638d), 19.5 (9451881) | equal to the printed digits |
+| sparam, tt sample 1 (`--samples 2`, 0f8638d) | 150 | 18.4 | phase_rms_deg 1.75893 and the other band figures equal; no K, mu or drain |
+| noise, tt | 36 | 7.9 (9451881) | nf_db 4.27525 in both |
+| compression, tt | 426 | 337 (2a304ff) | compression_gain_db 29.022 in both, p1db_in_dbm −27.017 against −27.016 |
+| cm_stability, tt | 198 | 150 (2a304ff) | cm_ring_max 0.000179961 in both, dm_ring_max 1.17245e-10 against 1.18977e-10 |
 
 The two transient benches read figures at the level of their own integration error. The nine window gains of compression moved by up to 0.0025 dB between the runs (−27.01668 against −27.01628 dBm before rounding), and dm_ring_max is the solver's noise floor, 1e-10 against a limit of 0.1. Both follow the last digits of the operating point that the transient starts from, which the initial guess changes within the Newton tolerance.
+
+Shorter compression windows were not taken. Fitting each window of the tt run before the change over 12 to 24 periods after its step, as a 24-period window would be fitted, in place of 16 to 32, moves the window gains by up to 0.053 dB and p1db_in_dbm from −27.017 to −27.005 dBm, and 16-period windows move it to −26.950 dBm. The gain is still settling well after 12 periods, so any shorter window changes the figure.
 
 ## Noise figure
 
