@@ -1,7 +1,7 @@
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 LOGIC_BUILD := build/logic
 
-.PHONY: all logic layout test whole flow signoff slow-ramp-mismatch clean
+.PHONY: all logic layout test whole flow signoff slow-ramp-mismatch joined-rail clean
 
 all: logic layout
 
@@ -39,6 +39,11 @@ slow-ramp-mismatch: logic layout
 
 signoff: logic
 	signoff run signoff/arrow_taper.toml
+
+# sparam and cm_stability with each vcc pin on its bond wire and the pins joined by the on-chip
+# rail (vcc_rail = 1), at the four corners, too long for CI
+joined-rail: logic layout
+	signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --at vcc_rail=1 -j 2 --out build/signoff/joined_rail
 
 clean:
 	rm -rf $(LOGIC_BUILD)

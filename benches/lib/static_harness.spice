@@ -12,19 +12,44 @@
 .func bit(value, k) {floor(value / 2 ** k) - 2 * floor(value / 2 ** (k + 1))}
 
 * supplies through their board resistance
+* with vcc_rail = 1 each pin takes its bond wire and pad instead, so that the on-chip rail and the
+* decoupling are the only path between the pins at RF; the 1e12 ohm branches stand for an open
+.param vcc_rail = 0
+.param board_ohms = {(vcc_rail > 0.5) ? 1e12 : 0.05}
+.param bond_ohms = {(vcc_rail > 0.5) ? 0.2 : 1e12}
+.param bond_henry = 0.5n
+.param pad_ohms = {(vcc_rail > 0.5) ? 1 : 1e12}
+.param pad_farad = 50f
 vcc_src vcc_s 0 pwl(0 {vdd} {t_supply_step} {vdd} {t_supply_step + 2p} {vdd + supply_step})
 vin_meter vcc_s vcc_in_s 0
 vvga_meter vcc_s vcc_vga_s 0
 vout_meter vcc_s vcc_out_s 0
 vbias_meter vcc_s vcc_bias_s 0
-rin_supply vcc_in_s vcc_in 0.05
-rvga_supply vcc_vga_s vcc_vga 0.05
-rout_supply vcc_out_s vcc_out 0.05
-rbias_supply vcc_bias_s vcc_bias 0.05
+rin_supply vcc_in_s vcc_in {board_ohms}
+rvga_supply vcc_vga_s vcc_vga {board_ohms}
+rout_supply vcc_out_s vcc_out {board_ohms}
+rbias_supply vcc_bias_s vcc_bias {board_ohms}
+
+* bond wires, about 1 mm, and 80 um pads on TopMetal2
+rin_bond vcc_in_s in_bond {bond_ohms}
+rvga_bond vcc_vga_s vga_bond {bond_ohms}
+rout_bond vcc_out_s out_bond {bond_ohms}
+rbias_bond vcc_bias_s bias_bond {bond_ohms}
+lin_bond in_bond vcc_in {bond_henry}
+lvga_bond vga_bond vcc_vga {bond_henry}
+lout_bond out_bond vcc_out {bond_henry}
+lbias_bond bias_bond vcc_bias {bond_henry}
+rin_pad vcc_in in_pad {pad_ohms}
+rvga_pad vcc_vga vga_pad {pad_ohms}
+rout_pad vcc_out out_pad {pad_ohms}
+rbias_pad vcc_bias bias_pad {pad_ohms}
+cin_pad in_pad 0 {pad_farad}
+cvga_pad vga_pad 0 {pad_farad}
+cout_pad out_pad 0 {pad_farad}
+cbias_pad bias_pad 0 {pad_farad}
 
 * on-chip rail joining the four vcc pins, off unless vcc_rail = 1
 * estimate: TopMetal2 at 0.011 ohm/sq, 20 um wide and 300 um between pins, about 0.2 nH
-.param vcc_rail = 0
 .param rail_ohms = 0.17
 .param rail_henry = 0.2n
 .param rail_link = {(vcc_rail > 0.5) ? rail_ohms : 1e12}
