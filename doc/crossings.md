@@ -33,25 +33,25 @@ Figures of sparam, noise and cm_stability are on the extracted rf_core, the othe
 
 | Testbench | Figure | Limit | aligned_slow | aligned_fast | fast_hot_low | fast_hot |
 |---|---|---|---|---|---|---|
-| sparam | Trim code of the search | | 25 | 4 | 4 | FH_SP_TRIM |
-| sparam | Maximum-gain S21, lowest in band (dB) | ≥ 6 | 22.41 | 37.46 | 27.91 | FH_S21 |
-| sparam | Gain range at 60 GHz (dB) | ≥ 15 | 17.77 | 16.70 | 16.54 | FH_RANGE |
-| sparam | RMS phase error, highest in band (deg) | ≤ 5 | 1.88 | 1.74 | 1.48 | FH_PHASE |
-| sparam | S11, highest in band (dB) | ≤ −7 | −9.89 | −11.97 | −10.76 | FH_S11 |
-| sparam | S22, highest in band (dB) | ≤ −7 | −13.63 | −14.39 | −14.84 | FH_S22 |
-| sparam | Rollett K, lowest from 1 to 100 GHz | ≥ 1 | 12880 | 11603 | 13104 | FH_K |
-| sparam | Edwards–Sinsky mu, lowest | ≥ 1 | 1.182 | 1.182 | 1.182 | FH_MU |
-| sparam | Lowest DAC drain, words 0 and 15 (V) | ≥ 0.26 | 0.378 | 0.610 | 0.523 | FH_DRAIN |
-| noise | Noise figure at maximum gain, 60 GHz (dB) | ≤ 12 | 3.97 | 2.98 | 4.59 | FH_NF |
-| cm_stability | Common-mode ringing, worst node | ≤ 0.1 | 0.00079 | 0.000076 | 0.000072 | FH_CM |
-| cm_stability | Differential ringing, worst node | ≤ 0.1 | 1.1e-10 | 1.4e-10 | 1.0e-10 | FH_DM |
-| startup | Settling after the fast ramp (µs) | ≤ 2 | 0.68 | 0.54 | 0.76 | FH_SETTLE |
-| replica | Trim code needed | | 25.48 | 4.53 | 4.25 | FH_NEEDED |
-| replica | Tracking against the design ratio, worst code (%) | −0.5 to 0.5 | −0.106 | −0.123 | −0.061 | FH_TRACK |
-| replica | Lowest DAC drain over the codes (V) | ≥ 0.26 | 0.385 | 0.605 | 0.514 | FH_RDRAIN |
-| replica | Tail change per 100 mV of VCC (%) | | 0.40 | 0.19 | 0.04 | FH_SUPPLY |
-| comparator_offset | Offset, nominal (mV) | −2.7 to 2.7 | 0.0005 | 0.00001 | 0.0005 | FH_OFFSET |
-| supply_monitor | Supply margin (mV) | ≥ 0 | 80.0 | 83.4 | 81.4 | FH_MARGIN |
+| sparam | Trim code of the search | | 25 | 4 | 4 | 4 |
+| sparam | Maximum-gain S21, lowest in band (dB) | ≥ 6 | 22.41 | 37.46 | 27.91 | 28.42 |
+| sparam | Gain range at 60 GHz (dB) | ≥ 15 | 17.77 | 16.70 | 16.54 | 16.53 |
+| sparam | RMS phase error, highest in band (deg) | ≤ 5 | 1.88 | 1.74 | 1.48 | 1.50 |
+| sparam | S11, highest in band (dB) | ≤ −7 | −9.89 | −11.97 | −10.76 | −10.83 |
+| sparam | S22, highest in band (dB) | ≤ −7 | −13.63 | −14.39 | −14.84 | −14.51 |
+| sparam | Rollett K, lowest from 1 to 100 GHz | ≥ 1 | 12880 | 11603 | 13104 | 13935 |
+| sparam | Edwards–Sinsky mu, lowest | ≥ 1 | 1.182 | 1.182 | 1.182 | 1.182 |
+| sparam | Lowest DAC drain, words 0 and 15 (V) | ≥ 0.26 | 0.378 | 0.610 | 0.523 | 0.727 |
+| noise | Noise figure at maximum gain, 60 GHz (dB) | ≤ 12 | 3.97 | 2.98 | 4.59 | 4.59 |
+| cm_stability | Common-mode ringing, worst node | ≤ 0.1 | 0.00079 | 0.000076 | 0.000072 | 0.000066 |
+| cm_stability | Differential ringing, worst node | ≤ 0.1 | 1.1e-10 | 1.4e-10 | 1.0e-10 | 1.1e-10 |
+| startup | Settling after the fast ramp (µs) | ≤ 2 | 0.68 | 0.54 | 0.76 | 0.72 |
+| replica | Trim code needed | | 25.48 | 4.53 | 4.25 | 4.20 |
+| replica | Tracking against the design ratio, worst code (%) | −0.5 to 0.5 | −0.106 | −0.123 | −0.061 | −0.072 |
+| replica | Lowest DAC drain over the codes (V) | ≥ 0.26 | 0.385 | 0.605 | 0.514 | 0.718 |
+| replica | Tail change per 100 mV of VCC (%) | | 0.40 | 0.19 | 0.04 | 0.13 |
+| comparator_offset | Offset, nominal (mV) | −2.7 to 2.7 | 0.0005 | 0.00001 | 0.0005 | 0.00001 |
+| supply_monitor | Supply margin (mV) | ≥ 0 | 80.0 | 83.4 | 81.4 | 80.2 |
 | calibration | Final code at VDDD 1.08 and 1.32 V | | 25, 25 | 4, 4 | not run | not run |
 | calibration | cal_error | | 0, 0 | 0, 0 | not run | not run |
 | calibration | Tail error (%) | ≤ 4 | 0.58, 0.62 | 0.72, 0.85 | not run | not run |
@@ -62,13 +62,13 @@ The trim search of the static testbenches ends at the code that the calibration 
 
 ## Solver
 
-At aligned_slow the trim search's second point (code 24) failed in each of sparam, noise and cm_stability with `noopiter` and the project's gmin steps, and converged with `gminfactor=10` on the next attempt. At aligned_fast the seed run of noise failed at the search's first point with the same setting, and at fast_hot_low sparam's word 3, where the initial guess had missed. The driver has since tried `gminfactor=10` first. The operating-point notes (section A ground offset at slow_hot and the trim search's second point) show that the failing point at aligned_slow has a single solution.
+At aligned_slow the trim search's second point (code 24) failed in each of sparam, noise and cm_stability with `noopiter` and the project's gmin steps, and converged with `gminfactor=10` on the next attempt. At aligned_fast the seed run of noise failed at the search's first point with the same setting, and at fast_hot_low sparam's word 3, where the initial guess had missed. The driver has since tried `gminfactor=10` first, and at fast_hot, run with that order, every static testbench converged on the first cold attempt. The operating-point notes (section A ground offset at slow_hot and the trim search's second point) show that the failing point at aligned_slow has a single solution.
 
 | Testbench | aligned_slow | aligned_fast | fast_hot_low | fast_hot |
 |---|---|---|---|---|
-| sparam, ngspice CPU (s) and attempts | 478, 3 | 113, 2 | 299, 3 | FH_SP_CPU |
-| noise | 300, 3 | 548, 2 after a failed seed run | 15, 1 | FH_NF_CPU |
-| cm_stability | 464, 3 | 166, 2 | 125, 1 | FH_CM_CPU |
+| sparam, ngspice CPU (s) and attempts | 478, 3 | 113, 2 | 299, 3 | 35, 2 |
+| noise | 300, 3 | 548, 2 after a failed seed run | 15, 1 | 18, 2 |
+| cm_stability | 464, 3 | 166, 2 | 125, 1 | 162, 2 |
 
 The earlier crossing runs, with sparam as a plain deck and the older solver options, had sparam's operating point fail at aligned_slow in word 13. Through the driver every static testbench converged at every crossing that was run.
 
