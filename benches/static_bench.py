@@ -43,7 +43,8 @@ BENCHES = {
 # and leaves a state from which gmin stepping takes up to three times longer; the last setting
 # keeps that start, as the project's options alone
 # gminfactor=10 comes first because noopiter with the project's finer gmin steps failed a point
-# in five of the seven static runs of the crossings, and gminfactor=10 converged each of them
+# in five of the seven static runs of the crossings, and gminfactor=10 converged each of them;
+# sparam at slow_cold goes the other way, so neither order avoids every failed attempt
 SETTINGS = [
     ".option noopiter gminfactor=10",
     ".option noopiter",

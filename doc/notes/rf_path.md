@@ -67,7 +67,18 @@ Rollett K stays in the thousands because S12 is near -113 dB, so it only tests t
 
 cm_stability kicks the input and output stage bases with antiphase current pulses (1 mA, 2 ps edges, 4 ps flat) 2 ns after the supply step, and judges each differential voltage like the common mode: late (1.45 to 1.85 ns after the kick) over early (10 to 350 ps after it) peak slew, row differential_ringing at most 0.1. The kick leaks into the common mode through the baluns, so it comes after the common-mode windows have closed. The differential ratio is about 1e-10 at every corner, the level of the solver's noise.
 
-The static harness can join the four VCC pins through an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. `signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt --samples 0 --at vcc_rail=1` on 2026-12-20 (commit 588ea9f, trim 15) gave k_min 5969, mu_min 1.182, cm_ring_max 0.00059 and dm_ring_max 1.0e-10, against 5969, 1.182, 0.00060 and 1.1e-10 without the rail. The pins already meet through 0.1 ohm of board resistance in the harness, so the rail changes little there.
+The static harness can join the four VCC pins by an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. With vcc_rail = 1 each pin is also fed through its own bond wire and pad (0.2 ohm, 0.5 nH and 50 fF, estimates for a 1 mm wire and an 80 µm pad) instead of 0.05 ohm of board, so that the rail and the on-chip decoupling of 4 × 1.2 pF on each supply are the only path between the pins above a few hundred MHz. The runs below are `make joined-rail` (`signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --at vcc_rail=1`), run once outside CI on 2026-12-21 with the harness of commit 3e04d95 on the extracted core, against the runs without the rail of the same day (sparam at tt from commit 9451881, at the other corners from `sparam noise --corner slow_hot,slow_cold,fast_cold`, and cm_stability at tt from commit 2a304ff).
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Rollett K, lowest, joined rail | above 1 | 11483 | 3627 | 13019 | 2525 |
+| The same without the rail | | 11802 | 3519 | 13195 | 2541 |
+| Edwards–Sinsky mu, lowest, joined rail | at least 1 | 1.182 | 1.182 | 1.182 | 1.182 |
+| Common-mode ringing, joined rail | at most 0.1 | 0.057 | 0.034 | 0.090 | 0.079 |
+| Differential ringing, joined rail | at most 0.1 | 7.6e-8 | 6.2e-8 | 1.7e-8 | 2.2e-7 |
+| Common-mode ringing without the rail | | 0.00018 | | | |
+
+The bond wires leave the small-signal figures nearly unchanged: S21 moves by at most 0.004 dB and mu keeps its 1 GHz value, set by the output balun. The supply step now rings in the bond wire against the decoupling (about 3 GHz for 0.5 nH against 4.8 pF, an estimate), and the common-mode ratio rises from about 2e-4 to between 0.03 and 0.09 (0.079 at fast_cold), highest at the input and output stage bases (b1 and b3). It stays under the limit of row common_mode_ringing at every corner, with the least margin at slow_hot (0.090). Without the rail, cm_stability was rerun at tt alone; the sign-off C3 in the README's results gave 0.00022 to 0.00045 at the other corners. The differential ratio rises from 1e-10 to between 2e-8 and 2e-7, still far under its limit. No row of the sign-off runs with the rail.
 
 ## Tail during word changes
 
