@@ -98,6 +98,17 @@ ngspice's own CPU seconds of `signoff sim signoff/arrow_taper.toml BENCH --corne
 | compression, tt | 426 | 337 (2a304ff) | compression_gain_db 29.022 in both, p1db_in_dbm −27.017 against −27.016 |
 | cm_stability, tt | 198 | 150 (2a304ff) | cm_ring_max 0.000179961 in both, dm_ring_max 1.17245e-10 against 1.18977e-10 |
 
+At the other corners the initial guess missed at the first or second point, and the cold attempts carried the run. `signoff sim signoff/arrow_taper.toml sparam noise --corner slow_hot,slow_cold,fast_cold --samples 0 -j 1` with the driver of commit 9451881 gave every figure of the README's results to its printed digits, with this ngspice CPU:
+
+| Run | ngspice CPU (s) | Attempts after the seed run |
+|---|---|---|
+| sparam, slow_hot | 286 | 2 |
+| sparam, slow_cold | 411 | 3, the first cold one failed at word 8 |
+| sparam, fast_cold | 73 | 2 |
+| noise, slow_hot | 423 | 3, the first cold one failed |
+
+No run before the change was made at these corners. A cold attempt that fails costs about 250 s of gmin, source and transient stepping before the next one starts, so the cost there depends on which setting a point needs, and the driver's order was chosen from the crossing runs (crossings notes, section Solver).
+
 The two transient benches read figures at the level of their own integration error. The nine window gains of compression moved by up to 0.0025 dB between the runs (−27.01668 against −27.01628 dBm before rounding), and dm_ring_max is the solver's noise floor, 1e-10 against a limit of 0.1. Both follow the last digits of the operating point that the transient starts from, which the initial guess changes within the Newton tolerance.
 
 Shorter compression windows were not taken. Fitting each window of the tt run before the change over 12 to 24 periods after its step, as a 24-period window would be fitted, in place of 16 to 32, moves the window gains by up to 0.053 dB and p1db_in_dbm from −27.017 to −27.005 dBm, and 16-period windows move it to −26.950 dBm. The gain is still settling well after 12 periods, so any shorter window changes the figure.
