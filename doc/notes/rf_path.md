@@ -106,6 +106,8 @@ At the other corners the initial guess missed at the first or second point, and 
 | sparam, slow_cold | 411 | 3, the first cold one failed at word 8 |
 | sparam, fast_cold | 73 | 2 |
 | noise, slow_hot | 423 | 3, the first cold one failed |
+| noise, slow_cold | 281 | 3, the first cold one failed |
+| noise, fast_cold | 21 | 2 |
 
 No run before the change was made at these corners. A cold attempt that fails costs about 250 s of gmin, source and transient stepping before the next one starts, so the cost there depends on which setting a point needs, and the driver's order was chosen from the crossing runs (crossings notes, section Solver).
 
