@@ -53,7 +53,7 @@ In 8 mismatch samples at tt, in the earlier runs at trim 14, the phase error ran
 
 ## Trim of the static benches
 
-The static benches (sparam, noise, compression and cm_stability) hold the gain word and the trim as DC levels in `benches/lib/static_harness.spice`. Each first runs `benches/lib/trim_search.spice`, which finds the code that the calibration reaches at the bench's corner and mismatch sample, prints it as trim_code and leaves the bench at that code. The search takes five DC operating points, MSB first, with the DAC code held at 0 as in the logic until the calibration has finished. A bit is cleared when v(sense_rep) lies below v(sense_ref), that is when the replica current is above iref, which is the decision of the comparator. A mismatch sample keeps its draws across the `alterparam` and `reset` of each step.
+The static benches (sparam, noise, compression and cm_stability) hold the gain word and the trim as DC levels in `benches/lib/static_harness.spice`. Each first runs `benches/lib/trim_search.spice`, which finds the code that the calibration reaches at the bench's corner and mismatch sample, prints it as trim_code and leaves the bench at that code. The search takes five DC operating points, MSB first, with the DAC code held at 0 as in the logic until the calibration has finished. A bit is cleared when v(sense_rep) lies below v(sense_ref), that is when the replica current is above iref, which is the decision of the comparator. Each trial code goes onto the trim sources with `alter`, and a point whose sense voltages are missing or not finite fails the run rather than clearing its bit. A mismatch sample keeps its draws across `alter`, `alterparam` and `reset`.
 
 The top-code hold of the logic needs no step of its own. With a replica current that rises with the trim, the last step of a search that has kept every bit reads at code 31 exactly what the hold reads, and a search that clears no bit ends at 31, as the logic does when the hold runs out. trim_at_end is 1 when the search ends at 0 or 31, and the row trim_at_end (at most 0, sparam bench, every corner) fails such a run, so that the RF rows are never judged silently at a range end.
 
@@ -67,7 +67,18 @@ Rollett K stays in the thousands because S12 is near -113 dB, so it only tests t
 
 cm_stability kicks the input and output stage bases with antiphase current pulses (1 mA, 2 ps edges, 4 ps flat) 2 ns after the supply step, and judges each differential voltage like the common mode: late (1.45 to 1.85 ns after the kick) over early (10 to 350 ps after it) peak slew, row differential_ringing at most 0.1. The kick leaks into the common mode through the baluns, so it comes after the common-mode windows have closed. The differential ratio is about 1e-10 at every corner, the level of the solver's noise.
 
-The static harness can join the four VCC pins through an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. `signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt --samples 0 --at vcc_rail=1` on 2026-12-20 (commit 588ea9f, trim 15) gave k_min 5969, mu_min 1.182, cm_ring_max 0.00059 and dm_ring_max 1.0e-10, against 5969, 1.182, 0.00060 and 1.1e-10 without the rail. The pins already meet through 0.1 ohm of board resistance in the harness, so the rail changes little there.
+The static harness can join the four VCC pins by an estimated on-chip rail (parameter vcc_rail, off by default): 0.17 ohm and 0.2 nH from vcc_in, vcc_out and vcc_bias to vcc_vga, for TopMetal2 at 0.011 ohm/sq, 20 µm wide and 300 µm between pins. With vcc_rail = 1 each pin is also fed through its own bond wire and pad (0.2 ohm, 0.5 nH and 50 fF, estimates for a 1 mm wire and an 80 µm pad) instead of 0.05 ohm of board, so that the rail and the on-chip decoupling of 4 × 1.2 pF on each supply are the only path between the pins above a few hundred MHz. The runs below are `make joined-rail` (`signoff sim signoff/arrow_taper.toml sparam cm_stability --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --at vcc_rail=1`), run once outside CI on 2026-12-21 with the harness of commit 3e04d95 on the extracted core, against the runs without the rail of the same day (sparam at tt from commit 9451881, at the other corners from `sparam noise --corner slow_hot,slow_cold,fast_cold`, and cm_stability at tt from commit 2a304ff).
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Rollett K, lowest, joined rail | above 1 | 11483 | 3627 | 13019 | 2525 |
+| The same without the rail | | 11802 | 3519 | 13195 | 2541 |
+| Edwards–Sinsky mu, lowest, joined rail | at least 1 | 1.182 | 1.182 | 1.182 | 1.182 |
+| Common-mode ringing, joined rail | at most 0.1 | 0.057 | 0.034 | 0.090 | 0.079 |
+| Differential ringing, joined rail | at most 0.1 | 7.6e-8 | 6.2e-8 | 1.7e-8 | 2.2e-7 |
+| Common-mode ringing without the rail | | 0.00018 | | | |
+
+The bond wires leave the small-signal figures nearly unchanged: S21 moves by at most 0.004 dB and mu keeps its 1 GHz value, set by the output balun. The supply step now rings in the bond wire against the decoupling (about 3 GHz for 0.5 nH against 4.8 pF, an estimate), and the common-mode ratio rises from about 2e-4 to between 0.03 and 0.09 (0.079 at fast_cold), highest at the input and output stage bases (b1 and b3). It stays under the limit of row common_mode_ringing at every corner, with the least margin at slow_hot (0.090). Without the rail, cm_stability was rerun at tt alone; the sign-off C3 in the README's results gave 0.00022 to 0.00045 at the other corners. The differential ratio rises from 1e-10 to between 2e-8 and 2e-7, still far under its limit. No row of the sign-off runs with the rail.
 
 ## Tail during word changes
 
@@ -75,16 +86,34 @@ The whole bench prints tail_dip_pct, the largest dip of the total tail current (
 
 ## Testbench CPU time
 
-User CPU of `/usr/bin/time signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-20, while other simulations shared the machine, before the trim search (runs started at 22:39) and after it (runs started between 22:45 and 23:16, the benches of commit 588ea9f). cm_stability also runs 4 ns instead of 2 ns for the differential kick.
+The static benches spend their time in operating points and in the transients of compression and cm_stability. At tt a cold operating point of the whole arrow_taper with the extracted core takes about 4.9 s (1141 Newton iterations, 500 of them in a plain Newton start that always fails), a `reset` 0.8 s, the 199-point sweep of one word 0.6 s, and a transient time point about 17 ms. The operating-point notes (section Initial guess) give the measurements behind the driver's seed run, its initial guess and the `noopiter` settings. A mismatch sample of sparam sweeps 57 to 64 GHz alone on the same 0.5 GHz grid, without the drain points, since it feeds only row phase_rms_mismatch, and prints only the band's figures.
 
-| Bench | Before (s) | After (s) |
+ngspice's own CPU seconds of `signoff sim signoff/arrow_taper.toml BENCH --corner tt -j 1` on 2026-12-21 while CI and other simulations shared the machine, before (commit 4077ebb, read from /proc every 2 s) and after (printed by the driver). The runs after the change at commits 0f8638d and 2a304ff took the initial guess at every point, as the driver of commit 9451881 still does at tt, and that driver's runs (`sparam noise --corner tt`) gave the same figures again.
+
+| Run | Before (s) | After (s) | Figures |
+|---|---|---|---|
+| sparam, tt | 159 | 23.9 (0f8638d), 19.5 (9451881) | equal to the printed digits |
+| sparam, tt sample 1 (`--samples 2`, 0f8638d) | 150 | 18.4 | phase_rms_deg 1.75893 and the other band figures equal; no K, mu or drain |
+| noise, tt | 36 | 7.9 (9451881) | nf_db 4.27525 in both |
+| compression, tt | 426 | 337 (2a304ff) | compression_gain_db 29.022 in both, p1db_in_dbm −27.017 against −27.016 |
+| cm_stability, tt | 198 | 150 (2a304ff) | cm_ring_max 0.000179961 in both, dm_ring_max 1.17245e-10 against 1.18977e-10 |
+
+At the other corners the initial guess missed at the first or second point, and the cold attempts carried the run. `signoff sim signoff/arrow_taper.toml sparam noise --corner slow_hot,slow_cold,fast_cold --samples 0 -j 1` with the driver of commit 9451881 gave every figure of the README's results to its printed digits, with this ngspice CPU:
+
+| Run | ngspice CPU (s) | Attempts after the seed run |
 |---|---|---|
-| sparam | 54 | 69 |
-| noise | 4 | 16 |
-| compression | 192 | 158 |
-| cm_stability | 36 | 89 |
+| sparam, slow_hot | 286 | 2 |
+| sparam, slow_cold | 411 | 3, the first cold one failed at word 8 |
+| sparam, fast_cold | 73 | 2 |
+| noise, slow_hot | 423 | 3, the first cold one failed |
+| noise, slow_cold | 281 | 3, the first cold one failed |
+| noise, fast_cold | 21 | 2 |
 
-The five operating points of the search take about 12 s. The compression run after the change was faster than the one before it, which shows how much the shared machine moves these times.
+No run before the change was made at these corners. A cold attempt that fails costs about 250 s of gmin, source and transient stepping before the next one starts, so the cost there depends on which setting a point needs, and the driver's order was chosen from the crossing runs (crossings notes, section Solver).
+
+The two transient benches read figures at the level of their own integration error. The nine window gains of compression moved by up to 0.0025 dB between the runs (−27.01668 against −27.01628 dBm before rounding), and dm_ring_max is the solver's noise floor, 1e-10 against a limit of 0.1. Both follow the last digits of the operating point that the transient starts from, which the initial guess changes within the Newton tolerance.
+
+Shorter compression windows were not taken. Fitting each window of the tt run before the change over 12 to 24 periods after its step, as a 24-period window would be fitted, in place of 16 to 32, moves the window gains by up to 0.053 dB and p1db_in_dbm from −27.017 to −27.005 dBm, and 16-period windows move it to −26.950 dBm. The gain is still settling well after 12 periods, so any shorter window changes the figure.
 
 ## Noise figure
 
