@@ -204,7 +204,8 @@ start-up figures equal those of the CI run of commit b2b4268 to three digits.
      - 0, 0
      - 1, 1
      - 18.9, 18.4
-     - the error is taken against 16 times the nominal 0.5 mA, and cal_error flags the part
+     - cal_error flags the part. The calibration bench of today prints no tail error here, and the
+       case was run again on the 8-clock wait (review of the word-change transient, case 2.3)
 
 Review of the corner and mismatch changes
 -----------------------------------------
@@ -359,7 +360,8 @@ Corner and mismatch cases
      - major
      - Each fixed part passes through one switch held on from vddd.
      - Bench whole prints tail_dip_pct, the largest dip of the tail at the 16 word changes. The dip that
-       remains comes from the bit switch pairs (see the RF path notes); it has no row.
+       remained came from the bit switch pairs, which are now driven make before break, and row tail_dip
+       holds it (review of the word-change transient, case 1).
    * - 7
      - Rollett K of about 6000 with S12 near −113 dB tested only the sign of its numerator.
      - major
@@ -370,7 +372,8 @@ Corner and mismatch cases
      - whole.sp and calibration.sp printed range_db and tail_error_pct after a failed calibration.
      - major
      - The figures are printed only when cal_done is high and cal_error low.
-     - The open-iref run of the calibration bench reports the rows as not measured (logic notes).
+     - The open-iref runs of the calibration bench report the rows as not measured (bias notes, run on
+       the 8-clock wait).
    * - 9
      - The fast and hot crossing at low supply was not run, and the supply monitor bench stalled at fast_hot.
      - major
@@ -413,8 +416,8 @@ and the changed plan by reading and hand calculation, with no simulation, before
        when rst_n rises, which the integration notes state. A missing reference still ends in cal_error,
        and one that comes up after the hold has expired gets a normal search.
      - Logic bench cases for an open reference and for a reference that comes up after the expired hold
-       (row logic_bench). The calibration bench's open-reference run in the recorded runs above was made
-       with the 32-clock wait and has not been repeated with the 8-clock one.
+       (row logic_bench). The calibration bench's open-reference run was made again on the 8-clock wait
+       at slow_cold and fast_cold (review of the word-change transient, case 2.3).
    * - CR-11
      - Read windows moved 2.4 µs earlier would read the slow-ramp bench's tail before VCC is raised.
      - minor
