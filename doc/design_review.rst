@@ -434,3 +434,117 @@ and the changed plan by reading and hand calculation, with no simulation, before
      - minor
      - A normal calibration ends 36 clocks after the rising edge of rst_n, and 56 with the repeated search.
      - Logic bench, exact run lengths (row logic_bench).
+
+Review of the word-change transient, the figures and the benches
+-----------------------------------------------------------------
+
+A reading of the drawn-core landing (netlists, testbenches and records) with extra runs found the cases
+below. The make-before-break drive changes no block, calibration sequence or bias chain, so it was
+built without a separate review of the plan. Each case names the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Every gain-word change dipped the tail by 25.6 to 29.2% (32.7% from code 63 to 5) and kicked vbn
+       by 12 to 31 mV for about 50 ns. The switch sources sit at 0.38 to 0.61 V, so a switch conducts only
+       in the top fifth of its gate swing, and the buffer and inverter edges crossed at VDDD/2, where both
+       switches of a bit were off.
+     - major
+     - One make-before-break driver a bit (cross-coupled NANDs of kit cells, each gate released only once
+       its partner's sensed level is high) and a series rppd on every switch gate, because fast gate edges
+       couple the gate charge into the tail node (DAC switch drive notes).
+     - Row tail_dip (bench whole, at most 5%, every corner), and figure vbn_recovery_ns of the same bench
+       (the time until vbn is back within 0.1 code), recorded in the DAC switch drive notes.
+   * - 2.1
+     - A calibration that ended while the logic still held code 31 printed replica_tracking_pct and
+       vbn_strobe_codes and met both rows, and the bench stopped before the bounded hold could expire.
+     - major
+     - Both figures are printed only when cal_done is high and cal_error low. The transient halts at cal_done
+       and stops 850 ns after it, with a limit of 12 µs for an expired hold.
+     - Bench calibration with ``--at iref_on=2`` ends at code 31 with cal_done and cal_error high at
+       9.6 µs and prints no figure (bias notes), tests/test_calibration_figures.py.
+   * - 2.2
+     - tail_error_pct was taken against 16 times the nominal 0.5 mA, so a part that tracks a scaled
+       reference within 0.4% read 10%.
+     - major
+     - The tail error is taken against 16 times the measured reference in the calibration and slow-ramp
+       benches.
+     - Bench calibration with ``--at iref_on=1.1`` reads 0.38% (bias notes). Figures at the nominal
+       reference unchanged to every printed digit.
+   * - 2.3
+     - The open-reference case and a whole run whose calibration does not finish had not been run on the
+       8-clock wait.
+     - minor
+     - None needed.
+     - Bench calibration with ``--at iref_on=0`` at slow_cold and fast_cold, both VDDD values: code 0, cal_done
+       and cal_error high, no tail error, replica or strobe figure, rows tail_calibration, replica_tracking and
+       vbn_strobe_settling not measured (bias notes). Bench whole with ``--at iref_on=0`` at tt: no range_db,
+       and rows function, function_typical, power and tail_dip not measured (DAC switch drive notes).
+   * - 3.1
+     - The static benches' trim search decided on sense voltages that it never checked, so a NaN point
+       could clear a bit silently.
+     - major
+     - A point whose sense voltages are missing or beyond 10 V prints an error and stops the attempt, which
+       the driver treats as a failed point.
+     - tests/test_static_bench.py (the trim search in real ngspice on a small stand-in circuit, with missing
+       and out-of-range sense voltages).
+   * - 3.2
+     - The static driver retried a missing include file with every solver setting and then reported a point
+       that failed with all four.
+     - minor
+     - Only analyses that did not converge are retried. A missing file, an unknown subcircuit, model or
+       parameter, an ignored netlist line or an exit with no failed analysis ends the run at once with
+       ngspice's own message.
+     - tests/test_static_bench.py, a stand-in ngspice case for each kind of fatal error.
+   * - 3.3
+     - The crossings ran sparam as a plain deck with older options (word 13 failed at aligned_slow), and
+       sparam echoed a word as written after its analysis had failed.
+     - minor
+     - The crossings run the static benches through the same driver and options, and no static deck reports
+       progress after a failed analysis.
+     - Crossings page, every static bench converged at the four crossings and every row met.
+   * - 3.4
+     - With the core's ground lifted 6 mV at slow_hot the trim search's second point had failed with every
+       solver setting.
+     - minor
+     - No second solution was found. A sweep of the lift from 0 to 8 mV carries the point smoothly, and the
+       point converges in a fresh process. At aligned_slow the same point fails on the path of the gmin
+       steps and converges with gminfactor=10, which the driver now tries first among its cold settings.
+     - Operating-point attempts page. The same sweep shows the tail falling 0.83% a millivolt of
+       core ground offset, which the replica does not see, a silicon fault that the next layout revision
+       answers.
+   * - 3.5
+     - The joined-rail run shunted the rail at an ideal source and ran on an older circuit.
+     - minor
+     - Each VCC pin is fed through its bond wire and pad (0.5 nH, 0.2 Ω, 50 fF) with the on-chip
+       decoupling (``make joined-rail``).
+     - RF path notes: K at least 2525, µ 1.182, common-mode ringing 0.034 to 0.090 (0.090 at slow_hot, against
+       0.1 for the row without bond wires) and differential ringing at most 2.2e-7 on the extracted core.
+   * - 3.6
+     - The supply monitor's release and hysteresis were measured nowhere.
+     - minor
+     - A falling ramp with ``--at falling=1`` prints monitor_release_v and monitor_hysteresis_mv. It is kept
+       out of the rows of the trip, because one slow_hot sample stalls at the release. The release
+       (1.126 to 1.177 V) lies below 1.18 V, where row trim_range_trip checks the trim range, so a dip into
+       that gap during the search, below the specification's supply range, does not restart the calibration.
+     - Supply monitor notes: hysteresis 74.0 to 87.8 mV at the four corners on a 50 µs ramp, about 50 mV
+       static. No row, because the ramp's lag alone gives about 30 mV.
+   * - 4
+     - CI took 22 to 56 minutes and 146 to 345 CPU minutes, over 150 minutes on a 2-core machine.
+     - major
+     - Seeded operating points without rebuilds in the static benches, band-only mismatch samples, shorter
+       code-end replica runs, a coarser step on the slow startup ramp, a coarser step in the calibration
+       phase of the whole bench.
+     - README, testbench CPU time, and the page of CI sign-off runs.
+   * - 5
+     - Stale text in this page and the README.
+     - minor
+     - Corrected.
+     - This page and the README.
