@@ -82,7 +82,7 @@ The bond wires leave the small-signal figures nearly unchanged: S21 moves by at 
 
 ## Tail during word changes
 
-The whole bench prints tail_dip_pct, the largest dip of the total tail current (i(vvga_meter)) below its settled value in the 50 ns after each of the 16 code changes of its word sweep, against the mean over the 45 ns before the change. `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-20 (circuits of commit b0f9b04, whole bench of commit f38d31b) gave 32.7%, at the wrap from word 15 to word 0 (code 63 to 5). The dips follow the number of bits that change: 29.5% from word 9 to 10 (code 28 to 32), 13.7% from word 5 to 6, 12.3% from word 12 to 13, and 1.7 to 7% for the others. This is the vbn kick that made the logic hold the code until the calibration has finished. The bench reads its power and its tones 120 ns after each code change, where the kick has gone. Read 10 ns after the change, as before, the gain range was 16.649 dB against 16.623 dB now. No row holds the dip, because no limit of the specification applies to it.
+The whole bench prints tail_dip_pct, the largest dip of the total tail current (i(vvga_meter)) below its settled value in the 50 ns after each of the 16 code changes of its word sweep, against the mean over the 45 ns before the change. `signoff sim signoff/arrow_taper.toml whole --corner tt --samples 0` on 2026-12-20 (circuits of commit b0f9b04, whole bench of commit f38d31b) gave 32.7%, at the wrap from word 15 to word 0 (code 63 to 5). The dips follow the number of bits that change: 29.5% from word 9 to 10 (code 28 to 32), 13.7% from word 5 to 6, 12.3% from word 12 to 13, and 1.7 to 7% for the others. This is the vbn kick that made the logic hold the code until the calibration has finished. The bench reads its power and its tones 120 ns after each code change, where the kick has gone. Read 10 ns after the change, as before, the gain range was 16.649 dB against 16.623 dB. Those dips came from the buffer and inverter drive of the bit switches, whose edges crossed where neither switch conducts. The switches are now driven make before break, row tail_dip holds the dip to 5% at every corner, and the figures are in the DAC switch drive notes.
 
 ## Testbench CPU time
 
