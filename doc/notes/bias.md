@@ -134,6 +134,19 @@ These cuts were tried and not taken, because they move a printed figure:
 | replica | transients of 2 or 3 µs instead of 4 µs | 25 to 50% | the tail at 2 µs is 2e-4 and at 3 µs 5e-6 from its value at 4 µs, which moves trim_code_needed in the fourth to sixth digit |
 | comparator_offset | 2 ns step ceiling instead of 0.5 ns | 56 to 43 s (tt, sample 2) | comparator_offset_mv 0.638782 to 0.638697 |
 
+A later pass kept a cut only if every run that CI makes of the bench gave the same decisions (code, cal_done, cal_error) and moved every printed figure by less than 0.1% of its row's limit span and by less than one unit in its third significant digit. It took none for the calibration testbench. The runs are `signoff sim signoff/arrow_taper.toml calibration --samples 0` with the `--corner` and `--at` given, on the schematic blocks around the extracted rf_core, on 2026-12-21, with the testbench of commit a6e75d4 before and the same testbench with `xtrtol=2` added to its `option` line after. CPU is the user time of `signoff sim` (`/usr/bin/time`), on a machine that ran two other helpers' simulations at the same time, so it reads about 1.4 times the 188 s above.
+
+| Case | Code | cal_done, cal_error | Tail error (%) | Replica tracking (%) | vbn at the strobe (code, unrounded) | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, VDDD 1.08 V, before | 15 | 1, 0 | 0.339663 | −0.0278284 | 0.041366 | 7632 | 279 |
+| tt, VDDD 1.08 V, `xtrtol=2` | 15 | 1, 0 | 0.339663 | −0.0278402 | 0.041330 | 6247 | 236 |
+| slow_cold, VDDD 1.08 V, before | 25 | 1, 0 | 0.583787 | −0.106492 | 0.034176 | 7836 | |
+| slow_cold, VDDD 1.08 V, `xtrtol=2` | 25 | 1, 0 | 0.583787 | −0.106494 | 0.034094 | 6498 | |
+| fast_cold, VDDD 1.08 V, before | 4 | 1, 0 | 0.715413 | −0.00522557 | 0.029896 | 8116 | |
+| fast_cold, VDDD 1.08 V, `xtrtol=2` | none | none | none | none | none | stopped at 3.66 µs | |
+
+The eight nominal runs before (`--corner tt,slow_cold,slow_hot,fast_cold`, both VDDD values, `-j 2`) took 2017 s of CPU in all and gave codes 15, 25, 26 and 4 at tt, slow_cold, slow_hot and fast_cold at both VDDD values, each with cal_done high and cal_error low. With `xtrtol=2` the fast_cold run at VDDD 1.08 V stopped with a time step too small in an npn of the supply monitor (xq_alive_2), so the cut fails a run and is not taken, although the two runs that finished moved no decision and no figure beyond the rule. The vbn strobe figure is printed to four decimals, so 0.041366 and 0.041330 print as 0.0414 and 0.0413. The remaining runs with `xtrtol=2` were stopped once the failure was found, and the eight sampled runs at tt (row tail_calibration_mismatch) were not run either way.
+
 Whole-circuit calibration (testbench `calibration`), on the circuits before the matching and supply changes and not run again here:
 
 | Corner | VDDD (V) | Final code | cal_error | Tail error (%) | Replica tracking (%) |
