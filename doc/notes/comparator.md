@@ -34,6 +34,22 @@ Decision time from the clock edge to out, nominal part:
 
 The average VDDD current with the bench clock is 26 to 39 µA, most of it the preamplifier.
 
+A larger step ceiling for the offset bench was tried over the eight samples that CI runs (`signoff sim signoff/arrow_taper.toml comparator_offset -j 2`, testbench of commit a6e75d4 before and the same testbench with the ceiling added to its `tran` line after, on 2026-12-21). Neither ceiling is taken, because the last pass of sample 7 decides one step later and sample 5 moves by a unit in its third significant digit. CPU is the user time of `signoff sim` (`/usr/bin/time`) for all eight runs, with two other simulations on the machine.
+
+| Sample | Offset (mV), 0.5 ns ceiling | 2 ns ceiling | 1 ns ceiling |
+|---|---|---|---|
+| 1 | 0.49958 | 0.499592 | 0.49944 |
+| 2 | 0.638782 | 0.638697 | 0.638728 |
+| 3 | −0.581715 | −0.581622 | −0.581693 |
+| 4 | 0.371206 | 0.371246 | 0.371225 |
+| 5 | −0.0184922 | −0.0185934 | −0.0185953 |
+| 6 | −0.599667 | −0.590607 | −0.599216 |
+| 7 | −0.177862 | −0.195833 | −0.195727 |
+| 8 | 0.082281 | 0.0823634 | 0.0823169 |
+| CPU, eight runs (s) | 437.8 | 356.9 | 400.3 |
+
+Sample 7 moves by 0.018 mV, about the 0.019 mV step of the last pass, so a decision near its threshold changed with the time points around the clock edge. The figures stay far inside the ±2.7 mV row either way.
+
 Split by device group over the same 8 seeds (other groups ideal), an earlier sizing gave a sigma of 0.32 mV from the preamplifier pair, 0.16 mV from its load resistors at w = 1 µm, 0.35 mV from the StrongARM input pair at 32 µm² and 0.21 mV from the latch, precharge and tail devices. The loads and the StrongARM pair were then enlarged.
 
 ## Design failures met
