@@ -94,7 +94,7 @@ xr_steer steer_pre gate_steer vss rppd w=0.5u l={l_series}
 * partner sense
 * taken open loop from the nand output, not from the gate, to spare a buffer a side.
 * 96 kohm into 0.29 pF releases the partner 22 to 39 ns after the change, once the rising gate
-* of every bit is above 97% of vddd at every corner.
+* is above 97% of vddd at every corner, also on bit 3, whose gate is the slowest.
 xrs_main main_pre main_sense vss rppd w=0.5u l=184u
 xrs_steer steer_pre steer_sense vss rppd w=0.5u l=184u
 xcs_main main_sense vss cap_cmim w=14u l=14u
