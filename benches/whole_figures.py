@@ -16,7 +16,7 @@ MERGE_SECONDS = 5e-9
 # the settled tail is averaged over this window, which ends 5 ns before the change
 BEFORE_FROM = 50e-9
 BEFORE_TO = 5e-9
-# the make-before-break drivers finish a change within about 40 ns at the slow corners
+# the make-before-break drivers finish a change within about 55 ns at the slow corners
 DIP_WINDOW = 100e-9
 # a word change must appear as a code change this close to its scheduled time
 SCHEDULE_TOLERANCE = 5e-9
