@@ -457,9 +457,9 @@ built without a separate review of the plan. Each case names the run or row that
        in the top fifth of its gate swing, and the buffer and inverter edges crossed at VDDD/2, where both
        switches of a bit were off.
      - major
-     - One make-before-break driver a bit (cross-coupled NANDs of kit cells, each gate released only once
-       its partner's sensed level is high) and a series rppd on every switch gate, because fast gate edges
-       couple the gate charge into the tail node (DAC switch drive notes).
+     - One make-before-break driver a bit (cross-coupled NANDs of kit cells, each gate released through an
+       RC delay only once its partner has risen to 97% of VDDD or more) and a series rppd on every switch
+       gate, because fast gate edges couple the gate charge into the tail node (DAC switch drive notes).
      - Row tail_dip (bench whole, at most 5%, every corner), and figure vbn_recovery_ns of the same bench
        (the time until vbn is back within 0.1 code), recorded in the DAC switch drive notes.
    * - 2.1
@@ -539,9 +539,11 @@ built without a separate review of the plan. Each case names the run or row that
    * - 4
      - CI took 22 to 56 minutes and 146 to 345 CPU minutes, over 150 minutes on a 2-core machine.
      - major
-     - Seeded operating points without rebuilds in the static benches, band-only mismatch samples, shorter
-       code-end replica runs, a coarser step on the slow startup ramp, a coarser step in the calibration
-       phase of the whole bench.
+     - Seeded operating points without rebuilds in the static benches, band-only sparam mismatch samples,
+       code-end points only in the sampled replica runs, a coarser step on the slow startup ramp and in the
+       calibration phase of the whole bench, and a switch driver of 10 MOS a bit instead of 26. Looser
+       transient tolerances in the calibration, whole and comparator benches were tried and not taken,
+       because they moved a figure or stalled a run (bias, comparator and DAC switch drive notes).
      - README, testbench CPU time, and the page of CI sign-off runs.
    * - 5
      - Stale text in this page and the README.
