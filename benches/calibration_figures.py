@@ -3,11 +3,10 @@
 
 usage: calibration_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 """
-from pathlib import Path
 
 import numpy as np
 
-from figure_io import FigureError, read_table, run
+from figure_io import FigureError, read_numbers, read_table, run
 
 TRIM_BITS = 5
 # the logic lets every trim value settle three clocks, so the comparator decides on the third rising edge
@@ -97,16 +96,7 @@ def strobe_settling(time, clock, vbn, bits, level):
 
 def read_level(path):
     """Logic threshold that the deck wrote, half of its VDDD."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: missing")
-    text = path.read_text().split()
-    if len(text) != 1:
-        raise FigureError(f"{path}: expected one number")
-    try:
-        level = float(text[0])
-    except ValueError:
-        raise FigureError(f"{path}: not a number") from None
+    (level,) = read_numbers(path, 1)
     if not 0.3 < level < 1.0:
         raise FigureError(f"{path}: threshold {level} V is not half of a VDDD")
     return level

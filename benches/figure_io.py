@@ -34,6 +34,23 @@ def read_table(path, columns):
     return np.array(rows)
 
 
+def read_numbers(path, count):
+    """A file of exactly count numbers, as the decks echo them, all finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    fields = path.read_text().split()
+    if len(fields) != count:
+        raise FigureError(f"{path}: {len(fields)} fields, expected {count}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise FigureError(f"{path}: not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FigureError(f"{path}: not finite")
+    return values
+
+
 def run(name, main):
     """Call main with the run folder (the first argument, else $SIGNOFF_DIR); exit 1 on any failure."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")

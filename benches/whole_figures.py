@@ -6,7 +6,7 @@ usage: whole_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 import numpy as np
 
 from calibration_figures import trim_changes, trim_codes
-from figure_io import FigureError, read_table, run
+from figure_io import FigureError, read_numbers, read_table, run
 
 CODE_BITS = 6
 TRIM_BITS = 5
@@ -47,15 +47,7 @@ def read_wave(path):
 
 def read_schedule(path):
     """Logic threshold, start of the word changes, word length and code delay, as the deck wrote them."""
-    if not path.is_file():
-        raise FigureError(f"{path}: missing")
-    fields = path.read_text().split()
-    if len(fields) != 4:
-        raise FigureError(f"{path}: expected the level and three times")
-    try:
-        level, t_words, t_word, t_code = (float(field) for field in fields)
-    except ValueError:
-        raise FigureError(f"{path}: not a number") from None
+    level, t_words, t_word, t_code = read_numbers(path, 4)
     if not 0.3 < level < 1.0:
         raise FigureError(f"{path}: threshold {level} V is not half of a VDDD")
     if not (t_words > 0 and t_word > 0 and 0 < t_code < t_word):
