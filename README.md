@@ -21,7 +21,7 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53f on the 8-core chip machine on 2026-12-21, which includes `signoff run` of both configurations. It ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. The figures equal those of the earlier sign-offs of commits 8d70503 (C1) and c285645 (C2) wherever those found an operating point, and the calibration figures are unchanged by the shorter wait. C4, the same `bash .ci/run` of commit 1465953, which adds the 13 µs stop of the slow-ramp testbench and documents, gave the same figures (slow_ramp within 0.0002 percentage points) and the same verdicts. C5, the same `bash .ci/run` of commit 05ef721, which adds the planted logic fault, gave the figures of C4 exactly, with both faults caught and the same verdicts. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF benches, which run as commands, "configured", because the blocks around the core are schematics. The bias testbenches (startup, replica, supply_monitor) use the DAC's schematic. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V.
+The figures below come from C6, `bash .ci/run` in a clean clone of commit 35e40e5 on the 8-core chip machine on 2026-12-21, which ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF testbenches, which run as commands, "configured", because the blocks around the core are schematics. startup, replica and supply_monitor use the DAC's schematic, and comparator_offset holds no part of the core. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V. The earlier sign-offs are listed in the page CI sign-off runs.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -39,14 +39,16 @@ The figures below come from C3, `bash .ci/run` in a clean clone of commit 94cf53
 | Bias core settling after the fast supply ramp (the slow ramp settles at once) | at most 2 µs | 0.70 | 0.68 | 0.88 | 0.54 |
 | Tail error after calibration | at most 4% | 0.34, 0.45 | 0.58, 0.62 | 0.29, 0.35 | 0.72, 0.85 |
 | Tail error after calibration, mismatch samples at tt | at most 4% | 0.21 to 0.61 | | | |
-| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042 | 0.034 | 0.084 | 0.030 |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.041 | 0.034 | 0.083 | 0.030 |
 | Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | 0.43 | 0.62 | 0.85 | 0.85 |
 | Whole circuit, gain range from the transient | at least 15 dB | 17.5 | 18.2 | 18.1 | 16.9 |
+| Tail dip at the 16 word changes of the whole circuit (tail_dip) | at most 5% | 1.68 | 1.36 | 1.27 | 2.20 |
+| Time until vbn is back within 0.1 code after a word change (vbn_recovery_ns, no row) | | 28.7 ns | 37.3 ns | 42.3 ns | 21.7 ns |
 | Power, highest over the 16 words, tt | at most 48 mW | 44.4 | | | |
-| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00018 | 0.00022 | 0.00045 | 0.00031 |
-| Differential ringing, late over early peak slew | at most 0.1 | 1.2e-10 | 1.1e-10 | 1.1e-10 | 1.8e-10 |
+| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00021 | 0.00025 | 0.00049 | 0.00033 |
+| Differential ringing, late over early peak slew | at most 0.1 | 1.2e-10 | 1.1e-10 | 1.1e-10 | 1.7e-10 |
 | Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 | | | |
-| Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.84, 0.19 | | | |
+| Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.84, 0.20 | | | |
 | Logic routing, DRC and antenna violations | 0 | 0 | | | |
 | rf_core DRC errors, LVS, tail split (signoff/rf_core.toml) | 0, match, ±0.5 unit | 0, match, within ±0.28 unit at every corner | | | |
 
@@ -61,12 +63,12 @@ The rows of the design review and the bias chain, from the same run:
 | Supply monitor trip under 1.3 V (monitor_supply_margin), 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 78.6 mV, 29.2 mV | tt, slow_hot sample 8 |
 | Comparator offset, 8 samples | within ±2.7 mV | 0.64 mV | sample 2 |
 | Trim factor needed, 8 samples (trim_range_mismatch) | 0.8458 to 1.1939 | 0.852, 1.186 | fast_cold, slow_hot |
-| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.53 and 29.8 | fast_cold, slow_hot |
+| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 7.6 and 29.8 | fast_cold, slow_hot |
 | The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
-| The bias fault (replica width typo) caught by replica_tracking_block | caught | caught | |
-| The logic fault (range end typed 30 instead of 31) caught by logic_bench, added after C4 | caught | caught in C5 | |
 
-The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold, −16.5 dBm at slow_hot and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB.
+The three planted faults were caught in C6: the bias fault (replica width typo) by row replica_tracking_block and the logic fault (range end typed 30 instead of 31) by row logic_bench in the arrow_taper configuration, and the layout fault (steering collectors left uncrossed) by LVS in the rf_core configuration.
+
+The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB. At slow_hot the compression testbench ran past the sign-off's 30-minute limit in C6 and gave no figure (−16.5 dBm in C3), which a stretch row does not gate.
 
 ## Running
 
@@ -77,6 +79,7 @@ The rows that are not met are on the pending list with their figures. The stretc
 | `make signoff` | `signoff run signoff/arrow_taper.toml`, every bench at every corner and mismatch sample |
 | `make flow` | the logic through the OpenROAD flow on ihp-sg13g2 |
 | `make slow-ramp-mismatch` | the slow-ramp calibration over 8 mismatch samples at tt and fast_cold, too long for CI |
+| `make joined-rail` | sparam and cm_stability at the four corners with each VCC pin on its bond wire and pad, outside CI |
 
 The project needs the `signoff` command, which judges every row. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The other tools are those of the chip machine: ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (pinned in `requirements.txt`). `.ci/run` installs the Python packages, builds with `make`, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -100,7 +103,7 @@ The reference current must be flowing when rst_n rises. A reference that comes u
 
 The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
-The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
+The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. Each bit's switch pair is driven make before break by a pair of cross-coupled kit NAND gates, so the gate that is to fall is released only after its partner has risen to within a few percent of VDDD, and every gate is driven through a series rppd that stretches its edge to about 10 ns. The switch sources sit at 0.38 to 0.65 V, so a switch conducts only in the top fifth of its gate swing, and a fast edge couples the gate charge into the tail node. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
 The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
 
@@ -116,44 +119,53 @@ Changes from the plan:
 | The logic waits 8 clocks after bias_ready, not 32 | the bias core settles within 0.48 µs and the hold at trim 31 still stops a dead bias before any decision, and the long wait took 40% of each whole-circuit testbench's simulated time |
 | Each SAR step waits three clocks before the comparator evaluates | vbn carries about 60 pF and the trim mirror's PMOS gate node as much, and at slow_hot vbn is still 0.55 code away 200 ns after the MSB step |
 | The fixed DAC parts pass through one switch each, held on from VDDD | every source then sees one switch drop, as the replica does, and no word change swaps them |
-| The top-code hold is bounded at 64 clocks but stays armed, and the DAC code holds 0 until the calibration has finished | a system can tell a range end from a dead supply, and a code change kicks vbn by 12 to 31 mV for about 50 ns |
+| The top-code hold is bounded at 64 clocks but stays armed, and the DAC code holds 0 until the calibration has finished | a system can tell a range end from a dead supply, and a code change moves vbn by more than 0.1 code for about 30 ns |
+| The DAC switch pairs are driven make before break through series resistors, not from a buffer and an inverter | edges that cross at VDDD/2 turned both switches of a bit off and dipped the tail by up to 29% at every word change |
 | The vbn reference drain follows a copy of the DAC drain level, and the bias chain's PMOS mirrors are long with an rppd that cancels their rise with VCC | on a slow VCC ramp the search runs at the monitor's trip, and the tail must hold from there to the full supply |
 | Common-emitter stage currents of about 6.9 and 11.6 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
 | The noise testbench's source resistor is noiseless and the figure adds 4kT₀R | ngspice 45 reads a resistor's instance temperature 27 °C high, so the port cannot be held at 290 K that way |
 | The logic's timescale precision is 100 ps | d_cosim reports a time reversal, which voids the run, when ngspice backs up a step by more than one tick of the logic |
 
-Design failures met while building each block are kept in `doc/notes/`, the review findings and their tests in `doc/design_review.rst`, and the crossing runs in `doc/crossings.md`.
+Design failures met while building each block are kept in the notes under `doc/notes/`, the review findings and their tests in the design review, the crossing runs in the crossings page, the operating-point attempts in their own page, and the history of the CI sign-offs in the page CI sign-off runs.
 
 ## Testbenches and CPU time
 
-Every testbench simulates the extracted rf_core, except startup, replica and supply_monitor, which instantiate the DAC from its schematic without the signal path. sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench with cell rf_core. It writes each deck with the header and the extracted rf_core that signoff supplies and the schematics of the other cells, stops an attempt at its first failed operating point and resumes in a new ngspice process with the next solver setting (operating-point notes in `doc/attempts/`). Runs a sign-off is the number of simulations that `signoff run` makes of the bench. The time a run is the span between the start of its deck and the end of its log in C4, where eight simulations shared the eight cores, and each ngspice run uses one thread, so it stands for the CPU time.
+sparam, noise, compression and cm_stability run through `benches/static_bench.py`, a command testbench with cell rf_core. It writes each deck with the header and the extracted rf_core that signoff supplies and the schematics of the other cells. A seed run solves the trim search's first point and its node voltages become nodesets for the first attempt, which sets trim trials and gain words with `alter` instead of rebuilding the circuit. An attempt stops at its first failed analysis, or where the guess needs gmin stepping, and the next attempt resumes from there with the next solver setting. An error that no setting can mend (a missing file, an unknown model or subcircuit, an ignored line) ends the run at once with ngspice's message. The operating-point attempts have their own page.
 
-| Testbench | What it runs | Figures | Time a run (s), mean and longest | Runs a sign-off |
-|---|---|---|---|---|
-| sparam | trim search, `.sp` from 1 to 100 GHz in all 16 words, DAC drains at words 0 and 15 | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 276, 517 | 12 |
-| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 254, 570 | 4 |
-| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 590, 856 | 4 |
-| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 232, 264 | 4 |
-| startup | bias chain on a fast and a slow supply ramp | settle_us | 62, 66 | 4 |
-| replica | tail DAC and replica on one vbn, every code, each point a 4 µs transient | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 37, 46 | 36 |
-| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 59, 63 | 8 |
-| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp | supply_margin_mv | 19, 25 | 20 |
-| calibration | whole circuit with the logic: supply ramp, reset, wait, search, at reltol 1e-3 | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 185, 208 | 16 |
-| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct | 776, 944 | 4 |
-| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply, at reltol 1e-3 | tail_error_pct, search_vcc_v | 422, 464 | 4 |
-| logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | a few | 1 |
-| flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | 210 s of wall time | 1 |
-| core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 |
+Runs a sign-off is the number of simulations that `signoff run` makes of the testbench. The CPU time is ngspice's own (user and system) in C6, summed over every ngspice process of a run, read from the processes while the run went on. Eight simulations shared the eight cores.
 
-In C4 the longest noise run (fast_cold) needed three attempts, and the other noise run at slow_cold and sparam samples 3, 4 and 6 two. The figures of calibration and slow_ramp at reltol 1e-3 equal those at the project's 1e-4 (the tail error of tt sample 1 and slow_hot to six digits, in half the steps), while the testbenches with a 60 GHz tone keep 1e-4, because a looser Newton tolerance misreads the tone by up to 3.8 dB.
+| Testbench | What it runs | Figures | CPU a run (s), mean and longest | Runs a sign-off | CPU in C6 (min) |
+|---|---|---|---|---|---|
+| sparam | trim search, `.sp` from 1 to 100 GHz in all 16 words, DAC drains at words 0 and 15; a mismatch sample sweeps 57 to 64 GHz alone, without the drains | trim_code, trim_at_end, s21_max_db, gain_range_db, phase_rms_deg, s11_max_db, s22_max_db, k_min, mu_min, dac_drain_min_v | 290, 885 | 12 | 58.0 |
+| noise | trim search, then `.noise` at word 15, source noise at 290 K | trim_code, nf_db | 50, 94 | 4 | 3.3 |
+| compression | trim search, then a 60 GHz tone in nine steps from −45 to −12 dBm at word 15 | trim_code, p1db_in_dbm | 904, 1566 (slow_hot, stopped at 30 minutes) | 4 | 60.3 |
+| cm_stability | trim search, then a 20 mV supply step with a 2 ps edge and an antiphase base kick | trim_code, cm_ring_max, dm_ring_max | 215, 265 | 4 | 14.3 |
+| startup | bias chain on a fast and a slow supply ramp | settle_us | 15, 17 | 4 | 1.0 |
+| replica | tail DAC and replica on one vbn at codes 63 and 0, each point a 4 µs transient; the sampled trim-range rows run only the points at trim 0 and 31 | replica_tracking_pct, dac_drain_min_v, trim_code_needed, trim_factor_needed, tail_supply_pct | 16, 62 | 36 and 4 for the bias fault | 9.4 |
+| comparator_offset | comparator alone, three ramp passes | comparator_offset_mv | 56, 60 | 8 | 7.5 |
+| supply_monitor | bias chain and monitor on a 50 µs rising supply ramp (a falling ramp with `falling = 1`, outside CI) | supply_margin_mv | 17, 21 | 20 | 5.6 |
+| calibration | whole circuit with the logic: supply ramp, reset, wait, search, halted at cal_done and read 850 ns later, at reltol 1e-3 | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 203, 225 | 16 | 54.1 |
+| whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct, vbn_recovery_ns, vbn_mv_per_code | 772, 927 | 4 | 51.4 |
+| slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply, at reltol 1e-3 | tail_error_pct, search_vcc_v | 493, 547 | 4 | 32.8 |
+| logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | a few | 1 | |
+| flow | the logic through OpenROAD on ihp-sg13g2, timed at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations | about 240 s of wall time | 1 | |
+| core_dc (rf_core.toml) | tail split of the drawn core at codes 5 and 63 | split_error_units | a few | 4 | |
 
-C4 took 44 minutes of wall time and 293 CPU minutes of user time (`time bash .ci/run`), C5 42 minutes and 285 CPU minutes, and C3, with the slow-ramp mismatch runs sharing the machine, 56 minutes and 294 CPU minutes. C2 (commit c285645) took 50 minutes and 345 CPU minutes. The budget is 150 CPU minutes and the target 30 minutes on 8 cores, so neither is met, and a 2-core machine would need about 150 minutes. Calibration, whole, sparam and compression take about two thirds. The benches that C4 shares with C2 unchanged (replica, comparator_offset, startup) ran 12 to 22% slower in C4 than in C2, so part of the gap is the machine's speed on the day.
+C6 took 52 minutes of wall time and 307 CPU minutes (user 304.6, system 2.5, from `time bash .ci/run`), of which ngspice took 298. B0, the same `bash .ci/run` of commit 4077ebb in a clean clone on the same machine about three hours earlier, took 289 CPU minutes (user 286.7, system 2.4). The ratio is 1.06 against the aim of 0.6, which is not met, and a 2-core machine would need about 155 minutes, over CI's 120. B0 under-counts its own cost: for its first hour three other simulations shared the machine outside its scheduling group, and its whole run at tt and its compression run at slow_hot were stopped by the 30-minute limit before they finished.
+
+Where the time went in C6, and what was tried:
+
+- The static testbenches took 136 CPU minutes. The seed run's initial guess held at every point at tt in the runs that built it, with the buffer and inverter drive of the DAC switches, and cut sparam at tt from 159 to 20 s. With the make-before-break drivers it misses at the first word of code 32 or more at tt and early in most runs at the other corners, and a cold attempt that fails costs 250 to 500 s before the next setting takes over. Three of the eight sparam samples and compression at slow_cold and slow_hot lost such attempts, and compression at slow_hot ran past 30 minutes. The nodesets on the drivers' latch nodes, which follow the code, are the first suspect, and leaving them out of the guess has not been tried.
+- The DAC switch drivers cost every whole-circuit transient at every time step, also while they do not switch. The first make-before-break driver (26 MOS a bit) made the whole testbench 40% dearer (791 to 1061 s at tt). The one in the IP (10 MOS a bit) brought it to 744 s and a calibration run to 0.76 of the first driver's.
+- Cuts that left every figure unchanged were taken: seeded operating points without rebuilds (noise fell from 17 to 3 CPU minutes), band-only sparam samples, code-end points in the sampled replica runs (22 to 9 CPU minutes), a 20 ns step on the slow startup ramp (4 to 1), and steps of up to 10 ns in the whole testbench's calibration phase (4% of a run).
+- Cuts that moved a figure or stalled a run were not taken: `xtrtol` of 2, 3 or 7 in the calibration testbench (a stall at fast_cold at 2 and in the bias core at 7, replica_tracking_pct moved 1.6e-4 at 3), `xtrtol=3` in the whole testbench (range_db 18.30 against 17.54 dB at tt, 750 against 1061 s), a coarser step in comparator_offset (samples 6 and 7 moved by up to 0.018 mV), shorter replica transients, a slow_ramp stop 2.3 µs after the supply step and shorter compression windows (each moved a printed figure). The records are in the bias, comparator, DAC switch drive and RF path notes.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet and the model fault are not built.
 
-- CI takes longer than it should (see testbenches and CPU time above).
+- CI takes 307 CPU minutes, over what a 2-core machine can finish in 120 minutes (see testbenches and CPU time above).
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
-- The tail dips by up to 30% for a few nanoseconds at a word change (figure tail_dip_pct of the whole testbench, 29.2% at tt and 25.6 to 27.8% at the other corners in C3). The bit switch pairs are driven by a buffer and an inverter, whose different delays let a bit's source break before it makes. The dip has no row yet.
-- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C3). A sixth trim bit or a wider LSB would widen it.
+- The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C6). A sixth trim bit or a wider LSB would widen it.
+- A millivolt of ground offset between the core and the bias blocks moves the tail by about 0.83% at slow_hot without the replica seeing it (operating-point attempts page), and the core's straps have not been checked for current density. Both belong to the next layout revision.
+- With each VCC pin on its bond wire, the common-mode ringing reaches 0.090 at slow_hot against the 0.1 of the row without bond wires (RF path notes, `make joined-rail`).
