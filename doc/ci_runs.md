@@ -16,4 +16,4 @@ Each run is `bash .ci/run` in a clean clone on the 8-core chip machine, timed wi
 
 C1 and C2 gave the same figures wherever both found an operating point. C3 to C5 gave the same figures, with slow_ramp within 0.0002 percentage points after the longer stop of C4. The benches that C4 shares unchanged with C2 (replica, comparator_offset, startup) ran 12 to 22% slower in C4, so part of the difference between runs is the machine's speed on the day.
 
-B0 and C6 ran on the same machine on 2026-12-21, B0 from 16:05 and C6 from 19:16 UTC. During B0's first hour three other simulations ran on the machine in their own scheduling groups, which the kernel shares out by group, so B0's simulations got about a third of a core each until those were set to the lowest priority. Its whole run at tt and its compression run at slow_hot hit the sign-off's 30-minute limit, so B0 failed and its CPU time under-counts the full run. C6 ran with the machine otherwise idle. Its ratio to B0 is 1.06. Its figures equal those of C3 to C5 to the digits in the README, apart from the new tail dip (1.27 to 2.20% against 25.6 to 29.2%) and compression at slow_hot, which ran past 30 minutes and gave no figure.
+B0 and C6 ran on the same machine on 2026-12-21, B0 from 16:05 and C6 from 19:16 UTC. During B0's first hour three other simulations ran on the machine in their own scheduling groups, which the kernel shares out by group, so B0's simulations got about a third of a core each until those were set to the lowest priority. Its whole run at tt and its compression run at slow_hot hit the sign-off's 30-minute limit, so B0 failed and its CPU time under-counts the full run. C6 ran with the machine otherwise idle. Its ratio to B0 is 1.06. Its figures equal those of C3 to C5 to the digits in the README, apart from the new tail dip (1.27 to 2.20% against 25.6 to 29.2%), the common-mode ringing (0.00021 against 0.00018 at tt, with the new drivers on VDDD) and compression at slow_hot, which ran past 30 minutes and gave no figure.
