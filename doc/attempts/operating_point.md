@@ -67,3 +67,7 @@ The solution at code 24 is the one that the sweep carries over from the unlifted
 The same point fails reproducibly at the crossing aligned_slow. With `noopiter` and the project's gmin steps (`gminfactor=3`), code 24 failed in sparam, noise and cm_stability of the crossing runs (commit e390457), and again when run alone without code 16 before it, where dynamic and true gmin stepping, source stepping and the transient fallback all fail and every node ends as NaN. With `gminfactor=10` it converges in 7 s. A DC sweep of the trim source from code 16 to code 24 (bit 3 from 0 to 1.08 V in 10 mV steps, each point from the last) needs gmin stepping only at the step where the trim buffer switches, and ends at a sense difference of 7.514047 mV and vbn of 0.848270 V, against 7.514057 mV and 0.848270 V from the cold point with `gminfactor=10`. The loop has one solution there too, and the failure is the path of the gmin steps. The driver therefore tries `gminfactor=10` first among its cold settings (commit 9451881). The order is no cure: sparam at slow_cold then failed word points with `gminfactor=10` and converged with `noopiter` alone on the next attempt, with and without the joined rail.
 
 The sweep of the lift also shows what the offset does to the circuit. At code 24 the current of vcc_vga, which is the tail, falls from 7.800 to 7.411 mA (5.0%, 0.83% a millivolt) while the sense difference moves by 3.4 µV, because the DAC's current sources sit on the lifted core ground and the replica on the bias ground, so the calibration cannot see it.
+
+## The initial guess with the make-before-break drivers
+
+In the CI sign-off of commit 35e40e5 (C6), with the DAC switch drivers of 10 MOS a bit, the guessed attempt stopped for gmin stepping at word 10 of sparam at tt (code 32, the first word that flips bit 5 against the seed's code 0) and early in most runs at the other corners. Three of the eight sparam samples then lost a cold attempt to 'Transient op failed' before the third setting converged, and compression at slow_hot ran past the sign-off's 30 minutes. Every run that finished gave the figures of the earlier sign-offs. The drivers' cross-coupled NAND and sense nodes follow the code, so the seed's nodesets on them are wrong for every code that flips a bit against the seed's, and they are the first suspect. Leaving those nodes out of the guess, or seeding again at each word, has not been tried.
