@@ -103,7 +103,7 @@ The reference current must be flowing when rst_n rises. A reference that comes u
 
 The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
-The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. Each bit's switch pair is driven make before break by a pair of cross-coupled kit NAND gates, so the gate that is to fall is released only after its partner has risen to within a few percent of VDDD, and every gate is driven through a series rppd that stretches its edge to about 10 ns. The switch sources sit at 0.38 to 0.65 V, so a switch conducts only in the top fifth of its gate swing, and a fast edge couples the gate charge into the tail node. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
+The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. Each bit's switch pair is driven make before break by a pair of cross-coupled kit NAND gates, whose feedback runs through an RC delay, so the gate that is to fall is released only once its partner has risen to 97% of VDDD or more at every corner. Every gate is driven through a series rppd that stretches its edge to about 10 ns. The switch sources sit at 0.38 to 0.65 V, so a switch conducts only in the top fifth of its gate swing, and a fast edge couples the gate charge into the tail node. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
 The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
 
