@@ -6,7 +6,7 @@ usage: calibration_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 
 import numpy as np
 
-from figure_io import FigureError, read_numbers, read_table, run
+from figure_io import FigureError, bit_values, read_numbers, read_vectors, run
 
 TRIM_BITS = 5
 # the logic lets every trim value settle three clocks, so the comparator decides on the third rising edge
@@ -17,20 +17,8 @@ MERGE_SECONDS = 5e-9
 
 def read_wave(path):
     """wrdata of v(clk), v(vbn), trim4 .. trim0, cal_done, cal_error: each vector as time, value."""
-    columns = 2 * (4 + TRIM_BITS)
-    table = read_table(path, columns)
-    if len(table) < 3:
-        raise FigureError(f"{path}: fewer than three rows")
-    time = table[:, 0]
-    if not all(np.array_equal(table[:, column], time) for column in range(2, columns, 2)):
-        raise FigureError(f"{path}: time columns differ")
-    if np.any(np.diff(time) < 0):
-        raise FigureError(f"{path}: time does not rise")
-    # two steps closer than the printed digits read as one time; keep the later point
-    keep = np.append(np.diff(time) > 0, True)
-    table = table[keep]
-    bits = table[:, 5:5 + 2 * TRIM_BITS:2]
-    return table[:, 0], table[:, 1], table[:, 3], bits, table[:, -3], table[:, -1]
+    time, values = read_vectors(path, 4 + TRIM_BITS)
+    return time, values[:, 0], values[:, 1], values[:, 2:2 + TRIM_BITS], values[:, -2], values[:, -1]
 
 
 def rising_edges(time, signal, level):
@@ -38,11 +26,6 @@ def rising_edges(time, signal, level):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     share = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + share * (time[index + 1] - time[index])
-
-
-def trim_codes(bits, level):
-    weights = 2 ** np.arange(TRIM_BITS - 1, -1, -1)
-    return (bits > level).astype(int) @ weights
 
 
 def trim_changes(time, codes):
@@ -64,7 +47,7 @@ def strobe_settling(time, clock, vbn, bits, level):
     given in mV and in codes, scaled by the step that vbn takes over that change.
     """
     edges = rising_edges(time, clock, level)
-    codes = trim_codes(bits, level)
+    codes = bit_values(bits, level)
     changes = trim_changes(time, codes)
 
     # decisions start at the hold on code 31; the earlier changes come from reset and the wait

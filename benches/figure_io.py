@@ -34,6 +34,28 @@ def read_table(path, columns):
     return np.array(rows)
 
 
+def read_vectors(path, count):
+    """wrdata of count vectors, each as time and value, on one rising time axis: time and a column a vector."""
+    table = read_table(path, 2 * count)
+    if len(table) < 3:
+        raise FigureError(f"{path}: fewer than three rows")
+    time = table[:, 0]
+    if not all(np.array_equal(table[:, column], time) for column in range(2, 2 * count, 2)):
+        raise FigureError(f"{path}: time columns differ")
+    if np.any(np.diff(time) < 0):
+        raise FigureError(f"{path}: time does not rise")
+    # two steps closer than the printed digits read as one time; keep the later point
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2]
+
+
+def bit_values(bits, level):
+    """Binary value of logic levels, one column a bit, most significant first."""
+    weights = 2 ** np.arange(bits.shape[1] - 1, -1, -1)
+    return (bits > level).astype(int) @ weights
+
+
 def read_numbers(path, count):
     """A file of exactly count numbers, as the decks echo them, all finite."""
     path = Path(path)

@@ -5,8 +5,8 @@ usage: whole_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 """
 import numpy as np
 
-from calibration_figures import trim_changes, trim_codes
-from figure_io import FigureError, read_numbers, read_table, run
+from calibration_figures import trim_changes
+from figure_io import FigureError, bit_values, read_numbers, read_vectors, run
 
 CODE_BITS = 6
 TRIM_BITS = 5
@@ -27,22 +27,10 @@ BAND_CODES = 0.1
 
 def read_wave(path):
     """wrdata of code5 .. code0, trim4 .. trim0, vbn and the tail current: each as time, value."""
-    vectors = CODE_BITS + TRIM_BITS + 2
-    table = read_table(path, 2 * vectors)
-    if len(table) < 3:
-        raise FigureError(f"{path}: fewer than three rows")
-    time = table[:, 0]
-    if not all(np.array_equal(table[:, column], time) for column in range(2, 2 * vectors, 2)):
-        raise FigureError(f"{path}: time columns differ")
-    if np.any(np.diff(time) < 0):
-        raise FigureError(f"{path}: time does not rise")
-    # two steps closer than the printed digits read as one time; keep the later point
-    keep = np.append(np.diff(time) > 0, True)
-    table = table[keep]
-    values = table[:, 1::2]
+    time, values = read_vectors(path, CODE_BITS + TRIM_BITS + 2)
     code_bits = values[:, :CODE_BITS]
     trim_bits = values[:, CODE_BITS:CODE_BITS + TRIM_BITS]
-    return table[:, 0], code_bits, trim_bits, values[:, -2], values[:, -1]
+    return time, code_bits, trim_bits, values[:, -2], values[:, -1]
 
 
 def read_schedule(path):
@@ -53,11 +41,6 @@ def read_schedule(path):
     if not (t_words > 0 and t_word > 0 and 0 < t_code < t_word):
         raise FigureError(f"{path}: times out of order")
     return level, t_words, t_word, t_code
-
-
-def code_values(bits, level):
-    weights = 2 ** np.arange(CODE_BITS - 1, -1, -1)
-    return (bits > level).astype(int) @ weights
 
 
 def average(time, values, start, stop):
@@ -114,7 +97,7 @@ def volts_per_code(time, vbn, trim_bits, level, first_code_change):
     Each trim value's settled vbn is the value just before the next trim change; the last one is
     read just before the first code change. Only values within FIT_CODES of the final code are fitted.
     """
-    codes = trim_codes(trim_bits, level)
+    codes = bit_values(trim_bits, level)
     changes = [change for change in trim_changes(time, codes) if change[0] < first_code_change]
     starts = [number for number, change in enumerate(changes) if change[2] == 31]
     if not starts:
@@ -162,7 +145,7 @@ def recovery_times(time, vbn, changes, band):
 def main(folder):
     level, t_words, t_word, t_code = read_schedule(folder / "whole_schedule.txt")
     time, code_bits, trim_bits, vbn, current = read_wave(folder / "whole_wave.txt")
-    changes = trim_changes(time, code_values(code_bits, level))
+    changes = trim_changes(time, bit_values(code_bits, level))
     if not changes:
         raise FigureError("the DAC code never changed")
     judged = word_changes(changes, t_words, t_word, t_code)

@@ -94,7 +94,7 @@ def test_known_dip_recovery_and_slope(tmp_path):
 def test_worst_dip_and_recovery_in_either_order():
     for dips, kicks in (({2: 6.0, 9: 1.5}, {4: 5.0, 12: 1.0}), ({2: 1.5, 9: 6.0}, {4: 1.0, 12: 5.0})):
         time, code_bits, trim_bits, vbn, current = wave(dips=dips, kicks=kicks)
-        changes = figures.trim_changes(time, figures.code_values(code_bits, LEVEL))
+        changes = figures.trim_changes(time, figures.bit_values(code_bits, LEVEL))
         assert len(changes) == 17
         assert max(figures.tail_dips(time, current, changes)) == pytest.approx(6.0, abs=0.05)
         recoveries = figures.recovery_times(time, vbn, changes, 0.1 * VOLTS_PER_CODE)
@@ -103,7 +103,7 @@ def test_worst_dip_and_recovery_in_either_order():
 
 def test_rise_is_not_a_dip():
     time, code_bits, trim_bits, vbn, current = wave(dips={6: -8.0, 8: 3.0})
-    changes = figures.trim_changes(time, figures.code_values(code_bits, LEVEL))
+    changes = figures.trim_changes(time, figures.bit_values(code_bits, LEVEL))
     dips = figures.tail_dips(time, current, changes)
     assert dips[6] == pytest.approx(0.0, abs=0.01)
     assert max(dips) == pytest.approx(3.0, abs=0.05)
@@ -123,7 +123,7 @@ def test_calibration_end_is_printed_but_not_judged(tmp_path):
 def test_slope_from_the_search_near_the_final_code():
     # settled vbn bends above code 20; the fit takes codes within 8 of the final 10 only
     time, code_bits, trim_bits, vbn, current = wave(search=(16, 31, 16, 8, 12, 10))
-    trims = figures.trim_codes(trim_bits, LEVEL)
+    trims = figures.bit_values(trim_bits, LEVEL)
     vbn = vbn + np.where(trims > 20, 0.05, 0.0)
     slope = figures.volts_per_code(time, vbn, trim_bits, LEVEL, code_moments()[0])
     assert slope == pytest.approx(VOLTS_PER_CODE, rel=0.01)
