@@ -105,13 +105,13 @@ let code = 16 * (b4 gt level) + 8 * (b3 gt level) + 4 * (b2 gt level) + 2 * (b1 
 let cal_done = (done gt level) * (logic_alive gt 0)
 let cal_error = error gt level
 
-* the range means something only after a calibration that ended in range
+* the range and the power mean something only after a calibration that ended in range
 if cal_done * (1 - cal_error) gt 0
   echo "range_db = $&range_db"
+  echo "power_mw = $&power_mw"
 else
-  echo "whole: calibration not finished in range (cal_done $&cal_done, cal_error $&cal_error), so no range"
+  echo "whole: calibration not finished in range (cal_done $&cal_done, cal_error $&cal_error), so no range or power"
 end
-echo "power_mw = $&power_mw"
 echo "code = $&code"
 echo "cal_done = $&cal_done"
 echo "cal_error = $&cal_error"

@@ -56,7 +56,7 @@ The sign-off's planted logic fault (`tests/faults/range_end_typo.patch`) types t
 
 ## Figures that need a finished calibration
 
-The calibration bench prints tail_error_pct, and the whole bench range_db, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. The calibration bench prints its replica and strobe figures under the same condition, and takes the tail error against 16 times the reference current that flows. The open-reference runs on the 8-clock wait, which end at trim 0 with cal_done and cal_error high and print none of these figures, are in the bias notes. The whole bench with the reference open is in the DAC switch drive notes: the search was still running at the first word change, and rows function, function_typical, power and tail_dip were reported as not measured.
+The calibration bench prints tail_error_pct, and the whole bench range_db and power_mw, only when cal_done is high and cal_error low at the end of the search. Otherwise each prints a line that says why, and the row fails for a missing figure. cal_done and cal_error are printed in every run. The calibration bench prints its replica and strobe figures under the same condition, and takes the tail error against 16 times the reference current that flows. The open-reference runs on the 8-clock wait, which end at trim 0 with cal_done and cal_error high and print none of these figures, are in the bias notes. The whole bench with the reference open is in the DAC switch drive notes: the search was still running at the first word change, and rows function, function_typical, power and tail_dip were reported as not measured.
 
 ## Gain word during the search
 
