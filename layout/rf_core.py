@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Draw rf_core from the SG13G2 PCells and write build/layout/rf_core.gds."""
+"""Draw rf_core from the SG13G2 PCells and write build/layout/rf_core.gds with its strap table."""
 
+import csv
 import os
 import pathlib
 import sys
@@ -13,15 +14,31 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/layout/rf_core.gds"
+STRAPS = ROOT / "build/layout/rf_core_straps.csv"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+
+# electromigration limits for 11 years at 105 C (SG13G2 Process Specification, section 2.15), mA a um
+# of width or a cut; narrow lines are held to the plain density, without the allowance for them
+DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+PER_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# strap widths in um
+INPUT_COLLECTOR = 2.4
+OUTPUT_COLLECTOR = 4.4
+QUAD_COLLECTOR = 2.5
+QUAD_TAIL = 2.4
+TAIL_WIDTH = {"tail_main": 5.0, "tail_steer": 2.6}
+DAC_SOURCE_TRACK = 2.0
+VSS_SPINE = 4.0
 
 # gain-stage quad, two rows of fourteen Nx=2 devices
 # A main_p, B main_n, C steer_p, D steer_n; the lower row is the upper one turned by 180 degrees
@@ -70,6 +87,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("rf_core")
 variants = {}
+straps = []
 
 
 def shape(layer, x1, y1, x2, y2):
@@ -88,14 +106,16 @@ def place(pcell, params, x, y, rotation=0):
 
 
 def via(lower, upper, x, y, columns=1, rows=1, enclose_x=0.05, enclose_y=0.05):
-    """Cuts of 0.19 um at 0.41 um pitch centred on x, y, with their metal pads."""
+    """Cuts of 0.19 um at 0.41 um pitch centred on x, y, with their metal pads. Arrays of more than
+    three cuts both ways need 0.29 um between rows."""
     pitch = 0.41
+    row_pitch = 0.48 if min(columns, rows) > 3 else pitch
     width = 0.19 + pitch * (columns - 1)
-    height = 0.19 + pitch * (rows - 1)
+    height = 0.19 + row_pitch * (rows - 1)
     for column in range(columns):
         for row in range(rows):
             cx = x - width / 2 + column * pitch
-            cy = y - height / 2 + row * pitch
+            cy = y - height / 2 + row * row_pitch
             shape(CUTS[(lower, upper)], cx, cy, cx + 0.19, cy + 0.19)
     for metal in (lower, upper):
         shape(metal, x - width / 2 - enclose_x, y - height / 2 - enclose_y,
@@ -108,36 +128,138 @@ def stack(lower, upper, x, y, columns=2, rows=2):
         via(METALS[index], METALS[index + 1], x, y, columns, rows)
 
 
+def fit(width, pitch=0.41, cut=0.19, enclose=0.05):
+    """Cuts in a row that fit in width with their enclosure."""
+    return max(1, int((width - cut - 2 * enclose) / pitch + 1e-6) + 1)
+
+
+def fit_rows(height, columns):
+    """Rows of cuts that fit in height, at the wider row pitch of a large array."""
+    rows = fit(height)
+    if columns > 3 and rows > 3:
+        rows = max(3, fit(height, 0.48))
+    return rows
+
+
+def riser(lower, x, y, columns, rows, top_columns, top_rows=1):
+    """Via arrays from lower up to TopMetal1; TopVia1 cuts are 0.42 um at 0.84 um pitch."""
+    stack(lower, "Metal5", x, y, columns, rows)
+    width = 0.42 + 0.84 * (top_columns - 1)
+    height = 0.42 + 0.84 * (top_rows - 1)
+    for column in range(top_columns):
+        for row in range(top_rows):
+            cx = x - width / 2 + column * 0.84
+            cy = y - height / 2 + row * 0.84
+            shape("TopVia1", cx, cy, cx + 0.42, cy + 0.42)
+    shape("Metal5", x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
+    shape("TopMetal1", x - width / 2 - 0.42, y - height / 2 - 0.42, x + width / 2 + 0.42, y + height / 2 + 0.42)
+
+
+# strap table: each entry is measured on the finished drawing, a width across a cut line or the cuts
+# in a box, and carries the current of the devices that it names; measure is each (the largest one
+# device) or sum, terminal the device terminal (d and s stand for each other, as the extractor swaps
+# them), select further terminals or parameters that a device must match, share the number of equal
+# parts the strap carries
+
+def strap(name, layer, cut, measure, terminal, net, select="", share=1):
+    straps.append((name, layer, "width", cut, measure, terminal, net, select, share))
+
+
+def cut_count(name, layer, box, measure, terminal, net, select="", share=1):
+    straps.append((name, layer, "cuts", box, measure, terminal, net, select, share))
+
+
+def via_straps(name, lower, upper, x, y, size, current, layers=None):
+    """Cut counts of a via array or stack centred on x, y within size = (width, height)."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    box = (x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
+    for index in range(first, last):
+        cut = CUTS[(METALS[index], METALS[index + 1])]
+        cut_count(f"{name} {cut}", cut, box, *current)
+    if layers == "top":
+        cut_count(f"{name} TopVia1", "TopVia1", box, *current)
+
+
+def measure_straps():
+    regions = {}
+    rows = []
+    for name, layer, kind, where, measure, terminal, net, select, share in straps:
+        if layer not in regions:
+            regions[layer] = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+        x1, y1, x2, y2 = where
+        if kind == "width":
+            probe = db.DBox(min(x1, x2) - 0.001, min(y1, y2) - 0.001, max(x1, x2) + 0.001, max(y1, y2) + 0.001)
+            pieces = (regions[layer] & db.Region(probe.to_itype(layout.dbu))).merged()
+            middle = db.DPoint((x1 + x2) / 2, (y1 + y2) / 2).to_itype(layout.dbu)
+            size = None
+            for piece in pieces.each():
+                box = piece.bbox()
+                if box.contains(middle):
+                    size = (box.height() if x1 == x2 else box.width()) * layout.dbu
+            if size is None:
+                sys.exit(f"strap {name}: no {layer} under its cut line")
+            limit = DENSITY[layer] * size
+        else:
+            box = db.DBox(x1, y1, x2, y2).to_itype(layout.dbu)
+            size = (regions[layer] & db.Region(box)).count()
+            if size == 0:
+                sys.exit(f"strap {name}: no {layer} cut in its box")
+            limit = PER_CUT[layer] * size
+        rows.append({"strap": name, "layer": layer, "size": f"{size:.3f}" if kind == "width" else str(size),
+                     "unit": "um" if kind == "width" else "cuts", "limit_ma": f"{limit:.4f}",
+                     "measure": measure, "terminal": terminal, "net": net, "select": select, "share": f"{share:g}"})
+    names = [row["strap"] for row in rows]
+    duplicates = {name for name in names if names.count(name) > 1}
+    if duplicates:
+        sys.exit(f"strap names used twice: {sorted(duplicates)}")
+    with open(STRAPS, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 # npn rows
 
-def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_tracks, flip=False):
+def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, flip=False, stub=None):
     """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), turned by
-    180 degrees when flip is set, and wire them to the tracks (absolute y; emitters also a via row
-    count). Returns the row's right edge."""
+    180 degrees when flip is set, and wire collectors and bases to their tracks (centre and width,
+    absolute y). Emitters get a via row to their track at emitter_vias[net] where given. A collector
+    stub takes stub Via1 columns at the start of the strip, else the whole strip. Returns the row's
+    right edge and each device's emitter centre and length."""
     sign = -1 if flip else 1
     x = x0
+    emitters = []
     for nx, collector, base, emitter in devices:
         span = 1.85 * (nx - 1)
         origin = x + 3.35 + (span if flip else 0)
         place("npn13G2", {"Nx": nx}, origin, y0, 180 if flip else 0)
-        stub = origin - sign * 0.45
-
-        # collector and base strips to their tracks on metal2
-        for strip_y, track_y in ((1.24 if nx > 1 else 1.13, collector_tracks[collector]),
-                                 (-1.14, base_tracks[base])):
-            y = y0 + sign * strip_y
-            via("Metal1", "Metal2", stub, y, 2, 1, 0.05, 0.005)
-            reach = 0.25 if track_y > y else -0.25
-            shape("Metal2", stub - 0.35, y - reach * 0.4, stub + 0.35, track_y + reach)
-            via("Metal2", "Metal3", stub, track_y, 2, 1)
-
-        # emitter box to its track
-        columns = int((1.85 + span - 0.3) // 0.41) + 1
+        length = 1.85 + span
         centre = origin + sign * span / 2
-        via("Metal2", "Metal3", centre, emitter_tracks[emitter][0], columns, emitter_tracks[emitter][1],
-            0.005, 0.005)
+
+        # collector strip to its track on metal2, as wide as the strip
+        columns = stub or fit(length)
+        width = 0.19 + 0.41 * (columns - 1) + 0.1
+        stub_x = centre if stub is None else centre - sign * (length - width) / 2
+        strip_y = y0 + sign * (1.24 if nx > 1 else 1.13)
+        track_y, track_width = collector_tracks[collector]
+        via("Metal1", "Metal2", stub_x, strip_y, columns, 1, 0.05, 0.005)
+        shape("Metal2", stub_x - width / 2, strip_y, stub_x + width / 2, track_y)
+        via("Metal2", "Metal3", stub_x, track_y, columns, min(3, fit(track_width)))
+
+        # base strip to its track
+        base_x = origin - sign * 0.45
+        y = y0 - sign * 1.14
+        track_y = base_tracks[base]
+        via("Metal1", "Metal2", base_x, y, 2, 1, 0.05, 0.005)
+        reach = 0.25 if track_y > y else -0.25
+        shape("Metal2", base_x - 0.35, y - reach * 0.4, base_x + 0.35, track_y + reach)
+        via("Metal2", "Metal3", base_x, track_y, 2, 1)
+
+        if emitter_vias:
+            via("Metal2", "Metal3", centre, emitter_vias[emitter], fit(length, enclose=0.005), 1, 0.005, 0.005)
+        emitters.append((centre, length, stub_x, strip_y, width, columns))
         x += 6.7 + span
-    return x
+    return x, emitters
 
 
 def track(net, y, x1, x2, height=0.5):
@@ -148,53 +270,83 @@ def ptap(x1, x2, y):
     place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": "0.78u"}, x1, y)
 
 
-# the p and n tracks of a pair are 1.7 um apart, because their coupling counts twice for the
-# differential signal
-COLLECTOR_Y = (2.15, 4.35)
+# base tracks below a pair, the p and n tracks 1.7 um apart, because their coupling counts twice
+# for the differential signal; the collector tracks above start clear of the emitter pads
 BASE_Y = (-2.15, -4.35)
+COLLECTOR_GAP = 1.7
 PTAP_Y = -6.0
 
 
-def stage_row(x0, y0, devices, nets, capacitor, vss_x):
-    """Input or output pair with its two neutralization capacitors at the row ends."""
+def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, vss_x):
+    """Input or output pair with its two neutralization capacitors at the row ends. The emitters rise
+    to a TopMetal1 strap that leaves the row at its centre for exit_y."""
     c_p, c_n, b_p, b_n = nets
-    collector_tracks = {c_p: y0 + COLLECTOR_Y[0], c_n: y0 + COLLECTOR_Y[1]}
+    inner = y0 + 0.8 + collector_width / 2
+    outer = inner + collector_width + COLLECTOR_GAP
+    collector_tracks = {c_p: (inner, collector_width), c_n: (outer, collector_width)}
     base_tracks = {b_p: y0 + BASE_Y[0], b_n: y0 + BASE_Y[1]}
-    right = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks, {"vss": (y0, 2)})
+    right, emitters = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks)
     left = x0 + 7
     cap_left = x0 + 2.5
     cap_right = right + 4.5
 
     # tracks: the outer collector and inner base reach the left capacitor, the others the right one
-    track(c_n, y0 + COLLECTOR_Y[1], cap_left - 1, right - 2)
-    track(c_p, y0 + COLLECTOR_Y[0], left + 1, cap_right + 1)
+    track(c_n, outer, cap_left - 1, right - 2, collector_width)
+    track(c_p, inner, left + 1, cap_right + 1, collector_width)
     track(b_p, y0 + BASE_Y[0], cap_left - 1, right - 2, 0.3)
     track(b_n, y0 + BASE_Y[1], left + 1, cap_right + 1, 0.3)
-    track("vss", y0, vss_x, right, 1.0)
 
     # left: b_p to c_n, right: b_n to c_p
-    for x, top_y, bottom_y in ((cap_left, BASE_Y[0], COLLECTOR_Y[1]), (cap_right, BASE_Y[1], COLLECTOR_Y[0])):
+    for x, top_y, bottom_y in ((cap_left, y0 + BASE_Y[0], outer), (cap_right, y0 + BASE_Y[1], inner)):
         side = capacitor
         cy = y0 + 0.6
         place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x - side / 2, cy - side / 2)
         shape("TopMetal1", x - 0.82, cy - 0.82, x + 0.82, cy + 0.82)
 
         # top plate down to its base track on topmetal1, bottom plate up on metal5
-        shape("TopMetal1", x - 0.82, y0 + top_y - 0.82, x + 0.82, cy)
-        place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-              x, y0 + top_y)
-        shape("Metal5", x - 0.5, cy, x + 0.5, y0 + bottom_y + 0.35)
-        place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-              x, y0 + bottom_y)
+        shape("TopMetal1", x - 0.82, top_y - 0.82, x + 0.82, cy)
+        place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, x, top_y)
+        shape("Metal5", x - 0.5, cy, x + 0.5, bottom_y + 0.35)
+        place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, x, bottom_y)
+
+    # emitters up to a topmetal1 strap over the row, which leaves at the row centre
+    for centre, length, *_ in emitters:
+        columns = fit(length)
+        riser("Metal2", centre, y0, columns, 3, fit(0.19 + 0.41 * (columns - 1) + 0.1, 0.84, 0.42, 0.1))
+    start = emitters[0][0] - emitters[0][1] / 2 - 0.5
+    end = emitters[-1][0] + emitters[-1][1] / 2 + 0.5
+    middle = (start + end) / 2
+    shape("TopMetal1", start, y0 - 1.0, end, y0 + 1.0)
+    shape("TopMetal1", middle - 1.5, min(y0, exit_y), middle + 1.5, max(y0, exit_y))
 
     ptap(left, right, y0 + PTAP_Y)
     shape("Metal1", vss_x, y0 + PTAP_Y + 0.14, left + 1, y0 + PTAP_Y + 0.64)
     stack("Metal1", "Metal3", vss_x + 1, y0 + PTAP_Y + 0.39, 2, 1)
-    label("Metal3", c_p, (left + right) / 2, y0 + COLLECTOR_Y[0])
-    label("Metal3", c_n, (left + right) / 2, y0 + COLLECTOR_Y[1])
+    label("Metal3", c_p, (left + right) / 2, inner)
+    label("Metal3", c_n, (left + right) / 2, outer)
     label("Metal3", b_p, (left + right) / 2, y0 + BASE_Y[0])
     label("Metal3", b_n, (left + right) / 2, y0 + BASE_Y[1])
-    return cap_right + 3
+
+    # straps: one device of each side, the tracks where they carry the whole side, the emitters
+    pair = f"c={c_p}|{c_n}"
+    for net, track_y in ((c_p, inner), (c_n, outer)):
+        centre, length, stub_x, strip_y, width, columns = next(
+            item for item, device in zip(emitters, devices) if device[1] == net)
+        strap(f"{stage} {net} track", "Metal3", (start - 0.5, track_y - collector_width, start - 0.5,
+                                                  track_y + collector_width), "sum", "c", net)
+        via_straps(f"{stage} {net} strip", "Metal1", "Metal2", stub_x, strip_y, (width, 0.3), ("each", "c", net))
+        strap(f"{stage} {net} stub", "Metal2", (stub_x - width, (strip_y + track_y) / 2, stub_x + width,
+                                                 (strip_y + track_y) / 2), "each", "c", net)
+        via_straps(f"{stage} {net} track via", "Metal2", "Metal3", stub_x, track_y,
+                   (width, collector_width - 0.05), ("each", "c", net))
+    centre, length, *_ = emitters[0]
+    via_straps(f"{stage} emitter riser", "Metal2", "Metal5", centre, y0, (length, 1.5), ("each", "e", "vss", pair),
+               layers="top")
+    strap(f"{stage} emitter strap", "TopMetal1", (middle - 2, y0 - 2, middle - 2, y0 + 2), "sum", "e", "vss", pair)
+    exit_middle = (y0 + exit_y) / 2
+    strap(f"{stage} emitter exit", "TopMetal1", (middle - 3, exit_middle, middle + 3, exit_middle),
+          "sum", "e", "vss", pair)
+    return cap_right + 3, middle
 
 
 # mos rows
@@ -252,15 +404,22 @@ def row_cells(x0, groups):
 
 
 def group_tracks(finger, groups):
-    """Drain track of every group in the row, then vss tracks every 80 um, so no point of a source
-    strip is more than 40 um of metal1 from a contact to vss."""
-    drains = {group: 6 + 9.5 * index for index, group in enumerate(groups)}
-    sources = [UNIT_FINGER * step - 1.5 for step in range(1, round(finger / UNIT_FINGER) + 1)]
+    """Drain track of every group in the row, near its foot, then a source track at the middle of
+    every 80 um of finger, so each track takes an equal share of the row's current."""
+    drains = {group: 6 + 7 * index for index, group in enumerate(groups)}
+    sources = [UNIT_FINGER * (step + 0.5) for step in range(round(finger / UNIT_FINGER))]
     return drains, sources
 
 
+# drain tracks and group buses are wider where a group carries more than 1.2 mA
+DRAIN_TRACK = {"main_d": 2.8}
+BUS_WIDTH = {"main_d": 3.0, "d5": 1.6}
+DAC_GROUP_NETS = {group: "xdac_" + group for group in GROUPS}
+
+
 def dac(x0, y0):
-    """Dac rows bottom up, each with a dummy cell at either end and tap columns between cell groups."""
+    """Dac rows bottom up, each with a dummy cell at either end and tap columns between cell groups.
+    Every row returns its source current through Metal2 tracks to a riser at the row centre."""
     pitch = 2.38
     vss_x, vbn_x = x0 - 6, x0 - 3
     for group in GROUPS:
@@ -270,24 +429,32 @@ def dac(x0, y0):
     for _, groups, _ in DAC_ROWS:
         _, ties = row_cells(x0, groups)
         widths.append(ties[-1] + TIE_WIDTH - x0)
-    bus_x = {group: x0 + max(widths) + 2.6 + 2.4 * index for index, group in enumerate(GROUPS)}
+    bus_x = {}
+    x = x0 + max(widths) + 2.0
+    for group in GROUPS:
+        width = BUS_WIDTH.get(group, 1.2)
+        bus_x[group] = x + width / 2
+        x += width + 1.2
 
     ry = y0
+    risers = []
     for (finger, groups, fingers), width in zip(DAC_ROWS, widths):
         cells, ties = row_cells(x0, groups)
         units = row_slots(fingers)
         assert len(units) == 2 * (len(cells) - 2)
         drain_y, source_y = group_tracks(finger, fingers)
         top_y = ry + finger
+        row = f"dac {finger:g} um row"
+        unit_select = f"g=vbn w={finger:g}u"
         shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, top_y + 1.3)
         drains = ["vss", "vss"] + units + ["vss", "vss"]
         gates = []
         for index, cx in enumerate(cells):
             place("nmosHV", {"w": f"{2 * finger:g}u", "l": "2u", "ng": 2}, cx, ry)
 
-            # shared source down to the rail, each drain to its group's track
+            # shared source to the source tracks only, so that no source current runs in the tap rail;
+            # drain strips widened, because each carries its finger's current down to the drain track
             source_x = cx + 0.07 + pitch
-            shape("Metal1", source_x, ry, source_x + 0.16, ry - 2.0)
             for height in source_y:
                 strip_via(source_x, ry + height)
             for side, strip in enumerate((0, 2)):
@@ -296,6 +463,7 @@ def dac(x0, y0):
                 if net == "vss":
                     shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
                 else:
+                    shape("Metal1", sx - 0.2, ry, sx + 0.36, top_y)
                     strip_via(sx, ry + drain_y[net])
             if 0 < index < len(cells) - 1:
                 gates += [cx + 0.34, cx + 0.34 + pitch]
@@ -314,11 +482,38 @@ def dac(x0, y0):
 
         for group in fingers:
             ty = ry + drain_y[group]
-            shape("Metal2", x0, ty - 0.6, bus_x[group] + 0.6, ty + 0.6)
-            via("Metal2", "Metal3", bus_x[group], ty, 2, 2)
+            half = DRAIN_TRACK.get(group, 1.2) / 2
+            bus = BUS_WIDTH.get(group, 1.2)
+            shape("Metal2", x0, ty - half, bus_x[group] + bus / 2, ty + half)
+            via("Metal2", "Metal3", bus_x[group], ty, fit(bus), fit_rows(2 * half, fit(bus)))
+            net = DAC_GROUP_NETS[group]
+            strap(f"{row} {group} drain track", "Metal2", (bus_x[group] - bus / 2 - 1.0, ty - 2 * half,
+                                                           bus_x[group] - bus / 2 - 1.0, ty + 2 * half),
+                  "sum", "d", net, unit_select)
+            via_straps(f"{row} {group} bus via", "Metal2", "Metal3", bus_x[group], ty, (bus, 2 * half),
+                       ("sum", "d", net, unit_select))
+        centre = x0 + width / 2
         for height in source_y:
-            shape("Metal2", vss_x - 0.6, ry + height - 0.6, x0 + width, ry + height + 0.6)
-            via("Metal2", "Metal3", vss_x, ry + height, 2, 2)
+            shape("Metal2", x0, ry + height - DAC_SOURCE_TRACK / 2, x0 + width, ry + height + DAC_SOURCE_TRACK / 2)
+            riser("Metal2", centre, ry + height, 4, 4, 2, 2)
+        tracks = len(source_y)
+        strap(f"{row} source track", "Metal2", (centre - 3.5, ry + source_y[0] - 2, centre - 3.5, ry + source_y[0] + 2),
+              "sum", "s", "vss", unit_select, 2 * tracks)
+        via_straps(f"{row} source riser", "Metal2", "Metal5", centre, ry + source_y[0], (2.2, 2.2),
+                   ("sum", "s", "vss", unit_select, tracks), layers="top")
+        risers.append((centre, [ry + height for height in source_y]))
+
+        # one source strip of the row, its taps and the widened drain strip beside it
+        cx = cells[1]
+        source_x = cx + 0.07 + pitch
+        strap(f"{row} source strip", "Metal1", (source_x - 0.3, ry + source_y[0] + 20, source_x + 0.5,
+                                                ry + source_y[0] + 20), "each", "s", "vss", unit_select, tracks)
+        cut_count(f"{row} source strip Via1", "Via1", (source_x - 0.1, ry + source_y[0] - 0.5, source_x + 0.3,
+                                                      ry + source_y[0] + 0.5), "each", "s", "vss", unit_select,
+                  tracks / 2)
+        drain_x = cx + 0.07
+        strap(f"{row} drain strip", "Metal1", (drain_x - 0.6, ry + finger / 2, drain_x + 0.8, ry + finger / 2),
+              "each", "d", "|".join(DAC_GROUP_NETS.values()), unit_select)
 
         ptap(x0, x0 + width, ry - 2.4)
         shape("Metal1", vss_x - 1, ry - 2.26, x0 + 1, ry - 1.76)
@@ -336,10 +531,14 @@ def dac(x0, y0):
 
     bottom, high = y0 - 8, ry
     for group, x in bus_x.items():
-        shape("Metal3", x - 0.6, bottom - 3, x + 0.6, high - 4)
+        half = BUS_WIDTH.get(group, 1.2) / 2
+        shape("Metal3", x - half, bottom - 3, x + half, high - 4)
+        net = DAC_GROUP_NETS[group]
+        strap(f"dac {group} bus", "Metal3", (x - 2 * half, high - 5, x + 2 * half, high - 5),
+              "sum", "d", net, "g=vbn")
     shape("Metal3", vbn_x - 0.6, y0, vbn_x + 0.6, high)
     label("Metal3", "vbn", vbn_x, y0 + 20)
-    return bus_x, vss_x, bottom, high
+    return bus_x, vss_x, bottom, high, risers
 
 
 # horizontal metal2 and metal4 of the switch block; the drain lines of the two columns cross between
@@ -352,15 +551,18 @@ def clear(layer, net, box):
     for other, other_net in SWITCH_WIRES[layer]:
         apart_x = max(box[0], other[0]) - min(box[2], other[2])
         apart_y = max(box[1], other[1]) - min(box[3], other[3])
-        if net != other_net and max(apart_x, apart_y) < 0.3:
+        gap = max(apart_x, apart_y)
+        if gap < 0.3 and (net != other_net or gap > 0):
             return False
     return True
 
 
 def contact_rows(finger, device):
-    """Heights of the source rows and of one device's drain rows above the slot's foot. Long fingers
-    get two rows each, at a quarter and three quarters of the finger."""
-    centres = [finger / 4, 3 * finger / 4] if finger > 40 else [finger / 2]
+    """Heights of the source rows and of one device's drain rows above the slot's foot. Fingers over
+    40 um get two rows and over 100 um four, evenly spread, so no stretch of a widened strip carries
+    more than its share."""
+    count = 4 if finger > 100 else 2 if finger > 40 else 1
+    centres = [finger * (2 * index + 1) / (2 * count) for index in range(count)]
     step = 3.0 if device == 0 else -3.0
     return centres, [centre + step for centre in centres]
 
@@ -368,18 +570,20 @@ def contact_rows(finger, device):
 def slot_wires(x0, y, finger, devices, placed, bus_x, tail_x, width, shift):
     """Source feeds, source tracks and drain lines of one slot, as (layer, net, box)."""
     source = devices[0][1]
+    bus = BUS_WIDTH.get(source, 1.2) / 2
     sources, _ = contact_rows(finger, 0)
     wires = []
     for height in sources:
         source_y = y + height + shift
         wires.append(("Metal2", source, (x0 - 1.4, source_y - 0.6, x0 + width, source_y + 0.6)))
-        wires.append(("Metal4", source, (bus_x[source] - 0.6, source_y - 0.5, x0 - 0.5, source_y + 0.5)))
+        wires.append(("Metal4", source, (bus_x[source] - bus, source_y - 0.5, x0 - 0.5, source_y + 0.5)))
     for device, (dx, _, drain, fingers) in enumerate(placed):
         reach = tail_x[drain]
+        half = TAIL_WIDTH[drain] / 2
         for height in contact_rows(finger, device)[1]:
             drain_y = y + height + shift
-            wires.append(("Metal2", drain, (min(dx, reach - 0.6), drain_y - 0.6,
-                                            max(dx + fingers * 0.51 + 0.3, reach + 0.6), drain_y + 0.6)))
+            wires.append(("Metal2", drain, (min(dx, reach - half), drain_y - 0.6,
+                                            max(dx + fingers * 0.51 + 0.3, reach + half), drain_y + 0.6)))
     return wires
 
 
@@ -403,7 +607,7 @@ def switch_column(x0, y_top, bus_x, slots, tail_x, vss_x):
         width = x - 0.6 - x0
 
         # rows shifted by up to 4.5 um where a long finger leaves room
-        room = 4.5 if finger > 40 else 0.0
+        room = 4.5 if finger > 40 else 3.0 if finger > 20 else 0.0
         shifts = [step * 0.75 * sign for step in range(int(room / 0.75) + 1) for sign in (1, -1)]
         for shift in shifts:
             wires = slot_wires(x0, y, finger, devices, placed, bus_x, tail_x, width, shift)
@@ -416,27 +620,68 @@ def switch_column(x0, y_top, bus_x, slots, tail_x, vss_x):
             shape(layer, *box)
 
         # metal4 from the group bus, because the dac's metal2 tracks fill the bus region
+        source = devices[0][1]
+        bus = BUS_WIDTH.get(source, 1.2)
         sources, _ = contact_rows(finger, 0)
         for height in sources:
             source_y = y + height + shift
             stack("Metal2", "Metal4", x0 - 0.9, source_y, 2, 2)
-            via("Metal3", "Metal4", bus_x[devices[0][1]], source_y, 2, 2)
+            via("Metal3", "Metal4", bus_x[source], source_y, fit(bus), 2)
 
         for device, (dx, gate, drain, fingers) in enumerate(placed):
             place("nmos", {"w": f"{devices[device][3]:g}u", "l": "0.13u", "ng": fingers}, dx, y)
             gate_bar([dx + 0.34 + index * pitch for index in range(fingers)], 0.13, y + finger, 0.2)
+
+            # strips widened from 0.16 to 0.3 um over the whole finger
+            for strip in range(fingers + 1):
+                sx = dx + strip * pitch
+                shape("Metal1", sx, y, sx + 0.3, y + finger)
             for height in sources:
                 for strip in range(0, fingers + 1, 2):
                     strip_via(dx + 0.07 + strip * pitch, y + height + shift)
-            for height in contact_rows(finger, device)[1]:
+            drain_rows = contact_rows(finger, device)[1]
+            for height in drain_rows:
                 for strip in range(1, fingers + 1, 2):
                     strip_via(dx + 0.07 + strip * pitch, y + height + shift)
-                via("Metal2", "Metal3", tail_x[drain], y + height + shift, 2, 2)
+                via("Metal2", "Metal3", tail_x[drain], y + height + shift, fit(TAIL_WIDTH[drain]), 2)
             bar_y = y + finger + 0.7
             if gate == "vddd":
                 vddd.append((bar_y, dx))
             else:
                 label("Metal1", gate, dx + (fingers * pitch + 0.3) / 2, bar_y)
+
+            # straps: an inner drain strip takes two fingers, and each row a share of the device
+            net = DAC_GROUP_NETS[source]
+            rows = len(drain_rows)
+            taken = 2 if fingers > 1 else 1
+            strip_x = dx + pitch + 0.15
+            row_y = y + drain_rows[0] + shift
+            strap(f"switch {gate} {source} strip", "Metal1", (strip_x - 0.3, y + finger - 1, strip_x + 0.3,
+                                                               y + finger - 1), "each", "s", net, f"g={gate}",
+                  2 * rows / taken)
+            cut_count(f"switch {gate} {source} strip Via1", "Via1", (strip_x - 0.2, row_y - 0.5, strip_x + 0.2,
+                                                                     row_y + 0.5), "each", "s", net, f"g={gate}",
+                      rows / taken)
+            middle = (dx + tail_x[drain]) / 2 if abs(dx - tail_x[drain]) > 8 else dx + fingers * pitch + 0.3
+            strap(f"switch {gate} {source} drain line", "Metal2", (middle, row_y - 1.2, middle, row_y + 1.2),
+                  "sum", "s", net, f"g={gate}", rows)
+            via_straps(f"switch {gate} {source} tail via", "Metal2", "Metal3", tail_x[drain], row_y,
+                       (TAIL_WIDTH[drain], 1.2), ("sum", "s", net, f"g={gate}", rows))
+
+        # straps of the source side, which carries the group's current
+        net = DAC_GROUP_NETS[source]
+        gates = "|".join(gate for gate, *_ in devices)
+        rows = len(sources)
+        row_y = y + sources[0] + shift
+        strap(f"switch {source} source line", "Metal2", (x0 + 0.2, row_y - 1.2, x0 + 0.2, row_y + 1.2),
+              "sum", "s", net, f"g={gates}", rows)
+        feed_x = (bus_x[source] + x0) / 2
+        strap(f"switch {source} feed", "Metal4", (feed_x, row_y - 1.2, feed_x, row_y + 1.2),
+              "sum", "s", net, f"g={gates}", rows)
+        via_straps(f"switch {source} bus via", "Metal3", "Metal4", bus_x[source], row_y, (bus, 1.0),
+                   ("sum", "s", net, f"g={gates}", rows))
+        via_straps(f"switch {source} feed stack", "Metal2", "Metal4", x0 - 0.9, row_y, (1.0, 1.0),
+                   ("sum", "s", net, f"g={gates}", rows))
 
         ptap(x0, x0 + width, y - 2.4)
         shape("Metal1", x0 + width - 1, y - 2.26, vss_x + 1, y - 1.76)
@@ -455,8 +700,9 @@ def column_width(slots):
 def switches(x0, y_top, bus_x):
     first, second = SWITCH_SLOTS[:3], SWITCH_SLOTS[3:]
     first_vss = x0 + column_width(first) + 3
-    tail_x = {"tail_main": first_vss + 3, "tail_steer": first_vss + 5.4}
-    second_x = tail_x["tail_steer"] + 3
+    tail_x = {"tail_main": first_vss + 1.5 + TAIL_WIDTH["tail_main"] / 2}
+    tail_x["tail_steer"] = tail_x["tail_main"] + (TAIL_WIDTH["tail_main"] + TAIL_WIDTH["tail_steer"]) / 2 + 0.9
+    second_x = tail_x["tail_steer"] + TAIL_WIDTH["tail_steer"] / 2 + 2.4
     widest = column_width(second)
     second_vss = second_x + widest + 3
 
@@ -480,7 +726,7 @@ def switches(x0, y_top, bus_x):
 
 def main():
     # tail dac and its switches
-    bus_x, vss_x, dac_bottom, dac_top = dac(0.0, 0.0)
+    bus_x, vss_x, dac_bottom, dac_top, risers = dac(0.0, 0.0)
     tail_x, switch_vss, switch_bottom = switches(max(bus_x.values()) + 5.0, dac_top, bus_x)
     bottom = min(dac_bottom, switch_bottom) - 2
     shape("Metal4", vss_x - 1, bottom - 1, max(switch_vss) + 1, bottom + 1)
@@ -489,55 +735,146 @@ def main():
         stack("Metal3", "Metal4", x, bottom, 2, 2)
         shape("Metal3", x - 1, bottom - 1, x + 1, switch_bottom + 3)
 
+    # vss: a topmetal1 bus over the top of the dac and a spine up the left edge, the one place where
+    # the core's ground leaves; the metal3 taps join it only at the label, so no return current runs
+    # in the tap network
+    bus_y = dac_top - 1.0
+    centre_x, heights = risers[0]
+    spine_x = vss_x - 1.0
+    shape("TopMetal1", centre_x - 1.5, heights[0], centre_x + 1.5, bus_y)
+    for short_x, short_heights in risers[1:]:
+        for height in short_heights:
+            shape("TopMetal1", min(short_x, centre_x) - 1.05, height - 1.5, max(short_x, centre_x) + 1.05,
+                  height + 1.5)
+            strap("dac short row return", "TopMetal1", ((short_x + centre_x) / 2, height - 2,
+                                                         (short_x + centre_x) / 2, height + 2),
+                  "sum", "s", "vss", "g=vbn w=80u")
+    shape("TopMetal1", spine_x - VSS_SPINE / 2, bus_y - 1.5, centre_x + 1.5, bus_y + 1.5)
+    riser("Metal3", vss_x, bus_y, 2, 2, 1)
+    label("TopMetal1", "vss", spine_x, bus_y)
+    strap("dac return", "TopMetal1", (centre_x - 3, heights[-1] + 20, centre_x + 3, heights[-1] + 20),
+          "sum", "s", "vss", "g=vbn")
+
     # signal path above the dac: input pair, quad, output pair
     y = dac_top + 8
-    stage_row(vss_x + 1, y, [(1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss")
-                             for side in INPUT_ORDER], ("c1_p", "c1_n", "b1_p", "b1_n"), 1.75, vss_x)
+    _, input_middle = stage_row("input", vss_x + 1, y, [
+        (1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss") for side in INPUT_ORDER],
+        ("c1_p", "c1_n", "b1_p", "b1_n"), 1.75, INPUT_COLLECTOR, bus_y, vss_x)
 
-    # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them
-    low, high = y + 14, y + 23
+    # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them;
+    # each row holds its tail tracks over the emitters, main inside, and its base tracks outside
+    low = y + 14
+    tail_centre = 0.15 + QUAD_TAIL / 2
+    c2_p = 0.15 + QUAD_TAIL + 0.3 + QUAD_COLLECTOR / 2
+    c2_n = c2_p + QUAD_COLLECTOR + COLLECTOR_GAP
+    high = low + c2_n + QUAD_COLLECTOR / 2 + 0.45 + QUAD_TAIL
     tracks = {
-        "c2_p": [low + 3.3], "c2_n": [low + 5.7],
-        "b2_p": [low - 2.15, high + 2.15], "b2_n": [low - 4.35, high + 4.35],
-        "tail_main": [low + 0.4, high - 0.4], "tail_steer": [low - 0.42, high + 0.42],
+        "c2_p": [(low + c2_p, QUAD_COLLECTOR)], "c2_n": [(low + c2_n, QUAD_COLLECTOR)],
+        "b2_p": [(low - 3.0, 0.3), (high + 3.0, 0.3)], "b2_n": [(low - 5.2, 0.3), (high + 5.2, 0.3)],
+        "tail_main": [(low + tail_centre, QUAD_TAIL), (high - tail_centre, QUAD_TAIL)],
+        "tail_steer": [(low - tail_centre, QUAD_TAIL), (high + tail_centre, QUAD_TAIL)],
     }
     right = 0
     for index, (row, pattern) in enumerate(((low, QUAD_ROWS[1]), (high, QUAD_ROWS[0]))):
+        sign = 1 if index == 0 else -1
         devices = [(2, *QUAD_DEVICES[letter]) for letter in pattern]
-        right = npn_row(vss_x + 3, row, devices, {net: tracks[net][0] for net in ("c2_p", "c2_n")},
-                        {net: tracks[net][index] for net in ("b2_p", "b2_n")},
-                        {net: (tracks[net][index], 1) for net in ("tail_main", "tail_steer")}, flip=index == 1)
+        right, emitters = npn_row(
+            vss_x + 3, row, devices, {net: tracks[net][0] for net in ("c2_p", "c2_n")},
+            {net: tracks[net][index][0] for net in ("b2_p", "b2_n")},
+            {"tail_main": row + sign * 0.45, "tail_steer": row - sign * 0.45}, flip=index == 1, stub=4)
         tap_y = row + PTAP_Y if index == 0 else row - PTAP_Y - 0.78
         ptap(vss_x + 3, right, tap_y)
         shape("Metal1", vss_x - 1, tap_y + 0.14, vss_x + 4, tap_y + 0.64)
         stack("Metal1", "Metal3", vss_x, tap_y + 0.39, 2, 1)
 
-    spine = {net: right + 2 + 2.2 * index
-             for index, net in enumerate(["b2_p", "b2_n", "c2_p", "c2_n", "tail_main", "tail_steer"])}
-    for net, heights in tracks.items():
-        for height in heights:
-            track(net, height, vss_x + 5.5, spine[net] + 0.6, 0.3 if net.startswith("b") else 0.5)
-            via("Metal3", "Metal4", spine[net], height, 1, 1)
-    quad_y = [low, high]
+        # straps of one device a side and of the row's tail tracks
+        for net in ("c2_p", "c2_n"):
+            centre, length, stub_x, strip_y, width, columns = next(
+                item for item, device in zip(emitters, devices) if device[1] == net)
+            track_y = tracks[net][0][0]
+            name = f"quad {'lower' if index == 0 else 'upper'} {net}"
+            via_straps(f"{name} strip", "Metal1", "Metal2", stub_x, strip_y, (width, 0.3), ("each", "c", net))
+            strap(f"{name} strip", "Metal1", (centre + sign * 0.7, strip_y - 0.5, centre + sign * 0.7, strip_y + 0.5),
+                  "each", "c", net, "", 2)
+            strap(f"{name} stub", "Metal2", (stub_x - width, (strip_y + track_y) / 2, stub_x + width,
+                                             (strip_y + track_y) / 2), "each", "c", net)
+            via_straps(f"{name} track via", "Metal2", "Metal3", stub_x, track_y, (width, QUAD_COLLECTOR),
+                       ("each", "c", net))
+        for net in ("tail_main", "tail_steer"):
+            centre, length, *_ = next(item for item, device in zip(emitters, devices) if device[3] == net)
+            name = f"quad {'lower' if index == 0 else 'upper'} {net}"
+            via_straps(f"{name} emitter via", "Metal2", "Metal3", centre, row + (sign if net == "tail_main" else -sign)
+                       * 0.45, (length, 0.4), ("each", "e", net))
+
+    # every track ends on a metal4 line on the quad's right, the tails the widest
+    widths = {"b2_p": 1.0, "b2_n": 1.0, "c2_p": 3.0, "c2_n": 3.0, **TAIL_WIDTH}
+    spine = {}
+    x = right + 2
+    for net in ["b2_p", "b2_n", "c2_p", "c2_n", "tail_main", "tail_steer"]:
+        spine[net] = x + widths[net] / 2
+        x += widths[net] + 0.8
+    for net, entries in tracks.items():
+        for height, width in entries:
+            track(net, height, vss_x + 5.5, spine[net] + widths[net] / 2, width)
+            columns = min(8, fit(widths[net]))
+            via("Metal3", "Metal4", spine[net], height, columns, min(6, fit_rows(width, columns)))
     for net in ["b2_p", "b2_n", "c2_p", "c2_n"]:
-        shape("Metal4", spine[net] - 0.5, min(tracks[net]) - 0.5, spine[net] + 0.5, max(tracks[net]) + 0.5)
-        label("Metal4", net, spine[net], tracks[net][0])
+        low_edge = min(height - width / 2 for height, width in tracks[net])
+        high_edge = max(height + width / 2 for height, width in tracks[net])
+        shape("Metal4", spine[net] - widths[net] / 2, low_edge - 0.3, spine[net] + widths[net] / 2, high_edge + 0.3)
+        label("Metal4", net, spine[net], tracks[net][0][0])
+    quad_top = max(height + width / 2 for entries in tracks.values() for height, width in entries)
+    for net in ("c2_p", "c2_n"):
+        height, width = tracks[net][0]
+        strap(f"quad {net} track", "Metal3", (vss_x + 6, height - width, vss_x + 6, height + width), "sum", "c", net)
+        via_straps(f"quad {net} spine via", "Metal3", "Metal4", spine[net], height, (widths[net], width),
+                   ("sum", "c", net))
+    for net in TAIL_WIDTH:
+        height, width = tracks[net][0]
+        strap(f"quad {net} track", "Metal3", (spine[net] - widths[net] / 2 - 0.4, height - width,
+                                              spine[net] - widths[net] / 2 - 0.4, height + width),
+              "sum", "e", net, "", 2)
+        via_straps(f"quad {net} spine via", "Metal3", "Metal4", spine[net], height, (widths[net], width),
+                   ("sum", "e", net, "", 2))
 
     # tails from the switches up to the quad; the right-hand line turns higher so the two never cross
-    for net, turn in (("tail_main", dac_top + 1.5), ("tail_steer", dac_top + 4)):
-        shape("Metal4", spine[net] - 0.5, turn - 0.5, spine[net] + 0.5, quad_y[1] + 1)
-        shape("Metal4", spine[net] - 0.5, turn - 0.5, tail_x[net] + 0.6, turn + 0.5)
-        shape("Metal3", tail_x[net] - 0.6, switch_bottom + 3, tail_x[net] + 0.6, turn + 0.6)
-        stack("Metal3", "Metal4", tail_x[net], turn, 2, 2)
+    turns = {"tail_main": dac_top + 3.0, "tail_steer": dac_top + 3.0 + TAIL_WIDTH["tail_main"] / 2 + 1.0
+             + TAIL_WIDTH["tail_steer"] / 2}
+    for net, turn in turns.items():
+        half = TAIL_WIDTH[net] / 2
+        shape("Metal4", spine[net] - half, turn - half, spine[net] + half, quad_top + 0.3)
+        shape("Metal4", min(spine[net], tail_x[net]) - half, turn - half, max(spine[net], tail_x[net]) + half,
+              turn + half)
+        shape("Metal3", tail_x[net] - half, switch_bottom + 3, tail_x[net] + half, turn + half)
+        stack("Metal3", "Metal4", tail_x[net], turn, fit(2 * half), fit_rows(2 * half, fit(2 * half)))
+        strap(f"{net} line", "Metal3", (tail_x[net] - 2 * half, turn - 8, tail_x[net] + 2 * half, turn - 8),
+              "sum", "e", net)
+        strap(f"{net} spine", "Metal4", (spine[net] - 2 * half, turn + 2 * half + 1, spine[net] + 2 * half,
+                                         turn + 2 * half + 1), "sum", "e", net)
+        strap(f"{net} turn", "Metal4", ((spine[net] + tail_x[net]) / 2, turn - 2 * half, (spine[net] + tail_x[net]) / 2,
+                                        turn + 2 * half), "sum", "e", net)
+        via_straps(f"{net} turn via", "Metal3", "Metal4", tail_x[net], turn, (2 * half, 2 * half), ("sum", "e", net))
 
-    stage_row(vss_x + 1, quad_y[1] + 14, [(5, "c3_p", "b3_p", "vss"), (5, "c3_n", "b3_n", "vss")],
-              ("c3_p", "c3_n", "b3_p", "b3_n"), 2.27, vss_x)
-    shape("Metal3", vss_x - 1, dac_top, vss_x + 1, quad_y[1] + 14)
-    label("Metal3", "vss", vss_x, dac_top - 10)
+    output_y = high + 14
+    exit_y = output_y + 0.8 + 2 * OUTPUT_COLLECTOR + COLLECTOR_GAP + 2.5
+    _, output_middle = stage_row("output", vss_x + 1, output_y, [(5, "c3_p", "b3_p", "vss"), (5, "c3_n", "b3_n", "vss")],
+                                 ("c3_p", "c3_n", "b3_p", "b3_n"), 2.27, OUTPUT_COLLECTOR, exit_y, vss_x)
+    shape("Metal3", vss_x - 1, dac_top, vss_x + 1, output_y)
+
+    # output emitters back along the top and down the spine to the bus
+    shape("TopMetal1", spine_x - VSS_SPINE / 2, exit_y - 1.5, output_middle + 1.5, exit_y + 1.5)
+    shape("TopMetal1", spine_x - VSS_SPINE / 2, bus_y, spine_x + VSS_SPINE / 2, exit_y)
+    strap("vss spine", "TopMetal1", (spine_x - VSS_SPINE, bus_y + 4, spine_x + VSS_SPINE, bus_y + 4),
+          "sum", "e", "vss", "c=c3_p|c3_n")
+    strap("vss bus", "TopMetal1", (spine_x + VSS_SPINE / 2 + 0.5, bus_y - 2, spine_x + VSS_SPINE / 2 + 0.5, bus_y + 2),
+          "sum", "e|s", "vss")
+    strap("vss bus dac side", "TopMetal1", ((input_middle + centre_x) / 2, bus_y - 2, (input_middle + centre_x) / 2,
+                                            bus_y + 2), "sum", "s", "vss", "g=vbn")
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    measure_straps()
+    print(f"wrote {OUTPUT.relative_to(ROOT)} and {STRAPS.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
