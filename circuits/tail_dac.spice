@@ -1,5 +1,5 @@
 .subckt tail_dac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd vss
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn rep_tail ref_drain level vddd vss
 
 * unit source: sg13_hv_nmos w=80u l=2u at 55.6 uA, vdsat 0.16 to 0.21 V, drawn in fingers of 320 um
 * (four units) and 80 um for the odd remainder (one of main, bit 1, bit 0)
@@ -45,4 +45,21 @@ xoff1 tail_steer code_n1 d1 vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44
 xsrc0 d0 vbn vss vss sg13_hv_nmos w=80u l=2u ng=1 ad=27.2p as=15.2p pd=160.68u ps=80.38u
 xon0 tail_main code0 d0 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xoff0 tail_steer code_n0 d0 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* references on the dac's own source tracks
+* a millivolt between the dac's ground and a reference's moves the tail about 0.8%, so the replica, the vbn
+* reference and its level copy sit in the array. A centre-fed source track drops parabolically, which a
+* common centroid does not cancel, so the tracks must drop under 0.5 mV from feed to end.
+
+* replica, 9 units made 0.66% narrow
+* a replica that is half a code small turns the sar's truncation into rounding
+xrep_wide rep_drain vbn vss vss sg13_hv_nmos w=635.76u l=2u ng=2 ad=216.16p as=120.79p pd=1272.88u ps=636.52u
+xrep_unit rep_drain vbn vss vss sg13_hv_nmos w=79.47u l=2u ng=1 ad=27.02p as=15.10p pd=159.62u ps=79.85u
+xrep_on rep_tail vddd rep_drain vss sg13_lv_nmos w=72u l=0.13u ng=3 ad=13.7p as=24.5p pd=73.0u ps=146u
+
+* vbn reference, 12 units under trim_mirror's cascode
+xref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=3 ad=326.4p as=182.4p pd=1928u ps=964u
+
+* level copy for the cascode gate, 3 units
+xlevel level vbn vss vss sg13_hv_nmos w=240u l=2u ng=3 ad=81.6p as=45.6p pd=482u ps=241u
 .ends tail_dac

@@ -550,3 +550,81 @@ built without a separate review of the plan. Each case names the run or row that
      - minor
      - Corrected.
      - This page and the README.
+
+References on the core's grounds
+--------------------------------
+
+A layout review of the drawn core found straps over the kit's electromigration limits and ground returns
+that lift the core against the bias blocks. With the core's ground 6 mV above the bias blocks' ground the
+calibrated tail fell 6.2% at tt and 5.3% at slow_hot, because the replica (cal_sense) and the vbn
+reference (trim_mirror) sat outside the core. The change moves every device whose gate-to-source or
+base-to-emitter voltage copies one in the core into rf_core: the replica's source units and switch copy,
+the vbn reference's 12 units and its 3-unit level copy into the DAC array, and each stage's base diode
+onto its pair's emitter ground. rf_core gains the ports vb1, vb3, rep_tail, ref_drain and level. It was
+reviewed before it was built, from the specification and the changed plan alone, by hand calculation
+with no simulation. The review put the tail's error from a ±10 mV offset at about 10% before the change
+and under 0.1% after it, and the stage currents' at −32% to +47% before and under 0.3% after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+   * - G-1
+     - The DAC's source tracks are fed from the centre, so their drop is parabolic and a common centroid
+       does not cancel it. At today's 10 Ω a track, a replica near the centre sits 1.35 mV below the DAC's
+       mean, −1.4% of tail at tt.
+     - major
+     - Source tracks drawn to drop under 0.5 mV from feed to end, and the replica and reference units
+       placed over the array (tail_dac.spice states the rule beside the devices).
+     - Open until the redrawn core lands.
+   * - G-2
+     - A row at 4% through a five-step search can pass a residual sensitivity of 0.3%/mV, and its reading
+       jumps by a code near a decision boundary.
+     - minor
+     - The ground-offset testbench also prints the stage currents' change against zero offset.
+     - Open until the testbench lands.
+   * - G-3
+     - A base diode tapped downstream on its pair's emitter track sees the pair's return, −3.9% of pair
+       current a square of Metal2 at 10 mA.
+     - major
+     - Each diode joins its pair's emitter strap on the symmetry axis through a strap of its own
+       (input_stage.spice and output_stage.spice state it).
+     - Open until the redrawn core lands.
+   * - G-4
+     - Three input diodes at the pair's density would take the power to about 47.6 mW against 48 mW.
+     - major
+     - The diode count is chosen against a power run of the moved core.
+     - Open until the input-match change lands.
+   * - G-5
+     - At slow_cold and +10 mV the stage_bias PMOS outputs lose 25 to 38 mV of headroom.
+     - minor
+     - A run at slow_cold with the offset.
+     - Open.
+   * - G-6
+     - The extraction is capacitance only, so the offset testbench cannot see a drop inside the core, and
+       its offset is an ideal source.
+     - minor
+     - The offset stands for the integrator's ground grid and is a testbench stimulus. Drops inside the
+       core are held by the widths that the current-density check reads from the drawing.
+     - Current-density check.
+   * - G-7
+     - A replica port left open makes the search end at code 31 and raises the power about 20%.
+     - minor
+     - LVS checks the new ports. The search already raises cal_error at code 0 or 31.
+     - rf_core LVS, calibration testbench.
+   * - G-8
+     - A core vss exit sized for electromigration alone can be 1 Ω, 30 mV at 30 mA.
+     - minor
+     - The exit is sized for at most 0.1 Ω (rf_core.spice states it).
+     - Open until the redrawn core lands.
+   * - G-9
+     - The same parabolic drop puts the binary groups 0.5 to 1 mV off the fixed main units, 0.3 to 0.6 dB
+       at the lowest gain.
+     - minor
+     - As G-1.
+     - Stretch row gain_step_rms, with the model.
