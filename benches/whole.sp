@@ -91,7 +91,6 @@ let range_db = 20 * log10(swing_high / swing_low)
 * waveforms for the tail dip and the vbn recovery at each code change (benches/whole_figures.py)
 wrdata whole_wave.txt v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim4) v(trim3) v(trim2)
 + v(trim1) v(trim0) v(xdut.vbn) i(vvga_meter)
-echo "$&level $&t_words $&t_word $&t_code" > whole_schedule.txt
 
 * final trim code and flags, read at the first word change
 meas tran b4 find v(trim4) at=$&t_words
@@ -104,6 +103,7 @@ meas tran error find v(cal_error) at=$&t_words
 let code = 16 * (b4 gt level) + 8 * (b3 gt level) + 4 * (b2 gt level) + 2 * (b1 gt level) + (b0 gt level)
 let cal_done = (done gt level) * (logic_alive gt 0)
 let cal_error = error gt level
+echo "$&level $&t_words $&t_word $&t_code $&cal_done $&cal_error" > whole_schedule.txt
 
 * the range and the power mean something only after a calibration that ended in range
 if cal_done * (1 - cal_error) gt 0

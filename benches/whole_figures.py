@@ -34,13 +34,16 @@ def read_wave(path):
 
 
 def read_schedule(path):
-    """Logic threshold, start of the word changes, word length and code delay, as the deck wrote them."""
-    level, t_words, t_word, t_code = read_numbers(path, 4)
+    """Logic threshold, start of the word changes, word length, code delay and the calibration flags,
+    as the deck wrote them."""
+    level, t_words, t_word, t_code, cal_done, cal_error = read_numbers(path, 6)
     if not 0.3 < level < 1.0:
         raise FigureError(f"{path}: threshold {level} V is not half of a VDDD")
     if not (t_words > 0 and t_word > 0 and 0 < t_code < t_word):
         raise FigureError(f"{path}: times out of order")
-    return level, t_words, t_word, t_code
+    if cal_done not in (0, 1) or cal_error not in (0, 1):
+        raise FigureError(f"{path}: calibration flags {cal_done} {cal_error} are not 0 or 1")
+    return level, t_words, t_word, t_code, bool(cal_done), bool(cal_error)
 
 
 def average(time, values, start, stop):
@@ -143,7 +146,10 @@ def recovery_times(time, vbn, changes, band):
 
 
 def main(folder):
-    level, t_words, t_word, t_code = read_schedule(folder / "whole_schedule.txt")
+    level, t_words, t_word, t_code, cal_done, cal_error = read_schedule(folder / "whole_schedule.txt")
+    if not cal_done or cal_error:
+        raise FigureError(f"calibration not finished in range (cal_done {cal_done:d}, cal_error {cal_error:d}), "
+                          "so no tail dip or recovery")
     time, code_bits, trim_bits, vbn, current = read_wave(folder / "whole_wave.txt")
     changes = trim_changes(time, bit_values(code_bits, level))
     if not changes:

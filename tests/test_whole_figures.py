@@ -66,7 +66,7 @@ def write(folder, time, code_bits, trim_bits, vbn, current, schedule=None):
     for values in list(code_bits.T) + list(trim_bits.T) + [vbn, current]:
         columns += [time, values]
     np.savetxt(folder / "whole_wave.txt", np.column_stack(columns))
-    text = schedule or f"{LEVEL} {T_WORDS} {T_WORD} {T_CODE}"
+    text = schedule or f"{LEVEL} {T_WORDS} {T_WORD} {T_CODE} 1 0"
     (folder / "whole_schedule.txt").write_text(text + "\n")
 
 
@@ -168,7 +168,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         figures.read_wave(CASES / "garbled_wave.txt")
     with pytest.raises(figures.FigureError):
         figures.read_schedule(CASES / "short_schedule.txt")
-    write(tmp_path, *wave(), schedule=f"{LEVEL} {T_WORDS} nan {T_CODE}")
+    write(tmp_path, *wave(), schedule=f"{LEVEL} {T_WORDS} nan {T_CODE} 1 0")
     assert run_script(tmp_path).returncode != 0
 
 
@@ -176,4 +176,14 @@ def test_nan_in_the_wave_fails(tmp_path):
     time, code_bits, trim_bits, vbn, current = wave()
     current[5000] = np.nan
     write(tmp_path, time, code_bits, trim_bits, vbn, current)
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_unfinished_or_failed_calibration_fails(tmp_path):
+    for flags in ("0 0", "1 1", "0 1"):
+        write(tmp_path, *wave(), schedule=f"{LEVEL} {T_WORDS} {T_WORD} {T_CODE} {flags}")
+        result = run_script(tmp_path)
+        assert result.returncode != 0
+        assert "tail_dip_pct" not in result.stdout
+    write(tmp_path, *wave(), schedule=f"{LEVEL} {T_WORDS} {T_WORD} {T_CODE} 1 0.5")
     assert run_script(tmp_path).returncode != 0
