@@ -32,11 +32,17 @@ DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5":
 PER_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
 # strap widths in um
-INPUT_COLLECTOR = 2.4
-OUTPUT_COLLECTOR = 4.4
-QUAD_COLLECTOR = 2.5
-QUAD_TAIL = 2.4
+INPUT_COLLECTOR = 1.4
+OUTPUT_COLLECTOR = 0.5
+QUAD_COLLECTOR = 2.4
 TAIL_WIDTH = {"tail_main": 5.0, "tail_steer": 2.6}
+SPINE_WIDTH = {"tail_main": 2.0, "tail_steer": 2.6}
+
+# quad rows, heights from the lower row's centre: collector tracks between the rows, tail tracks
+# (topmetal1 centres) over each row's emitters
+QUAD_C2 = (3.6, 7.7)
+QUAD_TAIL_Y = {"tail_main": 1.02, "tail_steer": -2.26}
+QUAD_PITCH = 10.5
 DAC_SOURCE_TRACK = 2.0
 VSS_SPINE = 4.0
 
@@ -52,18 +58,28 @@ QUAD_DEVICES = {
 }
 INPUT_ORDER = "pnnppn"
 
-# tail dac: the wide row holds 320 um hv fingers of four units, the narrow row above it 80 um fingers
-# for the odd remainder; two fingers to a cell with a shared source and their own drains, so any two
-# groups can sit side by side
+# base diodes, Nx=1 each, at the centre of their pair's row on its emitter strap; LVS merges parallel
+# npns, so a change of count is made here alone
+INPUT_DIODES = 1
+OUTPUT_DIODES = 1
+
+# tail dac and the references that copy it: the wide row holds 320 um hv fingers of four units, two
+# to a cell with a shared source and their own drains, and the replica's two fingers as one cell at the
+# row centre; the narrow row above holds 80 um fingers of one unit, one to a cell
+# each row is (finger, fingers a cell, cells between tap columns, fingers of each group, centre cell)
 UNIT_FINGER = 80.0
 DAC_ROWS = [
-    (320.0, [3, 4, 5, 4, 3], {"main_d": 19, "d5": 8, "d4": 4, "d3": 2, "d2": 1}),
-    (80.0, [3, 3], {"main_d": 1, "steer_d": 4, "d1": 2, "d0": 1}),
+    (320.0, 2, [4, 4, 5, 4, 4], {"main_d": 18, "d5": 8, "d4": 4, "d3": 2, "d2": 1, "ref": 3}, "rep"),
+    (80.0, 1, [6, 6, 6], {"main_d": 5, "steer_d": 4, "d1": 2, "d0": 1, "level": 3, "rep": 1}, None),
 ]
+
+# the replica is 0.66% narrow, so its fingers are shorter and its cells sit higher to share the gate strap
+REPLICA_FINGER = {320.0: 317.88, 80.0: 79.47}
 CELL_PITCH = 5.56
 TIE_WIDTH = 0.78
-GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0"]
-GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1}
+GROUPS = ["main_d", "steer_d", "d5", "d4", "d3", "d2", "d1", "d0", "rep", "ref", "level"]
+GROUP_UNITS = {"main_d": 77, "steer_d": 4, "d5": 32, "d4": 16, "d3": 8, "d2": 4, "d1": 2, "d0": 1,
+               "rep": 9, "ref": 12, "level": 3}
 
 # switches: gate, source, drain, width, fingers; the on and off switches of a bit share a slot and
 # its source track
@@ -82,6 +98,11 @@ SWITCH_SLOTS = [
      switch(f"code_n{bit}", f"d{bit}", "tail_steer", 8 * 2**bit)]
     for bit in range(5, -1, -1)
 ]
+
+# the replica's on-switch copy, three fingers of 24 um like its schematic, after bit 5 in the first column
+SWITCH_SLOTS.insert(3, [("vddd", "rep", "rep_tail", 72, 3)])
+FIRST_COLUMN = 4
+LINE_WIDTH = {"tail_main": 5.0, "tail_steer": 2.6, "rep_tail": 1.2}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -220,7 +241,8 @@ def measure_straps():
 
 # npn rows
 
-def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, flip=False, stub=None):
+def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, flip=False, stub=None,
+            collector_top="Metal3"):
     """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), turned by
     180 degrees when flip is set, and wire collectors and bases to their tracks (centre and width,
     absolute y). Emitters get a via row to their track at emitter_vias[net] where given. A collector
@@ -236,15 +258,33 @@ def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, f
         length = 1.85 + span
         centre = origin + sign * span / 2
 
-        # collector strip to its track on metal2, as wide as the strip
         columns = stub or fit(length)
         width = 0.19 + 0.41 * (columns - 1) + 0.1
         stub_x = centre if stub is None else centre - sign * (length - width) / 2
         strip_y = y0 + sign * (1.24 if nx > 1 else 1.13)
+        if collector == base:
+            # diode: collector and base strips joined on metal2 beside the emitter, down to its track
+            loop = centre + sign * (length / 2 + 0.275)
+            track_y = base_tracks[base]
+            base_y = y0 - sign * 1.14
+            via("Metal1", "Metal2", stub_x, strip_y, columns, 1, 0.05, 0.005)
+            via("Metal1", "Metal2", stub_x, base_y, columns, 1, 0.05, 0.005)
+            shape("Metal2", stub_x - width / 2, strip_y - sign * 0.1, loop + sign * 0.8, strip_y + sign * 0.6)
+            shape("Metal2", stub_x - width / 2, base_y - 0.1, loop + sign * 0.8, base_y + 0.1)
+            shape("Metal2", loop, strip_y + sign * 0.6, loop + sign * 0.8, track_y)
+            via("Metal2", "Metal3", loop + sign * 0.4, track_y, 2, 2)
+            emitters.append((centre, length, loop + sign * 0.4, strip_y, width, columns))
+            x += 6.7 + span
+            continue
+
+        # collector strip to its track on metal2, as wide as the strip
         track_y, track_width = collector_tracks[collector]
         via("Metal1", "Metal2", stub_x, strip_y, columns, 1, 0.05, 0.005)
         shape("Metal2", stub_x - width / 2, strip_y, stub_x + width / 2, track_y)
-        via("Metal2", "Metal3", stub_x, track_y, columns, min(3, fit(track_width)))
+        if collector_top == "Metal3":
+            via("Metal2", "Metal3", stub_x, track_y, columns, min(3, fit(track_width)))
+        else:
+            stack("Metal2", collector_top, stub_x, track_y, columns, 2)
 
         # base strip to its track
         base_x = origin - sign * 0.45
@@ -277,14 +317,18 @@ COLLECTOR_GAP = 1.7
 PTAP_Y = -6.0
 
 
-def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, vss_x):
-    """Input or output pair with its two neutralization capacitors at the row ends. The emitters rise
-    to a TopMetal1 strap that leaves the row at its centre for exit_y."""
-    c_p, c_n, b_p, b_n = nets
-    inner = y0 + 0.8 + collector_width / 2
+DIODE_Y = -5.3
+
+
+def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, vss_x, ports):
+    """Input or output pair with its two neutralization capacitors at the row ends and its base diodes
+    at the centre. The emitters rise to a TopMetal1 strap that leaves the row at its centre for exit_y.
+    The collector ports are metal4 pads on the tracks, at the row centre or above each device."""
+    c_p, c_n, b_p, b_n, diode = nets
+    inner = y0 + 1.2 + collector_width / 2
     outer = inner + collector_width + COLLECTOR_GAP
     collector_tracks = {c_p: (inner, collector_width), c_n: (outer, collector_width)}
-    base_tracks = {b_p: y0 + BASE_Y[0], b_n: y0 + BASE_Y[1]}
+    base_tracks = {b_p: y0 + BASE_Y[0], b_n: y0 + BASE_Y[1], diode: y0 + DIODE_Y}
     right, emitters = npn_row(x0 + 7, y0, devices, collector_tracks, base_tracks)
     left = x0 + 7
     cap_left = x0 + 2.5
@@ -319,29 +363,58 @@ def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, 
     shape("TopMetal1", start, y0 - 1.0, end, y0 + 1.0)
     shape("TopMetal1", middle - 1.5, min(y0, exit_y), middle + 1.5, max(y0, exit_y))
 
+    # diode track under the base tracks
+    loops = [item[2] for item, device in zip(emitters, devices) if device[1] == diode]
+    track(diode, y0 + DIODE_Y, min(loops) - 0.6, max(loops) + 0.6, 0.8)
+    label("Metal3", diode, loops[0], y0 + DIODE_Y)
+
     ptap(left, right, y0 + PTAP_Y)
     shape("Metal1", vss_x, y0 + PTAP_Y + 0.14, left + 1, y0 + PTAP_Y + 0.64)
     stack("Metal1", "Metal3", vss_x + 1, y0 + PTAP_Y + 0.39, 2, 1)
-    label("Metal3", c_p, (left + right) / 2, inner)
-    label("Metal3", c_n, (left + right) / 2, outer)
+    for net, track_y in ((c_p, inner), (c_n, outer)):
+        places = [item[2] for item, device in zip(emitters, devices) if device[1] == net]
+        for port_x in ([middle] if ports == "centre" else places):
+            columns = fit(2.4) if ports == "centre" else next(
+                item[5] for item, device in zip(emitters, devices) if device[1] == net)
+            via("Metal3", "Metal4", port_x, track_y, columns, min(2, fit(collector_width)))
+            label("Metal4", net, port_x, track_y)
     label("Metal3", b_p, (left + right) / 2, y0 + BASE_Y[0])
     label("Metal3", b_n, (left + right) / 2, y0 + BASE_Y[1])
 
     # straps: one device of each side, the tracks where they carry the whole side, the emitters
-    pair = f"c={c_p}|{c_n}"
+    pair = f"c={c_p}|{c_n}|{diode}"
     for net, track_y in ((c_p, inner), (c_n, outer)):
         centre, length, stub_x, strip_y, width, columns = next(
             item for item, device in zip(emitters, devices) if device[1] == net)
-        strap(f"{stage} {net} track", "Metal3", (start - 0.5, track_y - collector_width, start - 0.5,
-                                                  track_y + collector_width), "sum", "c", net)
+        if ports == "centre":
+            # each half of the track carries the devices on its side
+            side = max(sum(1 for device in devices[:len(devices) // 2] if device[1] == net),
+                       sum(1 for device in devices[len(devices) // 2:] if device[1] == net))
+            strap(f"{stage} {net} track", "Metal3", (start - 0.5, track_y - collector_width, start - 0.5,
+                                                      track_y + collector_width), "each", "c", net, "", 1 / side)
+            via_straps(f"{stage} {net} port via", "Metal3", "Metal4", middle, track_y, (2.4, collector_width),
+                       ("sum", "c", net))
+        else:
+            via_straps(f"{stage} {net} port via", "Metal3", "Metal4", stub_x, track_y, (width, collector_width),
+                       ("each", "c", net))
         via_straps(f"{stage} {net} strip", "Metal1", "Metal2", stub_x, strip_y, (width, 0.3), ("each", "c", net))
         strap(f"{stage} {net} stub", "Metal2", (stub_x - width, (strip_y + track_y) / 2, stub_x + width,
                                                  (strip_y + track_y) / 2), "each", "c", net)
         via_straps(f"{stage} {net} track via", "Metal2", "Metal3", stub_x, track_y,
                    (width, collector_width - 0.05), ("each", "c", net))
     centre, length, *_ = emitters[0]
-    via_straps(f"{stage} emitter riser", "Metal2", "Metal5", centre, y0, (length, 1.5), ("each", "e", "vss", pair),
-               layers="top")
+    via_straps(f"{stage} emitter riser", "Metal2", "Metal5", centre, y0, (length, 1.5),
+               ("each", "e", "vss", f"c={c_p}|{c_n}"), layers="top")
+    centre, length, loop, strip_y, width, columns = next(
+        item for item, device in zip(emitters, devices) if device[1] == diode)
+    via_straps(f"{stage} diode riser", "Metal2", "Metal5", centre, y0, (length, 1.5),
+               ("each", "e", "vss", f"c={diode}"), layers="top")
+    via_straps(f"{stage} diode strip", "Metal1", "Metal2", centre, strip_y, (width, 0.3), ("each", "c", diode))
+    strap(f"{stage} diode loop", "Metal2", (loop - 1.0, y0, loop + 1.0, y0), "each", "e", "vss", f"c={diode}")
+    via_straps(f"{stage} diode track via", "Metal2", "Metal3", loop, y0 + DIODE_Y, (1.0, 0.8),
+               ("each", "e", "vss", f"c={diode}"))
+    strap(f"{stage} {diode} track", "Metal3", (loop, y0 + DIODE_Y - 1, loop, y0 + DIODE_Y + 1),
+          "sum", "e", "vss", f"c={diode}")
     strap(f"{stage} emitter strap", "TopMetal1", (middle - 2, y0 - 2, middle - 2, y0 + 2), "sum", "e", "vss", pair)
     exit_middle = (y0 + exit_y) / 2
     strap(f"{stage} emitter exit", "TopMetal1", (middle - 3, exit_middle, middle + 3, exit_middle),
@@ -368,14 +441,18 @@ def strip_via(x, y):
 
 
 def row_slots(fingers):
-    """Group of every finger in a row, point-symmetric about the row centre. The two odd groups share
-    the central pair, and the other pairs go out from the centre, each to the group furthest behind."""
+    """Group of every finger in a row, point-symmetric about the row centre. The odd groups share the
+    central pairs, smallest first, and the other pairs go out from there, each to the group furthest
+    behind."""
     count = sum(fingers.values())
     half = list(range(count // 2 - 1, -1, -1))
     odd = sorted((group for group, number in fingers.items() if number % 2), key=fingers.get)
-    assert len(odd) == 2, odd
+    assert len(odd) % 2 == 0, odd
     slots = [None] * count
-    slots[half[0]], slots[count - 1 - half[0]] = odd
+    for index in range(0, len(odd), 2):
+        slot = half[index // 2]
+        slots[slot], slots[count - 1 - slot] = odd[index], odd[index + 1]
+    half = half[len(odd) // 2 - 1:]
     pairs = {group: number // 2 for group, number in fingers.items()}
     given = {group: 0 for group in fingers}
     total = sum(pairs.values())
@@ -388,16 +465,19 @@ def row_slots(fingers):
     return slots
 
 
-def row_cells(x0, groups):
-    """Cell and tap column positions of a dac row, a tap column at each end and between groups."""
+def row_cells(x0, groups, per_cell):
+    """Cell and tap column positions of a dac row, a tap column at each end and between groups. The
+    dummy cells at the ends always hold two fingers."""
     tie_gap = 0.6
     cells, ties = [], [x0]
     x = x0 + TIE_WIDTH + tie_gap
+    total = sum(groups)
     for count in groups:
         for _ in range(count):
+            two = per_cell == 2 or len(cells) in (0, total - 1)
             cells.append(x)
-            x += CELL_PITCH
-        x += 5.06 - CELL_PITCH + tie_gap
+            x += (5.06 if two else 2.68) + 0.5
+        x += tie_gap - 0.5
         ties.append(x)
         x += TIE_WIDTH + tie_gap
     return cells, ties
@@ -406,7 +486,7 @@ def row_cells(x0, groups):
 def group_tracks(finger, groups):
     """Drain track of every group in the row, near its foot, then a source track at the middle of
     every 80 um of finger, so each track takes an equal share of the row's current."""
-    drains = {group: 6 + 7 * index for index, group in enumerate(groups)}
+    drains = {group: 6 + 4.6 * index for index, group in enumerate(groups)}
     sources = [UNIT_FINGER * (step + 0.5) for step in range(round(finger / UNIT_FINGER))]
     return drains, sources
 
@@ -415,6 +495,7 @@ def group_tracks(finger, groups):
 DRAIN_TRACK = {"main_d": 2.8}
 BUS_WIDTH = {"main_d": 3.0, "d5": 1.6}
 DAC_GROUP_NETS = {group: "xdac_" + group for group in GROUPS}
+DAC_GROUP_NETS.update({"rep": "xdac_rep_drain", "ref": "ref_drain", "level": "level"})
 
 
 def dac(x0, y0):
@@ -423,11 +504,12 @@ def dac(x0, y0):
     pitch = 2.38
     vss_x, vbn_x = x0 - 6, x0 - 3
     for group in GROUPS:
-        units = sum(finger / UNIT_FINGER * fingers.get(group, 0) for finger, _, fingers in DAC_ROWS)
+        units = sum(finger / UNIT_FINGER * (fingers.get(group, 0) + (2 if centre == group else 0))
+                    for finger, _, _, fingers, centre in DAC_ROWS)
         assert units == GROUP_UNITS[group], group
     widths = []
-    for _, groups, _ in DAC_ROWS:
-        _, ties = row_cells(x0, groups)
+    for _, per_cell, groups, _, _ in DAC_ROWS:
+        _, ties = row_cells(x0, groups, per_cell)
         widths.append(ties[-1] + TIE_WIDTH - x0)
     bus_x = {}
     x = x0 + max(widths) + 2.0
@@ -438,35 +520,46 @@ def dac(x0, y0):
 
     ry = y0
     risers = []
-    for (finger, groups, fingers), width in zip(DAC_ROWS, widths):
-        cells, ties = row_cells(x0, groups)
+    for (finger, per_cell, groups, fingers, centre), width in zip(DAC_ROWS, widths):
+        cells, ties = row_cells(x0, groups, per_cell)
         units = row_slots(fingers)
-        assert len(units) == 2 * (len(cells) - 2)
-        drain_y, source_y = group_tracks(finger, fingers)
+        centre_cell = len(cells) // 2 if centre else None
+        assert len(units) == per_cell * (len(cells) - 2 - (1 if centre else 0))
+        row_groups = list(fingers) + ([centre] if centre else [])
+        drain_y, source_y = group_tracks(finger, row_groups)
         top_y = ry + finger
         row = f"dac {finger:g} um row"
         unit_select = f"g=vbn w={finger:g}u"
         shape("ThickGateOx", x0 - 0.27, ry - 0.52, x0 + width + 0.27, top_y + 1.3)
-        drains = ["vss", "vss"] + units + ["vss", "vss"]
         gates = []
+        slot = 0
         for index, cx in enumerate(cells):
-            place("nmosHV", {"w": f"{2 * finger:g}u", "l": "2u", "ng": 2}, cx, ry)
+            if index in (0, len(cells) - 1):
+                nets, count, length = ["vss", "vss"], 2, finger
+            elif index == centre_cell:
+                nets, count, length = [centre, centre], 2, REPLICA_FINGER[finger]
+            else:
+                nets, count = units[slot:slot + per_cell], per_cell
+                slot += per_cell
+                length = REPLICA_FINGER[finger] if nets == ["rep"] else finger
+            shift = finger - length
+            place("nmosHV", {"w": f"{count * length:g}u", "l": "2u", "ng": count}, cx, ry + shift)
 
-            # shared source to the source tracks only, so that no source current runs in the tap rail;
+            # source strip to the source tracks only, so that no source current runs in the tap rail;
             # drain strips widened, because each carries its finger's current down to the drain track
-            source_x = cx + 0.07 + pitch
+            source_strip, drain_strips = (1, (0, 2)) if count == 2 else (0, (1,))
+            source_x = cx + 0.07 + source_strip * pitch
             for height in source_y:
                 strip_via(source_x, ry + height)
-            for side, strip in enumerate((0, 2)):
+            for net, strip in zip(nets, drain_strips):
                 sx = cx + 0.07 + strip * pitch
-                net = drains[2 * index + side]
                 if net == "vss":
                     shape("Metal1", sx, ry, sx + 0.16, ry - 2.0)
                 else:
-                    shape("Metal1", sx - 0.2, ry, sx + 0.36, top_y)
+                    shape("Metal1", sx - 0.2, ry + shift, sx + 0.36, top_y)
                     strip_via(sx, ry + drain_y[net])
             if 0 < index < len(cells) - 1:
-                gates += [cx + 0.34, cx + 0.34 + pitch]
+                gates += [cx + 0.34 + finger_index * pitch for finger_index in range(count)]
 
         # dummy gates tied to their source, so LVS drops them as shorted devices
         for cx in (cells[0], cells[-1]):
@@ -480,7 +573,7 @@ def dac(x0, y0):
             place("ptap1", {"w": f"{TIE_WIDTH}u", "l": f"{finger:g}u"}, tie, ry)
             shape("Metal1", tie + 0.16, ry - 2.0, tie + TIE_WIDTH - 0.16, ry + 0.5)
 
-        for group in fingers:
+        for group in row_groups:
             ty = ry + drain_y[group]
             half = DRAIN_TRACK.get(group, 1.2) / 2
             bus = BUS_WIDTH.get(group, 1.2)
@@ -505,13 +598,14 @@ def dac(x0, y0):
 
         # one source strip of the row, its taps and the widened drain strip beside it
         cx = cells[1]
-        source_x = cx + 0.07 + pitch
+        source_x = cx + 0.07 + (pitch if per_cell == 2 else 0)
         strap(f"{row} source strip", "Metal1", (source_x - 0.3, ry + source_y[0] + 20, source_x + 0.5,
-                                                ry + source_y[0] + 20), "each", "s", "vss", unit_select, tracks)
+                                                ry + source_y[0] + 20), "each", "s", "vss", unit_select,
+                  tracks * 2 / per_cell)
         cut_count(f"{row} source strip Via1", "Via1", (source_x - 0.1, ry + source_y[0] - 0.5, source_x + 0.3,
                                                       ry + source_y[0] + 0.5), "each", "s", "vss", unit_select,
-                  tracks / 2)
-        drain_x = cx + 0.07
+                  tracks / per_cell)
+        drain_x = cx + 0.07 + (0 if per_cell == 2 else pitch)
         strap(f"{row} drain strip", "Metal1", (drain_x - 0.6, ry + finger / 2, drain_x + 0.8, ry + finger / 2),
               "each", "d", "|".join(DAC_GROUP_NETS.values()), unit_select)
 
@@ -538,6 +632,8 @@ def dac(x0, y0):
               "sum", "d", net, "g=vbn")
     shape("Metal3", vbn_x - 0.6, y0, vbn_x + 0.6, high)
     label("Metal3", "vbn", vbn_x, y0 + 20)
+    for group in ("ref", "level"):
+        label("Metal3", DAC_GROUP_NETS[group], bus_x[group], high - 10)
     return bus_x, vss_x, bottom, high, risers
 
 
@@ -579,7 +675,7 @@ def slot_wires(x0, y, finger, devices, placed, bus_x, tail_x, width, shift):
         wires.append(("Metal4", source, (bus_x[source] - bus, source_y - 0.5, x0 - 0.5, source_y + 0.5)))
     for device, (dx, _, drain, fingers) in enumerate(placed):
         reach = tail_x[drain]
-        half = TAIL_WIDTH[drain] / 2
+        half = LINE_WIDTH[drain] / 2
         for height in contact_rows(finger, device)[1]:
             drain_y = y + height + shift
             wires.append(("Metal2", drain, (min(dx, reach - half), drain_y - 0.6,
@@ -643,7 +739,7 @@ def switch_column(x0, y_top, bus_x, slots, tail_x, vss_x):
             for height in drain_rows:
                 for strip in range(1, fingers + 1, 2):
                     strip_via(dx + 0.07 + strip * pitch, y + height + shift)
-                via("Metal2", "Metal3", tail_x[drain], y + height + shift, fit(TAIL_WIDTH[drain]), 2)
+                via("Metal2", "Metal3", tail_x[drain], y + height + shift, fit(LINE_WIDTH[drain]), 2)
             bar_y = y + finger + 0.7
             if gate == "vddd":
                 vddd.append((bar_y, dx))
@@ -666,7 +762,7 @@ def switch_column(x0, y_top, bus_x, slots, tail_x, vss_x):
             strap(f"switch {gate} {source} drain line", "Metal2", (middle, row_y - 1.2, middle, row_y + 1.2),
                   "sum", "s", net, f"g={gate}", rows)
             via_straps(f"switch {gate} {source} tail via", "Metal2", "Metal3", tail_x[drain], row_y,
-                       (TAIL_WIDTH[drain], 1.2), ("sum", "s", net, f"g={gate}", rows))
+                       (LINE_WIDTH[drain], 1.2), ("sum", "s", net, f"g={gate}", rows))
 
         # straps of the source side, which carries the group's current
         net = DAC_GROUP_NETS[source]
@@ -698,16 +794,23 @@ def column_width(slots):
 
 
 def switches(x0, y_top, bus_x):
-    first, second = SWITCH_SLOTS[:3], SWITCH_SLOTS[3:]
+    first, second = SWITCH_SLOTS[:FIRST_COLUMN], SWITCH_SLOTS[FIRST_COLUMN:]
     first_vss = x0 + column_width(first) + 3
-    tail_x = {"tail_main": first_vss + 1.5 + TAIL_WIDTH["tail_main"] / 2}
-    tail_x["tail_steer"] = tail_x["tail_main"] + (TAIL_WIDTH["tail_main"] + TAIL_WIDTH["tail_steer"]) / 2 + 0.9
-    second_x = tail_x["tail_steer"] + TAIL_WIDTH["tail_steer"] / 2 + 2.4
+    tail_x = {}
+    x = first_vss + 1.5
+    for net, width in LINE_WIDTH.items():
+        tail_x[net] = x + width / 2
+        x += width + 0.9
+    second_x = x + 1.5
     widest = column_width(second)
     second_vss = second_x + widest + 3
 
     vddd, low = switch_column(x0, y_top, bus_x, first, tail_x, first_vss)
     _, low_second = switch_column(second_x, y_top, bus_x, second, tail_x, second_vss)
+
+    # replica switch output, a port
+    shape("Metal3", tail_x["rep_tail"] - 0.6, min(low, low_second), tail_x["rep_tail"] + 0.6, y_top - 3)
+    label("Metal3", "rep_tail", tail_x["rep_tail"], y_top - 4)
     ptap(x0, second_x + widest, y_top - 2.4)
     for x in (first_vss, second_vss):
         shape("Metal1", x - 1, y_top - 2.26, x + 1, y_top - 1.76)
@@ -757,115 +860,136 @@ def main():
 
     # signal path above the dac: input pair, quad, output pair
     y = dac_top + 8
-    _, input_middle = stage_row("input", vss_x + 1, y, [
-        (1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss") for side in INPUT_ORDER],
-        ("c1_p", "c1_n", "b1_p", "b1_n"), 1.75, INPUT_COLLECTOR, bus_y, vss_x)
+    pair = [(1, "c1_p" if side == "p" else "c1_n", "b1_p" if side == "p" else "b1_n", "vss") for side in INPUT_ORDER]
+    half = len(pair) // 2
+    devices = pair[:half] + [(1, "vb1", "vb1", "vss")] * INPUT_DIODES + pair[half:]
+    _, input_middle = stage_row("input", vss_x + 1, y, devices, ("c1_p", "c1_n", "b1_p", "b1_n", "vb1"), 1.75,
+                                INPUT_COLLECTOR, bus_y, vss_x, "centre")
 
-    # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them;
-    # each row holds its tail tracks over the emitters, main inside, and its base tracks outside
+    # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them
+    # on metal5; the tails run on topmetal1 over the emitter rows, main inside, so that no wide tail
+    # metal lies over the base and collector stubs, and the base tracks stay on metal3 outside
     low = y + 14
-    tail_centre = 0.15 + QUAD_TAIL / 2
-    c2_p = 0.15 + QUAD_TAIL + 0.3 + QUAD_COLLECTOR / 2
-    c2_n = c2_p + QUAD_COLLECTOR + COLLECTOR_GAP
-    high = low + c2_n + QUAD_COLLECTOR / 2 + 0.45 + QUAD_TAIL
+    high = low + QUAD_PITCH
     tracks = {
-        "c2_p": [(low + c2_p, QUAD_COLLECTOR)], "c2_n": [(low + c2_n, QUAD_COLLECTOR)],
-        "b2_p": [(low - 3.0, 0.3), (high + 3.0, 0.3)], "b2_n": [(low - 5.2, 0.3), (high + 5.2, 0.3)],
-        "tail_main": [(low + tail_centre, QUAD_TAIL), (high - tail_centre, QUAD_TAIL)],
-        "tail_steer": [(low - tail_centre, QUAD_TAIL), (high + tail_centre, QUAD_TAIL)],
+        "c2_p": [(low + QUAD_C2[0], QUAD_COLLECTOR)], "c2_n": [(low + QUAD_C2[1], QUAD_COLLECTOR)],
+        "b2_p": [(low + BASE_Y[0], 0.3), (high - BASE_Y[0], 0.3)], "b2_n": [(low + BASE_Y[1], 0.3), (high - BASE_Y[1], 0.3)],
     }
+    tails = {"tail_main": [low + QUAD_TAIL_Y["tail_main"], high - QUAD_TAIL_Y["tail_main"]],
+             "tail_steer": [low + QUAD_TAIL_Y["tail_steer"], high - QUAD_TAIL_Y["tail_steer"]]}
     right = 0
+    rows = []
     for index, (row, pattern) in enumerate(((low, QUAD_ROWS[1]), (high, QUAD_ROWS[0]))):
         sign = 1 if index == 0 else -1
         devices = [(2, *QUAD_DEVICES[letter]) for letter in pattern]
         right, emitters = npn_row(
             vss_x + 3, row, devices, {net: tracks[net][0] for net in ("c2_p", "c2_n")},
-            {net: tracks[net][index][0] for net in ("b2_p", "b2_n")},
-            {"tail_main": row + sign * 0.45, "tail_steer": row - sign * 0.45}, flip=index == 1, stub=4)
+            {net: tracks[net][index][0] for net in ("b2_p", "b2_n")}, flip=index == 1, stub=2, collector_top="Metal5")
         tap_y = row + PTAP_Y if index == 0 else row - PTAP_Y - 0.78
         ptap(vss_x + 3, right, tap_y)
         shape("Metal1", vss_x - 1, tap_y + 0.14, vss_x + 4, tap_y + 0.64)
         stack("Metal1", "Metal3", vss_x, tap_y + 0.39, 2, 1)
 
-        # straps of one device a side and of the row's tail tracks
+        # emitters up to their tail on topmetal1, the metal5 pad reaching over to the track
+        for (centre, length, *_), device in zip(emitters, devices):
+            tail_y = row + sign * QUAD_TAIL_Y[device[3]]
+            stack("Metal2", "Metal5", centre, row, 4, 2)
+            shape("Metal5", centre - 0.76, min(row - 0.35, tail_y - 0.31), centre + 0.76, max(row + 0.35, tail_y + 0.31))
+            shape("TopVia1", centre - 0.21, tail_y - 0.21, centre + 0.21, tail_y + 0.21)
+        rows.append((row, sign, devices, emitters))
+
+    # straps of one device a side and of the tails a row carries
+    for row, sign, devices, emitters in rows:
+        name = f"quad {'lower' if sign == 1 else 'upper'}"
         for net in ("c2_p", "c2_n"):
             centre, length, stub_x, strip_y, width, columns = next(
                 item for item, device in zip(emitters, devices) if device[1] == net)
             track_y = tracks[net][0][0]
-            name = f"quad {'lower' if index == 0 else 'upper'} {net}"
-            via_straps(f"{name} strip", "Metal1", "Metal2", stub_x, strip_y, (width, 0.3), ("each", "c", net))
-            strap(f"{name} strip", "Metal1", (centre + sign * 0.7, strip_y - 0.5, centre + sign * 0.7, strip_y + 0.5),
-                  "each", "c", net, "", 2)
-            strap(f"{name} stub", "Metal2", (stub_x - width, (strip_y + track_y) / 2, stub_x + width,
-                                             (strip_y + track_y) / 2), "each", "c", net)
-            via_straps(f"{name} track via", "Metal2", "Metal3", stub_x, track_y, (width, QUAD_COLLECTOR),
-                       ("each", "c", net))
+            via_straps(f"{name} {net} strip", "Metal1", "Metal2", stub_x, strip_y, (width, 0.3), ("each", "c", net))
+            strap(f"{name} {net} strip", "Metal1", (centre + sign * 0.7, strip_y - 0.5, centre + sign * 0.7,
+                                                    strip_y + 0.5), "each", "c", net, "", 2)
+            strap(f"{name} {net} stub", "Metal2", (stub_x - 1.0, (strip_y + track_y) / 2, stub_x + 1.0,
+                                                   (strip_y + track_y) / 2), "each", "c", net)
+            via_straps(f"{name} {net} stack", "Metal2", "Metal5", stub_x, track_y, (width, 0.8), ("each", "c", net))
         for net in ("tail_main", "tail_steer"):
             centre, length, *_ = next(item for item, device in zip(emitters, devices) if device[3] == net)
-            name = f"quad {'lower' if index == 0 else 'upper'} {net}"
-            via_straps(f"{name} emitter via", "Metal2", "Metal3", centre, row + (sign if net == "tail_main" else -sign)
-                       * 0.45, (length, 0.4), ("each", "e", net))
+            tail_y = row + sign * QUAD_TAIL_Y[net]
+            via_straps(f"{name} {net} riser", "Metal2", "Metal5", centre, row, (1.6, 0.8), ("each", "e", net))
+            cut_count(f"{name} {net} riser TopVia1", "TopVia1", (centre - 0.5, tail_y - 0.5, centre + 0.5, tail_y + 0.5),
+                      "each", "e", net)
 
-    # every track ends on a metal4 line on the quad's right, the tails the widest
-    widths = {"b2_p": 1.0, "b2_n": 1.0, "c2_p": 3.0, "c2_n": 3.0, **TAIL_WIDTH}
-    spine = {}
-    x = right + 2
-    for net in ["b2_p", "b2_n", "c2_p", "c2_n", "tail_main", "tail_steer"]:
-        spine[net] = x + widths[net] / 2
-        x += widths[net] + 0.8
-    for net, entries in tracks.items():
-        for height, width in entries:
-            track(net, height, vss_x + 5.5, spine[net] + widths[net] / 2, width)
-            columns = min(8, fit(widths[net]))
-            via("Metal3", "Metal4", spine[net], height, columns, min(6, fit_rows(width, columns)))
-    for net in ["b2_p", "b2_n", "c2_p", "c2_n"]:
-        low_edge = min(height - width / 2 for height, width in tracks[net])
-        high_edge = max(height + width / 2 for height, width in tracks[net])
-        shape("Metal4", spine[net] - widths[net] / 2, low_edge - 0.3, spine[net] + widths[net] / 2, high_edge + 0.3)
-        label("Metal4", net, spine[net], tracks[net][0][0])
-    quad_top = max(height + width / 2 for entries in tracks.values() for height, width in entries)
+    # collector tracks to their ports at the quad's right end, base tracks on to metal4 lines
+    port_x = right + 1.5
     for net in ("c2_p", "c2_n"):
         height, width = tracks[net][0]
-        strap(f"quad {net} track", "Metal3", (vss_x + 6, height - width, vss_x + 6, height + width), "sum", "c", net)
-        via_straps(f"quad {net} spine via", "Metal3", "Metal4", spine[net], height, (widths[net], width),
-                   ("sum", "c", net))
-    for net in TAIL_WIDTH:
-        height, width = tracks[net][0]
-        strap(f"quad {net} track", "Metal3", (spine[net] - widths[net] / 2 - 0.4, height - width,
-                                              spine[net] - widths[net] / 2 - 0.4, height + width),
-              "sum", "e", net, "", 2)
-        via_straps(f"quad {net} spine via", "Metal3", "Metal4", spine[net], height, (widths[net], width),
-                   ("sum", "e", net, "", 2))
+        shape("Metal5", vss_x + 5.5, height - width / 2, port_x + 1.2, height + width / 2)
+        columns = fit(2.4)
+        via("Metal4", "Metal5", port_x, height, columns, fit_rows(width, columns))
+        label("Metal4", net, port_x, height)
+        strap(f"quad {net} track", "Metal5", (vss_x + 6, height - width, vss_x + 6, height + width), "sum", "c", net)
+        via_straps(f"quad {net} port via", "Metal4", "Metal5", port_x, height, (2.4, width), ("sum", "c", net))
+    spine = {"b2_p": port_x + 3.5, "b2_n": port_x + 5.5}
+    for net in ("b2_p", "b2_n"):
+        for height, width in tracks[net]:
+            track(net, height, vss_x + 5.5, spine[net] + 0.5, width)
+            via("Metal3", "Metal4", spine[net], height, 1, 1)
+        shape("Metal4", spine[net] - 0.5, min(h for h, _ in tracks[net]) - 0.5, spine[net] + 0.5,
+              max(h for h, _ in tracks[net]) + 0.5)
+        label("Metal4", net, spine[net], tracks[net][0][0])
 
-    # tails from the switches up to the quad; the right-hand line turns higher so the two never cross
-    turns = {"tail_main": dac_top + 3.0, "tail_steer": dac_top + 3.0 + TAIL_WIDTH["tail_main"] / 2 + 1.0
-             + TAIL_WIDTH["tail_steer"] / 2}
+    # tails: each row's topmetal1 tracks, the steering one down to a metal5 line and the main one to a
+    # topmetal1 line further right, so the two never cross on one layer
+    steer_x = spine["b2_n"] + 2.5
+    main_x = steer_x + 5.2
+    reach = {"tail_steer": steer_x, "tail_main": main_x}
+    ends = {"tail_steer": steer_x + 1.5, "tail_main": main_x + 1.0}
+    for net, heights in tails.items():
+        for height in heights:
+            shape("TopMetal1", vss_x + 5.5, height - 0.82, ends[net], height + 0.82)
+        strap(f"quad {net} track", "TopMetal1", (reach[net] - 3, heights[0] - 1.5, reach[net] - 3, heights[0] + 1.5),
+              "sum", "e", net, "", 2)
+    for height in tails["tail_steer"]:
+        for column in (-0.84, 0.0, 0.84):
+            shape("TopVia1", steer_x + column - 0.21, height - 0.21, steer_x + column + 0.21, height + 0.21)
+        shape("Metal5", steer_x - 1.15, height - 0.31, steer_x + 1.15, height + 0.31)
+    cut_count("quad tail_steer track TopVia1", "TopVia1", (steer_x - 1, tails["tail_steer"][0] - 1, steer_x + 1,
+                                                           tails["tail_steer"][0] + 1), "sum", "e", "tail_steer", "", 2)
+
+    turns = {"tail_main": dac_top + 3.5, "tail_steer": dac_top + 8.0}
+    layers = {"tail_main": "TopMetal1", "tail_steer": "Metal5"}
     for net, turn in turns.items():
+        half = SPINE_WIDTH[net] / 2
+        layer, x = layers[net], reach[net]
+        shape(layer, x - half, turn - half, x + half, max(tails[net]) + 0.82)
+        shape(layer, min(x, tail_x[net]) - half, turn - half, max(x, tail_x[net]) + half, turn + half)
         half = TAIL_WIDTH[net] / 2
-        shape("Metal4", spine[net] - half, turn - half, spine[net] + half, quad_top + 0.3)
-        shape("Metal4", min(spine[net], tail_x[net]) - half, turn - half, max(spine[net], tail_x[net]) + half,
-              turn + half)
         shape("Metal3", tail_x[net] - half, switch_bottom + 3, tail_x[net] + half, turn + half)
-        stack("Metal3", "Metal4", tail_x[net], turn, fit(2 * half), fit_rows(2 * half, fit(2 * half)))
+        columns = fit(2 * half)
+        if layer == "TopMetal1":
+            riser("Metal3", tail_x[net], turn, columns, fit_rows(2 * half, columns), 3, 3)
+        else:
+            stack("Metal3", "Metal5", tail_x[net], turn, columns, fit_rows(2 * half, columns))
         strap(f"{net} line", "Metal3", (tail_x[net] - 2 * half, turn - 8, tail_x[net] + 2 * half, turn - 8),
               "sum", "e", net)
-        strap(f"{net} spine", "Metal4", (spine[net] - 2 * half, turn + 2 * half + 1, spine[net] + 2 * half,
-                                         turn + 2 * half + 1), "sum", "e", net)
-        strap(f"{net} turn", "Metal4", ((spine[net] + tail_x[net]) / 2, turn - 2 * half, (spine[net] + tail_x[net]) / 2,
-                                        turn + 2 * half), "sum", "e", net)
-        via_straps(f"{net} turn via", "Metal3", "Metal4", tail_x[net], turn, (2 * half, 2 * half), ("sum", "e", net))
+        strap(f"{net} spine", layer, (x - 2 * half, turn + 2 * half + 1, x + 2 * half, turn + 2 * half + 1),
+              "sum", "e", net)
+        strap(f"{net} turn", layer, ((x + tail_x[net]) / 2, turn - 2 * half, (x + tail_x[net]) / 2, turn + 2 * half),
+              "sum", "e", net)
+        via_straps(f"{net} turn via", "Metal3", "Metal5", tail_x[net], turn, (2 * half, 2 * half), ("sum", "e", net),
+                   layers="top" if layer == "TopMetal1" else None)
 
     output_y = high + 14
     exit_y = output_y + 0.8 + 2 * OUTPUT_COLLECTOR + COLLECTOR_GAP + 2.5
-    _, output_middle = stage_row("output", vss_x + 1, output_y, [(5, "c3_p", "b3_p", "vss"), (5, "c3_n", "b3_n", "vss")],
-                                 ("c3_p", "c3_n", "b3_p", "b3_n"), 2.27, OUTPUT_COLLECTOR, exit_y, vss_x)
+    devices = [(5, "c3_p", "b3_p", "vss")] + [(1, "vb3", "vb3", "vss")] * OUTPUT_DIODES + [(5, "c3_n", "b3_n", "vss")]
+    _, output_middle = stage_row("output", vss_x + 1, output_y, devices, ("c3_p", "c3_n", "b3_p", "b3_n", "vb3"), 2.27,
+                                 OUTPUT_COLLECTOR, exit_y, vss_x, "above")
     shape("Metal3", vss_x - 1, dac_top, vss_x + 1, output_y)
 
     # output emitters back along the top and down the spine to the bus
     shape("TopMetal1", spine_x - VSS_SPINE / 2, exit_y - 1.5, output_middle + 1.5, exit_y + 1.5)
     shape("TopMetal1", spine_x - VSS_SPINE / 2, bus_y, spine_x + VSS_SPINE / 2, exit_y)
     strap("vss spine", "TopMetal1", (spine_x - VSS_SPINE, bus_y + 4, spine_x + VSS_SPINE, bus_y + 4),
-          "sum", "e", "vss", "c=c3_p|c3_n")
+          "sum", "e", "vss", "c=c3_p|c3_n|vb3")
     strap("vss bus", "TopMetal1", (spine_x + VSS_SPINE / 2 + 0.5, bus_y - 2, spine_x + VSS_SPINE / 2 + 0.5, bus_y + 2),
           "sum", "e|s", "vss")
     strap("vss bus dac side", "TopMetal1", ((input_middle + centre_x) / 2, bus_y - 2, (input_middle + centre_x) / 2,
