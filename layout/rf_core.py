@@ -38,11 +38,11 @@ QUAD_COLLECTOR = 2.4
 TAIL_WIDTH = {"tail_main": 5.0, "tail_steer": 2.6}
 SPINE_WIDTH = {"tail_main": 2.0, "tail_steer": 2.6}
 
-# quad rows, heights from the lower row's centre: collector tracks between the rows, tail tracks
-# (topmetal1 centres) over each row's emitters
-QUAD_C2 = (3.6, 7.7)
-QUAD_TAIL_Y = {"tail_main": 1.02, "tail_steer": -2.26}
+# quad rows, heights from the lower row's centre: collector tracks halfway between the rows, the
+# main tail (topmetal1 centre) over each row's emitters and the steering tail outside it
 QUAD_PITCH = 10.5
+QUAD_TAIL_Y = {"tail_main": 0.0, "tail_steer": -3.28}
+QUAD_C2 = (QUAD_PITCH / 2 - 0.85 - 1.2, QUAD_PITCH / 2 + 0.85 + 1.2)
 DAC_SOURCE_TRACK = 2.0
 VSS_SPINE = 4.0
 
@@ -360,7 +360,7 @@ def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, 
     start = emitters[0][0] - emitters[0][1] / 2 - 0.5
     end = emitters[-1][0] + emitters[-1][1] / 2 + 0.5
     middle = (start + end) / 2
-    shape("TopMetal1", start, y0 - 1.0, end, y0 + 1.0)
+    shape("TopMetal1", start, y0 - 0.82, end, y0 + 0.82)
     shape("TopMetal1", middle - 1.5, min(y0, exit_y), middle + 1.5, max(y0, exit_y))
 
     # diode track under the base tracks
