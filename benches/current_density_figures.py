@@ -14,7 +14,7 @@ STRAP_COLUMNS = ["strap", "layer", "size", "unit", "limit_ma", "measure", "termi
 DEVICE_COLUMNS = ["index", "model", "terminals", "w"]
 TERMINALS = {"npn13g2": "cbe", "sg13_hv_nmos": "dgs", "sg13_lv_nmos": "dgs"}
 METERED = {"npn13g2": "cbe", "sg13_hv_nmos": "ds", "sg13_lv_nmos": "ds"}
-POINTS = {"word15": "op_word15.txt", "word0": "op_word0.txt"}
+POINTS = {"word15": "op_word15.txt", "word0": "op_word0.txt", "word8": "op_word8.txt"}
 METER = re.compile(r"^\s*(?:\S+\.)?vmeter(\d+)([a-z])#branch\s*=\s*(\S+)\s*$", re.I)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

@@ -2,14 +2,15 @@
 + code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn rep_tail ref_drain level vddd vss
 
 * unit source: sg13_hv_nmos w=80u l=2u at 55.6 uA, vdsat 0.16 to 0.21 V, drawn in fingers of 320 um
-* (four units) and 80 um for the odd remainder (one of main, bit 1, bit 0)
+* (four units) and 80 um for the rest (five units of main, steering, bit 1, bit 0)
 * unit switch: sg13_lv_nmos w=8u l=0.13u, about 15 mV at VDDD 1.08 V, in fingers of up to 128 um
 * every bit is one wide device, so its mismatch draw scales with its own area
 
 * fixed main part, 77 units
 * its switch is held on from vddd, so it never toggles with the code and still gives the one switch drop
 * that every other source and the replica see
-xmain main_d vbn vss vss sg13_hv_nmos w=6160u l=2u ng=20 ad=2094.4p as=1170.4p pd=12333.6u ps=6167.6u
+xmain main_d vbn vss vss sg13_hv_nmos w=5760u l=2u ng=18 ad=1958.4p as=1094.4p pd=11532.24u ps=5766.84u ; 18 fingers of four units
+xmain_unit main_d vbn vss vss sg13_hv_nmos w=400u l=2u ng=5 ad=136p as=136p pd=803.4u ps=803.4u ; the other five units, one a finger
 xmain_on tail_main vddd main_d vss sg13_lv_nmos w=616u l=0.13u ng=5 ad=135.52p as=135.52p pd=741.4u ps=741.4u
 
 * fixed steering part, 4 units

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import current_density  # noqa: E402
 
-FILES = ["rf_core_straps.csv", "devices.csv", "op_word15.txt", "op_word0.txt"]
+FILES = ["rf_core_straps.csv", "devices.csv", "op_word15.txt", "op_word0.txt", "op_word8.txt"]
 
 # the known case: the switch strip is worst at word 0, 1.08 mA a finger over four rows against 0.3 mA
 WORST = 0.27 / 0.3
@@ -46,7 +46,8 @@ def test_known_answer(tmp_path):
     assert values["current_density_ratio"] == pytest.approx(WORST, rel=1e-4)
     assert "'main switch strip'" in done.stdout and "at word0" in done.stdout
     table = currents(tmp_path)
-    assert table["output c3_p stub"][:2] == pytest.approx([5.0, 4.0])
+    assert table["output c3_p stub"] == pytest.approx([5.0, 4.0, 4.5, 8.0, 0.625])
+    assert table["main switch strip"][:3] == pytest.approx([0.25, 0.27, 0.125])
     assert table["output emitter strap"][:2] == pytest.approx([11.05, 11.05])
     # one source at s and one drawn the other way round, whose vss side is d; the 80 um unit is left out
     assert table["dac source track"][:2] == pytest.approx([1.1, 1.1])
