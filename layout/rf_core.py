@@ -29,7 +29,7 @@ CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "
 # electromigration limits for 11 years at 105 C (SG13G2 Process Specification, section 2.15), mA a um
 # of width or a cut; narrow lines are held to the plain density, without the allowance for them
 DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
-PER_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+PER_CUT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
 # strap widths in um
 INPUT_COLLECTOR = 1.4
@@ -241,13 +241,13 @@ def measure_straps():
 
 # npn rows
 
-def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, flip=False, stub=None,
-            collector_top="Metal3"):
+def npn_row(x0, y0, devices, collector_tracks, base_tracks, flip=False, stub=None, collector_top="Metal3"):
     """Place npn13G2 devices left to right from x0, each (nx, collector, base, emitter), turned by
     180 degrees when flip is set, and wire collectors and bases to their tracks (centre and width,
-    absolute y). Emitters get a via row to their track at emitter_vias[net] where given. A collector
-    stub takes stub Via1 columns at the start of the strip, else the whole strip. Returns the row's
-    right edge and each device's emitter centre and length."""
+    absolute y). A collector stub takes stub Via1 columns at the start of the strip, else the whole
+    strip. A device whose collector and base share a net is a diode, wired to that net's track. Returns
+    the row's right edge and, for each device, its emitter centre and length, the stub's centre and
+    strip height, and the stub's width and Via1 columns."""
     sign = -1 if flip else 1
     x = x0
     emitters = []
@@ -295,8 +295,6 @@ def npn_row(x0, y0, devices, collector_tracks, base_tracks, emitter_vias=None, f
         shape("Metal2", base_x - 0.35, y - reach * 0.4, base_x + 0.35, track_y + reach)
         via("Metal2", "Metal3", base_x, track_y, 2, 1)
 
-        if emitter_vias:
-            via("Metal2", "Metal3", centre, emitter_vias[emitter], fit(length, enclose=0.005), 1, 0.005, 0.005)
         emitters.append((centre, length, stub_x, strip_y, width, columns))
         x += 6.7 + span
     return x, emitters
@@ -315,8 +313,6 @@ def ptap(x1, x2, y):
 BASE_Y = (-2.15, -4.35)
 COLLECTOR_GAP = 1.7
 PTAP_Y = -6.0
-
-
 DIODE_Y = -5.3
 
 
@@ -867,8 +863,8 @@ def main():
                                 INPUT_COLLECTOR, bus_y, vss_x, "centre")
 
     # quad: the upper row is turned by 180 degrees, so both rows share the collector tracks between them
-    # on metal5; the tails run on topmetal1 over the emitter rows, main inside, so that no wide tail
-    # metal lies over the base and collector stubs, and the base tracks stay on metal3 outside
+    # on metal5; the tails run on topmetal1, main over the emitters and steering outside them, so that
+    # no wide tail metal lies over the base and collector stubs, and the base tracks stay on metal3
     low = y + 14
     high = low + QUAD_PITCH
     tracks = {
