@@ -398,7 +398,7 @@ Results of `signoff run signoff/rf_core.toml -j 2` on commit bd1fecc (SIGNOFF PA
 | Check | Result |
 |---|---|
 | drc | no violation |
-| lvs | 69 devices and 32 ports match |
+| lvs | 70 devices and 32 ports match |
 | pex | 6,436 fF of wiring |
 | tail_split | −0.270 unit at worst (slow_cold), −0.083 at best, every corner |
 | fault uncrossed_steering | caught by lvs |
