@@ -71,7 +71,7 @@ The extraction is capacitance only and signoff checks no current density, so the
 
 Each row of the strap table names the strap, its layer, its width across a cut line or the cuts in a box (both measured on the merged layer of the finished cell, so the table follows the drawing), its limit, and the current it carries in terms that an operating point gives. That current is the largest one device's (each) or the sum (sum) of the terminal currents of the devices on a net, optionally narrowed by another terminal's net or by the finger width, divided by the number of equal shares the strap carries. For example, a source track of the wide row carries the sum of the source currents of the 320 µm units divided by 8 (four tracks, each fed from its centre), and a drain strip of a switch carries one finger's current times two divided by twice the number of contact rows. The tracks of the input pair carry at most two devices each, because the port is at the row centre and no half of a track holds more than two devices of one side.
 
-The testbench `current_density` (`benches/current_density.py`, with `benches/current_density.sp` and `benches/current_density_figures.py`) puts a 0 V source in series with every collector, base and emitter and every drain and source of the extracted core, runs the trim search of the static testbenches, and takes operating points at words 15 and 0 (the highest main and the highest steering tail). It prints `current_density_ratio`, the highest strap current over its limit at either word, names that strap, and writes every strap's currents to `strap_currents.csv` in the run folder. A strap that matches no device, a meter with no finite current or a strap table older than the GDS fails the run. The row `current_density` holds the ratio at or under 1 at slow_hot (the limits' temperature) and fast_cold (the highest stage currents).
+The testbench `current_density` (`benches/current_density.py`, with `benches/current_density.sp` and `benches/current_density_figures.py`) puts a 0 V source in series with every collector, base and emitter and every drain and source of the extracted core, runs the trim search of the static testbenches, and takes operating points at words 15 and 0 (the highest main and the highest steering tail) and 8 (code 24, the one that turns on the off switches of bits 2 and 0). It prints `current_density_ratio`, the highest strap current over its limit at any of the three words, names that strap, and writes every strap's currents to `strap_currents.csv` in the run folder. A strap that matches no device, a meter with no finite current or a strap table older than the GDS fails the run. The row `current_density` holds the ratio at or under 1 at slow_hot (the limits' temperature) and fast_cold (the highest stage currents).
 
 Results of `signoff sim signoff/arrow_taper.toml current_density --corner CORNER -j 1`, with the figure on the extracted core:
 
@@ -82,9 +82,9 @@ Results of `signoff sim signoff/arrow_taper.toml current_density --corner CORNER
 | slow_hot, commit bd1fecc | 0.829 | quad c2_p track at word 0, 3.98 mA on 2.4 µm of Metal5 | 747 |
 | fast_cold, commit bd1fecc | 0.865 | input c1_p track, two devices' 2.42 mA on 1.4 µm of Metal3 | 23 |
 
-The trim search ended at code 26 at slow_hot and at code 4 at fast_cold, as in C6. The slow_hot run of commit bd1fecc lost its second attempt to a transient operating point after about 12 minutes and converged in the third. The runs of commit bd1fecc, like the sparam runs below, used `circuits/arrow_taper.spice` with the core's new ports on ground, so the straps of the replica, the vbn reference, the level copy and the base diodes carried no current in them. At their design currents (1 mA a diode, 0.68 mA for the reference, 0.50 mA for the replica and 0.17 mA for the level copy) the highest of those straps are a diode's collector Via1 row, its Metal2 loop and its vb track, at 0.63 of their limits. These straps are to be checked again in the run with the ports connected.
+The runs of commit 2ee0264 took words 15 and 0 only. The trim search ended at code 26 at slow_hot and at code 4 at fast_cold, as in C6. The slow_hot run of commit bd1fecc lost its second attempt to a transient operating point after about 12 minutes and converged in the third. The runs of commit bd1fecc, like the sparam runs below, used `circuits/arrow_taper.spice` with the core's new ports on ground, so the straps of the replica, the vbn reference, the level copy and the base diodes carried no current in them. At their design currents (1 mA a diode, 0.68 mA for the reference, 0.50 mA for the replica and 0.17 mA for the level copy) the highest of those straps are a diode's collector Via1 row, its Metal2 loop and its vb track, at 0.63 of their limits. These straps are to be checked again in the run with the ports connected.
 
-Every strap of the run of commit bd1fecc, with the highest current at either word and the worse of the two corners over the limit:
+Every strap of the runs of commit bd1fecc, with the highest current of the three words and the worse of the two corners over the limit:
 
 | Strap | Layer | Width or cuts | Limit (mA) | slow_hot (mA) | fast_cold (mA) | Ratio |
 |---|---|---|---|---|---|---|
