@@ -2,7 +2,8 @@ rf_core tail split between the main and steering pairs at two DAC codes
 .param b5=0 b4=0 b3=0 b2=1 b1=0 b0=1
 
 xdut b1_p b1_n c1_p c1_n b2_p b2_n c2_p c2_n b3_p b3_n c3_p c3_n
-+ code5 code4 code3 code2 code1 code0 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd 0 rf_core
++ code5 code4 code3 code2 code1 code0 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn 0 0
++ copies copies copies vddd 0 rf_core
 
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
@@ -22,6 +23,9 @@ vb1_p b1_p 0 0
 vb1_n b1_n 0 0
 vb3_p b3_p 0 0
 vb3_n b3_n 0 0
+
+* replica, vbn reference and level copy drains near the dac drain level, off the measured tails
+vcopies copies 0 0.5
 
 * one unit as the reference, 55.6 uA
 iunit vcc vbn 55.6u

@@ -63,16 +63,17 @@ rtrim0 trim0_s trim0 50
 
 * bias and calibration blocks on the bias ground
 xcore_bias iptat vcc_bias 0 bias_core
-xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn iref1 iref3 vcc_bias vddd 0 trim_mirror
+xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1 iref3 vcc_bias vddd 0 trim_mirror
 xstage_bias iref1 iref3 vb1 vb3 vcc_bias 0 stage_bias
-xsense vbn vb2 iref sense_rep sense_ref vcc_bias vddd 0 cal_sense
+xsense rep_tail vb2 iref sense_rep sense_ref vcc_bias 0 cal_sense
 xrvb2 vcc_vga vb2 0 rppd w=2u l=1u
 
 * core on its own ground
 * the transformer windings are left out, so each pair's bases sit on their bias node and its
 * collectors on their supply, as at dc through a few ohms of winding
 xdut vb1 vb1 vcc_in vcc_in vb2 vb2 vcc_vga vcc_vga vb3 vb3 vcc_out vcc_out
-+ code5 code4 code3 code2 code1 code0 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd core_vss rf_core
++ code5 code4 code3 code2 code1 code0 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vb1 vb3
++ rep_tail ref_drain level vddd core_vss rf_core
 
 * bench reference sink with about 50 mV of compliance
 viref_meter iref iref_s 0

@@ -63,7 +63,7 @@ rtrim0 trim0_s trim0 50
 
 * bias chain
 xcore iptat vcc_bias 0 bias_core
-xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn iref1 iref3 vcc_bias vddd 0 trim_mirror
+xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1 iref3 vcc_bias vddd 0 trim_mirror
 * stage_bias stand-in: its two reference diodes
 xq_iref1 iref1 iref1 0 0 npn13G2 Nx=1
 xq_iref3 iref3 iref3 0 0 npn13G2 Nx=1
@@ -72,18 +72,18 @@ xq_iref3 iref3 iref3 0 0 npn13G2 Nx=1
 xrvb2 vcc_vga vb2 0 rppd w=2u l=1u
 xstage vb2 vb2 vcc_vga vcc_vga tail_main tail_steer 0 vga_stage
 xdac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd 0 tail_dac
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn rep_tail ref_drain level vddd 0 tail_dac
 * vbn wire estimate
 cw_vbn vbn 0 40f
 
 * replica and reference
-xsense vbn vb2 iref sense_rep sense_ref vcc_bias vddd 0 cal_sense
+xsense rep_tail vb2 iref sense_rep sense_ref vcc_bias 0 cal_sense
 * bench reference sink with about 50 mV of compliance
 bref iref 0 i = {iref_target} * (1 - exp(-max(v(iref), 0) / 0.01))
 
 .control
 set num_threads = 1
-save i(vvga_src) v(vcc_bias) v(sense_rep) v(sense_ref) v(vbn) v(xsense.rep_drain) v(xdac.main_d) v(xdac.steer_d)
+save i(vvga_src) v(vcc_bias) v(sense_rep) v(sense_ref) v(vbn) v(xdac.rep_drain) v(xdac.main_d) v(xdac.steer_d)
 + v(xdac.d0) v(xdac.d1) v(xdac.d2) v(xdac.d3) v(xdac.d4) v(xdac.d5)
 let worst_ratio = 0
 let worst_tracking = 0
@@ -121,7 +121,7 @@ if trim_only eq 0
         let lowest = v($node)[end]
       end
     end
-    let replica_drain = v(xsense.rep_drain)[end]
+    let replica_drain = v(xdac.rep_drain)[end]
     let vbn_level = v(vbn)[end]
     echo "code $word: tail $&tail replica $&replica ratio $&ratio tracking $&tracking lowest drain $&lowest replica drain $&replica_drain vbn $&vbn_level"
     if abs(ratio) > abs(worst_ratio)

@@ -27,16 +27,16 @@ rtrim1 trim1_s trim1 50
 rtrim0 trim0_s trim0 50
 
 xcore iptat vcc_core 0 bias_core
-xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn iref1 iref3 vcc vddd 0 trim_mirror
+xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1 iref3 vcc vddd 0 trim_mirror
 
-* loads: stage_bias reference diodes, the dac and the replica on vbn
+* loads: stage_bias reference diodes, the dac with the replica, the reference and the level copy on vbn
 xq_iref1 iref1 iref1 0 0 npn13G2 Nx=1
 xq_iref3 iref3 iref3 0 0 npn13G2 Nx=1
 xrvb2 vcc vb2 0 rppd w=2u l=1u
 xq_main vcc vb2 tail_main 0 npn13G2 Nx=10
 xq_steer vcc vb2 tail_steer 0 npn13G2 Nx=10
-xdac tail_main tail_steer vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vbn vddd 0 tail_dac
-xsense vbn vb2 iref sense_rep sense_ref vcc vddd 0 cal_sense
+xdac tail_main tail_steer vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vbn rep_tail ref_drain level vddd 0 tail_dac
+xsense rep_tail vb2 iref sense_rep sense_ref vcc 0 cal_sense
 iref_sink iref 0 0.5m
 cw_vbn vbn 0 40f
 

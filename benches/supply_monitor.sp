@@ -76,21 +76,21 @@ rcode_n0 code_n0_s code_n0 50
 * bias chain with meters on each product
 xcore iptat_core vcc_core 0 bias_core
 viptat_meter iptat_core iptat 0
-xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn iref1_trim iref3_trim vcc vddd 0 trim_mirror
+xtrim iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1_trim iref3_trim vcc vddd 0 trim_mirror
 viref1_meter iref1_trim iref1 0
 viref3_meter iref3_trim iref3 0
 xstage_bias iref1 iref3 vb1 vb3 vcc_stage 0 stage_bias
 
 * loads: input and output stages on vb1 and vb3, gain stage on the dac
-xinput vb1 vb1 vcc vcc 0 input_stage
-xoutput vb3 vb3 vcc vcc 0 output_stage
+xinput vb1 vb1 vcc vcc vb1 0 input_stage
+xoutput vb3 vb3 vcc vcc vb3 0 output_stage
 xrvb2 vcc vb2 0 rppd w=2u l=1u
 xgain vb2 vb2 vcc vcc tail_main_stage tail_steer_stage 0 vga_stage
 vmain_meter tail_main_stage tail_main 0
 vsteer_meter tail_steer_stage tail_steer 0
 xdac tail_main tail_steer code5 code4 code3 code2 code1 code0
-+ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn vddd 0 tail_dac
-xsense vbn vb2 iref sense_rep sense_ref vcc vddd 0 cal_sense
++ code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 vbn rep_tail ref_drain level vddd 0 tail_dac
+xsense rep_tail vb2 iref sense_rep sense_ref vcc 0 cal_sense
 cw_vbn vbn 0 40f
 
 * bench reference sink with about 50 mV of compliance

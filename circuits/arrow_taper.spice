@@ -7,16 +7,17 @@ xt1 c1_p c1_n vcc_in b2_p b2_n vb2 vss interstage
 xt2 c2_p c2_n vcc_vga b3_p b3_n vb3 vss interstage
 xbalun_out c3_p c3_n vcc_out rfout vss vss balun_out
 xcore b1_p b1_n c1_p c1_n b2_p b2_n c2_p c2_n b3_p b3_n c3_p c3_n
-+ gate5 gate4 gate3 gate2 gate1 gate0 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 vbn vddd vss rf_core
++ gate5 gate4 gate3 gate2 gate1 gate0 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 vbn vb1 vb3
++ rep_tail ref_drain level vddd vss rf_core
 
 * gain-stage base feed, base current only (about 30 uA, under 10 mV)
 xrvb2 vcc_vga vb2 vss rppd w=2u l=1u
 
 * bias and calibration
 xcore_bias iptat vcc_bias vss bias_core
-xtrim iptat tgate4 tgate3 tgate2 tgate1 tgate0 vbn iref1 iref3 vcc_bias vddd vss trim_mirror
+xtrim iptat tgate4 tgate3 tgate2 tgate1 tgate0 vbn ref_drain level iref1 iref3 vcc_bias vddd vss trim_mirror
 xstage_bias iref1 iref3 vb1 vb3 vcc_bias vss stage_bias
-xsense vbn vb2 iref sense_rep sense_ref vcc_bias vddd vss cal_sense
+xsense rep_tail vb2 iref sense_rep sense_ref vcc_bias vss cal_sense
 xcomp sense_ref sense_rep clk_buf rst_buf comp_raw vddd vss comparator
 xmonitor vcc_bias vddd vss bias_ready iptat supply_monitor
 
@@ -41,6 +42,11 @@ xbuf_comp comp comp_raw vddd vss sg13g2_buf_2
 
 * wire estimates, about 0.2 fF/um on the long runs
 cw_vbn vbn vss 40f
+cw_ref_drain ref_drain vss 40f
+cw_level level vss 40f
+cw_rep_tail rep_tail vss 40f
+cw_vb1 vb1 vss 20f
+cw_vb3 vb3 vss 20f
 cw_vb2 vb2 vss 20f
 cw_sense_rep sense_rep vss 30f
 cw_sense_ref sense_ref vss 30f

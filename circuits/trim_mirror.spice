@@ -1,4 +1,4 @@
-.subckt trim_mirror iptat trim4 trim3 trim2 trim1 trim0 vbn iref1 iref3 vcc vddd vss
+.subckt trim_mirror iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1 iref3 vcc vddd vss
 
 * input diode of 77.56 units of w=1u, outputs of 4x that per unit (fixed part 63.6 units)
 * hv, because the lv device's drain sensitivity at this density moved the ratio 6% over the corners
@@ -42,16 +42,15 @@ xmp_vbn vbn sum vcc vcc sg13_lv_pmos w=1032u l=4u ng=128 ad=196p as=200p pd=1080
 * it lowers the sum by 0.65%/100 mV and cancels most of the rise of the core and the pmos mirror
 xr_comp vcc drain_sum vss rppd w=0.5u l=130u
 
-* vbn reference, 12 dac units under an lv cascode, in the dac's 320u fingers
-xmn_ref ref_drain vbn vss vss sg13_hv_nmos w=960u l=2u ng=3 ad=326.4p as=182.4p pd=1928u ps=964u
+* lv cascode over the vbn reference, whose 12 units sit in the dac array on the core's ground (ref_drain)
 xmn_casc vbn cascode_gate ref_drain vss sg13_lv_nmos w=120u l=0.5u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 
 * cascode gate one matched vgs above a copy of the dac drain level
 * the dac drains sit at vb2 - Vbe - one switch drop and follow vcc 1:1, so the reference drain now does too
-* npn on vcc for vb2, an on switch and 3 dac units, about 150 uA as in a gain-stage unit
+* npn on vcc for vb2 and an on switch into the 3-unit level copy in the dac array (level), about 150 uA
+* as in a gain-stage unit
 xq_level vcc vcc level_e vss npn13G2 Nx=1
 xsw_level level_e vddd level vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.7u ps=48.7u
-xmn_level level vbn vss vss sg13_hv_nmos w=240u l=2u ng=3 ad=81.6p as=45.6p pd=482u ps=241u
 * 5 uA through a gate diode at the cascode's density
 xmp_gate cascode_gate sum vcc vcc sg13_lv_pmos w=8u l=4u ng=1 ad=1.36p as=1.36p pd=16.7u ps=16.7u
 xmn_gate cascode_gate cascode_gate level vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
