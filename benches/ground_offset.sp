@@ -6,19 +6,17 @@ calibrated tail and stage currents with the core's ground offset from the bias b
 .include $ROOT/circuits/cal_sense.spice
 
 .param iref_target = 0.5m
-.csparam iref_target = {iref_target}
 .csparam level_vddd = {vddd}
 
-* supplies through their board resistance, one meter a rail
+* supplies through their board resistance, with meters on the stage rails
 vcc_src vcc_s 0 {vdd}
 vin_meter vcc_s vcc_in_s 0
 vvga_meter vcc_s vcc_vga_s 0
 vout_meter vcc_s vcc_out_s 0
-vbias_meter vcc_s vcc_bias_s 0
 rin_supply vcc_in_s vcc_in 0.05
 rvga_supply vcc_vga_s vcc_vga 0.05
 rout_supply vcc_out_s vcc_out 0.05
-rbias_supply vcc_bias_s vcc_bias 0.05
+rbias_supply vcc_s vcc_bias 0.05
 vddd_src vddd_s 0 {vddd}
 rddd vddd_s vddd 0.1
 

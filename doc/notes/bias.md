@@ -4,13 +4,15 @@
 
 `bias_core` is a delta-Vbe core with npn13G2 devices at 1:8. Its current is VT·ln(8) over the difference of two resistors, a 1.21 kΩ rsil (159.2 squares) in the emitter of the degenerated device (Q2) and a short rhigh of about 70 Ω in the emitter of the diode (Q1). The rsil alone has +3100 ppm/K, short of the 1/T needed to hold VT·ln(8)/R flat, and the rhigh's −2300 ppm/K in the subtracted part lifts the net coefficient to about +3500 ppm/K. The kit draws each npn13G2 instance's emitter area with a 10% sigma whatever its Nx, so a single Q1 against a single Q2 spread the core current by about 7% (one sigma). Q1 is therefore 32 Nx = 1 devices and Q2 32 Nx = 8 devices, which brings the trim code needed to a sigma of about 1.1 to 1.3 codes. Self-heating is off on these 64 devices (about 0.01 K at 1.6 µA each), because their thermal nodes stalled transients at the supply monitor's trip. The PMOS mirror diode sits over Q2, and the mirror output drives Q1, so no branch stacks a PMOS diode on an npn diode. The mirror devices have l = 8 µm, because the drains of the Q1 branch and of the output follow VCC while the diode's does not. The start-up branch senses the mirror current with a quarter-size PMOS against a 1 µA pull-down and, while that node is low, a small PMOS injects current into Q1's base.
 
-`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.4 V). A 260-square rppd (w = 0.5 µm, l = 130 µm) from VCC into the common output drain supplies about 14 µA of the sum, so the PMOS diode's share falls by about 0.65% for each 100 mV of VCC. This cancels most of the rise that the core and the PMOS mirror still have. The trimmed sum feeds a PMOS mirror (l = 4 µm) that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units in three 320 µm fingers, as the DAC is drawn, under an lv NMOS cascode. The DAC drains sit at vb2 − Vbe − one switch drop and follow VCC 1:1, so the cascode gate is one matched Vgs above a copy of that level: an npn with its base on VCC, an on-state switch and 3 DAC units on vbn. The reference drain then tracks the DAC drains within about 15 mV, and the tail over the reference current moves by less than 0.05%/100 mV at every corner.
+`trim_mirror` takes the core current into an hv NMOS diode of 77.56 units and mirrors it at four times the current density into a fixed part of 63.6 units and five binary trim bits. Each branch has an lv NMOS switch in its source, scaled with the branch current, and the diode and fixed branch carry always-on copies, so every branch sees the same degeneration and the scale factor is (63.6 + trim)/77.56. Self-biased lv cascodes of equal density, gated by iptat, hold the input drain and the common output drain at the same voltage (about 0.4 V). A 260-square rppd (w = 0.5 µm, l = 130 µm) from VCC into the common output drain supplies about 14 µA of the sum, so the PMOS diode's share falls by about 0.65% for each 100 mV of VCC. This cancels most of the rise that the core and the PMOS mirror still have. The trimmed sum feeds a PMOS mirror (l = 4 µm) that sources iref1, iref3 and the vbn reference current. The vbn reference is 12 DAC units in three 320 µm fingers, drawn in the DAC array (ref_drain), under an lv NMOS cascode in trim_mirror. The DAC drains sit at vb2 − Vbe − one switch drop and follow VCC 1:1, so the cascode gate is one matched Vgs above a copy of that level: an npn with its base on VCC and an on-state switch in trim_mirror, into 3 DAC units on vbn in the DAC array (level). The reference drain then tracks the DAC drains within about 15 mV, and the tail over the reference current moves by less than 0.05%/100 mV at every corner.
 
-`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each), drawn as 320 µm fingers of four units, with the odd remainder (one unit of the main part, bit 1 and bit 0) in 80 µm fingers. Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail, and the fixed parts pass through one switch each with its gate on VDDD, as the replica's switch.
+`tail_dac` has 144 units of sg13_hv_nmos (w = 80 µm, l = 2 µm, 55.6 µA each), drawn as 320 µm fingers of four units, with the odd remainder (one unit of the main part, bit 1 and bit 0) in 80 µm fingers. Every bit and both fixed parts are one wide device, so each mismatch draw scales with its own area. Each unit has an lv NMOS switch of 8 µm to each tail, and the fixed parts pass through one switch each with its gate on VDDD, as the replica's switch. The array also holds the replica's source units and switch copy, the vbn reference and its level copy, all on the DAC's own source tracks (below).
 
-`cal_sense` holds the replica: 9 DAC units made 0.66% small, eight of them in two fingers of 317.88 µm and one in a finger of 79.47 µm, as the DAC mixes its finger widths, an always-on copy of the 9-unit switch and an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the current per width of the PSP model falls with the finger width (at tt and a 0.5 V drain, 2.5% from an 80 µm to a 320 µm finger), and a replica of 10 µm fingers against a DAC of 40 µm fingers tracked at −1.4%.
+The replica is 9 DAC units made 0.66% small, eight of them in two fingers of 317.88 µm and one in a finger of 79.47 µm, as the DAC mixes its finger widths, and an always-on copy of the 9-unit switch, both in the DAC array. `cal_sense` takes the replica current from rep_tail into an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the current per width of the PSP model falls with the finger width (at tt and a 0.5 V drain, 2.5% from an 80 µm to a 320 µm finger), and a replica of 10 µm fingers against a DAC of 40 µm fingers tracked at −1.4%.
 
-`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The base diodes (xqd2, xqd4) stay single Nx = 1 devices, because they must run at the stage devices' current density, so their 10% area draw still moves each stage current by about 10%.
+`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The PMOS outputs drive vb1 and vb3 as currents into the base diodes, which sit in input_stage and output_stage on their pair's emitter ground. The base diodes stay single Nx = 1 devices, because they must run at the stage devices' current density, so their 10% area draw still moves each stage current by about 10%.
+
+The core's ground is not the bias blocks' ground. It returns about 30 mA of the three stages and the DAC through its own tracks and exit, so it can sit several millivolts above or below the ground of the blocks around it. Every device whose gate-to-source or base-to-emitter voltage copies one in the core is therefore placed in rf_core on the core's own ground: the replica's sources and switch copy, the vbn reference and its level copy in the DAC array, and each base diode on its pair's emitter ground. Only currents and drain or emitter nodes cross between the two grounds (ref_drain, level, rep_tail, vb1 and vb3), so an offset between them moves no copied voltage.
 
 `comparator` is a resistively loaded preamplifier followed by a StrongARM latch on VDDD. The StrongARM's tail is a clocked device in series with a device gated by rst_n, so nothing is evaluated during reset. Identical inverters buffer both outputs into a NOR SR latch, which rst_n clears. When neither input can discharge its side, both outputs stay precharged and the latch holds its state. The preamplifier was added later to take the latch's mismatch out of the offset, and `comparator.md` describes it.
 
@@ -19,12 +21,13 @@
 | Block | Ports |
 |---|---|
 | bias_core | iptat vcc vss |
-| trim_mirror | iptat trim4 trim3 trim2 trim1 trim0 vbn iref1 iref3 vcc vddd vss |
-| tail_dac | tail_main tail_steer code5 .. code0 code_n5 .. code_n0 vbn vss |
-| cal_sense | vbn vb2 iref sense_rep sense_ref vcc vddd vss |
+| trim_mirror | iptat trim4 trim3 trim2 trim1 trim0 vbn ref_drain level iref1 iref3 vcc vddd vss |
+| stage_bias | iref1 iref3 vb1 vb3 vcc vss |
+| tail_dac | tail_main tail_steer code5 .. code0 code_n5 .. code_n0 vbn rep_tail ref_drain level vddd vss |
+| cal_sense | rep_tail vb2 iref sense_rep sense_ref vcc vss |
 | comparator | inp inn clk rst_n out vddd vss |
 
-iptat is sourced by bias_core into trim_mirror. The iref pin is the emitter of the reference npn and sits at about vb2 − Vbe (0.4 to 0.7 V), not near VCC, so the bench sink must work down to 0.3 V.
+iptat is sourced by bias_core into trim_mirror. rep_tail, ref_drain and level join cal_sense and trim_mirror to their devices in the DAC array, and vb1 and vb3 carry the stage_bias currents into the base diodes in rf_core. The iref pin is the emitter of the reference npn and sits at about vb2 − Vbe (0.4 to 0.7 V), not near VCC, so the bench sink must work down to 0.3 V.
 
 ## Results
 
@@ -160,6 +163,55 @@ Before the PMOS trim mirror went to l = 4 µm, a trim step settled on the tail c
 
 The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA replica and the 0.5 mA reference, before the level copy of the vbn reference added about 0.17 mA.
 
+### Ground offset
+
+Testbench `ground_offset` holds bias_core, trim_mirror, stage_bias, cal_sense and rf_core, whose vss is tied to the bias blocks' ground through a source of 0, +10 and −10 mV in turn. The transformer windings are left out, so each pair's bases sit on vb1, vb2 or vb3 and its collectors on their supply, and vb2 is fed through the rppd from vcc_vga as in arrow_taper. At each offset the deck runs the five SAR steps, MSB first, as operating points with the DAC code at 0, and keeps a bit while sense_rep is at or above sense_ref, as the logic does. It then reads the tail (the vcc_vga current), the reference and the input and output pair currents at code 63. `ground_offset_figures.py` checks each offset's trials against that rule and prints the tail error against 16 times the reference, worst over ±10 mV (tail_error_pct), the same at zero offset (tail_error_zero_pct), and each pair's change against zero offset, worst over ±10 mV with its sign (input_pair_change_pct, output_pair_change_pct). Row ground_offset holds tail_error_pct at most 4% at tt and slow_hot. The bench runs 18 operating points, 28 s of ngspice CPU at tt and 73 s at slow_hot on the redrawn core.
+
+The runs below are `signoff sim signoff/arrow_taper.toml ground_offset --corner CORNER` on 2026-12-21. Before is commit 2620eba (the circuits of commit 762cab9) on its extracted rf_core. After is commit 8360713, once on the schematic rf_core (a scratch copy of the configuration without rf_core's layout key, because the drawn core of that commit still had the old ports) and once on the extracted rf_core drawn by commit 34f7d9d. Tail errors are signed here, and tail_error_pct is the largest magnitude at ±10 mV.
+
+| Circuit and core | Corner | Code | Tail error at −10, 0 and +10 mV (%) | tail_error_pct | Input pair at −10 and +10 mV (%) | Output pair at −10 and +10 mV (%) |
+|---|---|---|---|---|---|---|
+| before, extracted | tt | 15 | +9.778, −0.427, −10.008 | 10.008 | +19.13, −17.41 | +19.37, −17.62 |
+| before, extracted | slow_hot | 26 | +8.299, −0.286, −8.425 | 8.425 | +14.63, −13.64 | +14.52, −13.59 |
+| before, extracted | slow_cold | 25 | +10.496, −0.584, −10.940 | 10.940 | +17.70, −16.56 | +17.84, −16.68 |
+| before, extracted | fast_cold | 4 | +10.808, −0.851, −11.703 | 11.703 | +26.77, −23.31 | +27.82, −23.98 |
+| after, schematic | tt | 15 | −0.390, −0.422, −0.454 | 0.454 | +0.25, −0.25 | +0.30, −0.30 |
+| after, schematic | slow_hot | 26 | −0.246, −0.282, −0.318 | 0.318 | +0.20, −0.20 | +0.22, −0.23 |
+| after, extracted | tt | 15 | −0.326, −0.359, −0.391 | 0.391 | +0.25, −0.25 | +0.30, −0.30 |
+| after, extracted | slow_hot | 26 | −0.193, −0.228, −0.265 | 0.265 | +0.20, −0.20 | +0.22, −0.23 |
+| after, extracted | slow_cold | 25, 25, 26 | −0.448, −0.506, +0.638 | 0.638 | +0.28, +0.91 | +0.32, +0.89 |
+| after, extracted | fast_cold | 4 | −0.739, −0.775, −0.809 | 0.809 | +0.34, −0.34 | +0.43, −0.43 |
+
+Before the move, the calibration cannot see the offset: the search ends at the same code at every offset, and the tail moves by about 1% a millivolt while the replica and the vbn reference stay put. After the move the code stays the same because the vbn reference, the DAC and the replica all move together, except at slow_cold and +10 mV, where the search sits at a decision boundary and ends one code higher. That code step moves the tail by 1.1%, and both stage currents, which follow the trim through iref1 and iref3, read about 0.9% high. The remaining 0.0032% a millivolt of tail and 0.025% a millivolt of stage current are of the size that the output conductance of the PMOS outputs gives, in trim_mirror (into vbn) and in stage_bias (into vb1 and vb3), whose drains follow the core's ground. slow_cold and fast_cold were run once outside CI and sit outside the row, because the Metal2 returns that set the offset are about 25% and 40% lower in resistance there than at tt and at 105 °C.
+
+The move changes no node of the bias testbenches that hold the DAC's schematic, whose grounds are all one node. Their figures at tt before (commit 2620eba) and after (commit 8360713), from `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0`:
+
+| Testbench | Figure | Before | After |
+|---|---|---|---|
+| replica | trim_code_needed | 15.3036 | 15.3036 |
+| replica | replica_tracking_pct | −0.0933489 | −0.0933488 |
+| replica | tail_supply_pct | 0.111759 | 0.111759 |
+| replica | dac_drain_min_v | 0.546118 | 0.546118 |
+| startup | settle_us, fast ramp | 0.697709 | 0.697709 |
+| supply_monitor | supply_margin_mv | 78.562 | 78.501 |
+
+The supply monitor's trip moved by 61 µV (3 ns on the 50 µs ramp). Its netlist differs only in the order of the moved devices, and the testbench runs at reltol 1e-3. Copies of both testbenches at reltol 1e-4 gave 78.168 mV before and after.
+
+The calibration testbench at tt gave these figures (`signoff sim signoff/arrow_taper.toml calibration --corner tt --samples 0`, both VDDD values):
+
+| Circuit and core | VDDD (V) | Code | Tail error (%) | Replica tracking (%) | vbn at the strobe (code) |
+|---|---|---|---|---|---|
+| C6 (README results), commit 35e40e5, extracted | 1.08 | 15 | 0.34 | not listed | 0.041 |
+| C6 (README results), commit 35e40e5, extracted | 1.32 | 15 | 0.45 | not listed | 0.041 |
+| before, commit 2620eba, schematic | 1.08 | none | none | none | none |
+| before, commit 2620eba, schematic | 1.32 | 15 | 0.441388 | −0.118044 | 0.0413 |
+| after, commit 8360713, schematic | 1.08 | none | none | none | none |
+| after, commit 8360713, schematic | 1.32 | 15 | 0.441388 | −0.118044 | 0.0413 |
+| after, commit 8360713, extracted (drawn by commit 34f7d9d) | 1.08 | 15 | 0.271712 | 0.0403342 | 0.0416 |
+| after, commit 8360713, extracted (drawn by commit 34f7d9d) | 1.32 | 15 | 0.37815 | −0.0545679 | 0.0416 |
+
+On the schematic core the run at VDDD 1.08 V stopped with a time step too small at 3.26277 µs in an npn of the core, before and after the move alike, so the schematic core cannot stand in for that case. At 1.32 V the move leaves every figure unchanged. The redrawn core, whose DAC array now holds the replica, gives a tail error 0.07 percentage points lower than C6 at both VDDD values.
+
 ## Design failures met
 
 | Case | Cause | Fix |
@@ -184,6 +236,7 @@ The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 | With the DAC redrawn in 320 µm fingers, the tail fell about 2.4% against the replica and the vbn reference, which kept 80 µm fingers, and tail_supply_sensitivity read 0.454%/100 mV at slow_cold | the current per width of sg13_hv_nmos falls by 2 to 2.8% from 80 to 320 µm fingers, and the reference's drain behaviour changed with it | replica as 2 × 317.88 µm and 1 × 79.47 µm, reference as 3 × 320 µm, compensating rppd from 140 to 130 µm, now tracking −0.12 to 0.09% and 0.01 to 0.40%/100 mV (replica testbench, every corner and sample, 2026-12-21, commit 4b8d8b5) |
 | The replica bench's operating points failed or found a wrong state in 2 to 5 of 16 mismatch samples with the multi-device core | the cold operating point from full supply, in ngspice, not the circuit (a transient from a supply ramp settles normally) | every point of the replica bench is a 4 µs transient from a bias supply ramp |
 | The calibration testbench crashed (signal 11) at tt and VDDD 1.32 V, once its transient had been halted at cal_done and again at the read, but not at 1.08 V or in the open-reference runs | ngspice 45 crashed on the `echo ... > calibration_level.txt` that followed the second halt, in both runs of that case; the cause inside ngspice was not found | the threshold file is written before the transient, and the run then ended normally at both VDDD values |
+| With the core's ground 10 mV off the bias blocks' ground, the calibrated tail was 8.4 to 11.7% off and the stage currents 14 to 28% (testbench ground_offset, extracted core, commit 2620eba) | the replica and the vbn reference sat in cal_sense and trim_mirror, and the base diodes in stage_bias, all on the bias blocks' ground, so the offset moved the DAC and the pairs and no copy of them | the replica, the vbn reference, its level copy and the base diodes moved into rf_core on the core's ground, now within 0.4% of tail and 0.3% of stage current at tt and slow_hot |
 
 ## Not met or not run
 
@@ -191,6 +244,6 @@ The first comparator's input offset over 8 mismatch samples at tt was −0.8 to 
 
 The trim range rows are met with little room. A sixth trim bit or a wider LSB would widen it, and the core's remaining sigma would need more than 32 devices a side.
 
-stage_bias still rises with VCC, and its base diodes stay single devices, so each stage current keeps about 10% of area sigma.
+stage_bias still rises with VCC, and the base diodes stay single devices, so each stage current keeps about 10% of area sigma.
 
 The calibration, whole and slow_ramp testbenches run on the current bias chain in every CI sign-off (README results).
