@@ -3,10 +3,10 @@ lpa p1 pa 53.33p ; 160 pH in all, 50 ohm side of the input match
 rpa pa pmid 2.011 ; half the winding loss, Q = 15 at 60 GHz
 lpb pmid pb 53.33p
 rpb pb p2 2.011
-lsa s1 sa 153.33p ; 460 pH in all, with the input pair's Cpi, the input match
-rsa sa sct 5.781 ; half the winding loss, Q = 15 at 60 GHz
-lsb sct sb 153.33p
-rsb sb s2 5.781
+lsa s1 sa 143.33p ; 430 pH in all, with the input pair's Cpi, centres the input match over the corners
+rsa sa sct 5.404 ; half the winding loss, Q = 15 at 60 GHz
+lsb sct sb 143.33p
+rsb sb s2 5.404
 
 * halves of one winding couple at 0.5, and each half at 0.45 to both halves of the other,
 * so the differential coupling is (0.45 + 0.45)/(1 + 0.5) = 0.6
