@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Figures of the sparam and noise benches, from the files that their decks write.
+"""Figures of the sparam, input_match and noise benches, from the files that their decks write.
 
-usage: rf_figures.py sparam|sparam-band|noise [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, else the current one)
+usage: rf_figures.py sparam|sparam-band|input-match|noise [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, else the current one)
 
 sparam-band reads a sweep of 57 to 64 GHz alone, as a mismatch sample writes it, and gives the
-figures of the band only.
+figures of the band only. input-match reads the S11 sweeps of the input_match deck.
 """
 import math
 import os
@@ -15,6 +15,7 @@ import numpy as np
 from figure_io import FigureError, read_table
 
 WORDS = 16
+MATCH_WORDS = (0, 15)
 BAND = (57e9, 64e9)
 SPAN = (1e9, 100e9)
 SPOT = 60e9
@@ -131,6 +132,27 @@ def sparam_figures(folder, band_only=False):
     return figures
 
 
+def input_match_figures(folder):
+    """s11_max_db, the highest S11 from 57 to 64 GHz over the words that the input_match deck sweeps."""
+    highest = []
+    grid = None
+    for word in MATCH_WORDS:
+        path = os.path.join(folder, f"input_match_word{word:02d}.txt")
+        table = read_table(path, 3)
+        frequency = table[:, 0]
+        if np.any(np.diff(frequency) <= 0):
+            raise FigureError(f"{path}: frequency not increasing")
+        if grid is None:
+            grid = frequency
+        elif grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=REL, atol=0):
+            raise FigureError(f"{path}: frequency grid differs from word {MATCH_WORDS[0]}")
+        if not covers(frequency, *BAND):
+            raise FigureError(f"{path}: the sweep does not cover 57 to 64 GHz")
+        band = within(frequency, *BAND)
+        highest.append(db(table[band, 1] + 1j * table[band, 2]).max())
+    return {"s11_max_db": max(highest)}
+
+
 def noise_figures(folder):
     """nf_db from the input-referred noise of a deck whose source resistor is noiseless.
 
@@ -147,13 +169,15 @@ def noise_figures(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("sparam", "sparam-band", "noise"):
+    if len(argv) not in (2, 3) or argv[1] not in ("sparam", "sparam-band", "input-match", "noise"):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "noise":
             figures = noise_figures(folder)
+        elif argv[1] == "input-match":
+            figures = input_match_figures(folder)
         else:
             figures = sparam_figures(folder, band_only=argv[1] == "sparam-band")
     except FigureError as error:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run a static RF testbench deck in new ngspice processes, resuming after a failed analysis with the next solver setting.
 
-usage: static_bench.py BENCH    (sparam, noise, compression or cm_stability; run by signoff as a command)
+usage: static_bench.py BENCH    (sparam, input_match, noise, compression or cm_stability; run by signoff as a command)
 
 The deck is benches/BENCH.sp. Its cell includes are replaced by the header and the extracted rf_core
 that signoff writes ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the schematics of the other cells of the
@@ -33,6 +33,7 @@ CONFIG = ROOT / "signoff" / "arrow_taper.toml"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCHES = {
     "sparam": ["python3", "benches/rf_figures.py", "sparam"],
+    "input_match": ["python3", "benches/rf_figures.py", "input-match"],
     "noise": ["python3", "benches/rf_figures.py", "noise"],
     "compression": ["python3", "benches/compression_figures.py"],
     "cm_stability": None,
@@ -74,7 +75,7 @@ FATAL = re.compile(r"^ERROR|Could not find include file|^Error on line|unknown s
                    r"|is not a valid .* line, ignored|no such command available", re.M)
 FAILED = re.compile(f"{CONVERGENCE.pattern}|{FATAL.pattern}|^Error", re.M)
 TRIM = re.compile(r"^trim_code = (\d+)\s*$", re.M)
-WORD = re.compile(r"^sparam: word (\d+) written\s*$", re.M)
+WORD = re.compile(r"^(?:sparam|input_match): word (\d+) written\s*$", re.M)
 DRAIN = re.compile(r"^sparam: drain_min (\S+) at word \d+\s*$", re.M)
 TIMEOUT = 3600
 POLL = 1.0

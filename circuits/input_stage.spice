@@ -6,8 +6,9 @@ xq1n1 c1_n b1_n vss vss npn13G2 Nx=1 ; matches xq1p1
 xq1n2 c1_n b1_n vss vss npn13G2 Nx=1 ; matches xq1p1
 xq1n3 c1_n b1_n vss vss npn13G2 Nx=1 ; matches xq1p1
 
-* base diode on the pair's emitter ground, 1 mA per unit like the pair
-* its emitter joins the pair's emitter strap on the symmetry axis through a strap of its own, because a
+* base diodes on the pair's emitter ground, 1 mA per unit like the pair
+* their emitters join the pair's emitter strap on the symmetry axis through a strap of their own, because a
 * millivolt of shared return moves the pair about 4%
-xqd vb1 vb1 vss vss npn13G2 Nx=1
+xqd_1 vb1 vb1 vss vss npn13G2 Nx=1 ; two instances average the area draw
+xqd_2 vb1 vb1 vss vss npn13G2 Nx=1 ; as xqd_1
 .ends input_stage

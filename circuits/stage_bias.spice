@@ -1,6 +1,6 @@
 .subckt stage_bias iref1 iref3 vb1 vb3 vcc vss
 
-* input stage reference, 0.2 mA in, 2 mA into the base diodes
+* input stage reference, 0.2 mA in, 2 mA out to the base diodes in the core
 * the 1:1 copy is 4 x Nx=1 a side, because each instance's area is drawn with 10% sigma
 xqd1_1 iref1 iref1 vss vss npn13G2 Nx=1
 xqd1_2 iref1 iref1 vss vss npn13G2 Nx=1
@@ -12,8 +12,6 @@ xqm1_3 pg1 iref1 vss vss npn13G2 Nx=1
 xqm1_4 pg1 iref1 vss vss npn13G2 Nx=1
 xmp1 pg1 pg1 vcc vcc sg13_lv_pmos w=180u l=1.5u ng=18 ad=30.6p as=33.6p pd=184u ps=205u ; wide, so xqm1 keeps its Vcb near zero at 1.3 V, l=1.5u for a flatter mirror ratio against vcc
 xmp2 vb1 pg1 vcc vcc sg13_lv_pmos w=1800u l=1.5u ng=180 ad=306p as=309p pd=1836u ps=1856u ; 10 times xmp1, 1 mA a diode
-xqd2_1 vb1 vb1 vss vss npn13G2 Nx=1 ; 1 mA per unit like the input pair, two instances average the area draw
-xqd2_2 vb1 vb1 vss vss npn13G2 Nx=1 ; as xqd2_1
 
 * output stage reference
 xqd3_1 iref3 iref3 vss vss npn13G2 Nx=1

@@ -195,3 +195,66 @@ def test_pad_noise_figure_in_ngspice(tmp_path, celsius):
     loss = 4.0
     expected = 10 * math.log10(1 + (loss - 1) * (celsius + 273.15) / 290)
     assert values["nf_db"] == pytest.approx(expected, abs=0.1)
+
+
+def write_match(folder, peaks, low_ghz=56.5, high_ghz=64.5, phase=0.7):
+    """S11 sweeps of words 0 and 15 on a 0.5 GHz grid, each peaking at its given magnitude at 61 GHz.
+
+    Every sweep also holds 0.9 outside the band, at 56.5 and 64.5 GHz, which the figure must ignore.
+    """
+    for word, peak in zip((0, 15), peaks):
+        rows = []
+        for step in range(int(round((high_ghz - low_ghz) * 2)) + 1):
+            ghz = low_ghz + step / 2
+            magnitude = 0.9 if ghz < 57 or ghz > 64 else peak * (1 - 0.05 * abs(ghz - 61))
+            value = magnitude * complex(math.cos(phase), math.sin(phase))
+            rows.append(f"{ghz * 1e9:.6e} {value.real:.9e} {value.imag:.9e}")
+        (folder / f"input_match_word{word:02d}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("peaks, expected", [((0.35, 0.25), 0.35), ((0.25, 0.35), 0.35)])
+def test_input_match_known_answer(tmp_path, peaks, expected):
+    write_match(tmp_path, peaks)
+    code, values = figures("input-match", tmp_path)
+    assert code == 0
+    assert values == pytest.approx({"s11_max_db": 20 * math.log10(expected)}, abs=1e-4)
+
+
+def test_input_match_missing_word(tmp_path):
+    write_match(tmp_path, (0.35, 0.25))
+    os.remove(tmp_path / "input_match_word15.txt")
+    code, values = figures("input-match", tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("damage", ["letters", "short", "nan", "empty"])
+def test_input_match_garbled(tmp_path, damage):
+    write_match(tmp_path, (0.35, 0.25))
+    path = tmp_path / "input_match_word00.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    if damage == "letters":
+        fields[1] = fields[1].replace("e", "x", 1)
+    elif damage == "short":
+        fields = fields[:-1]
+    elif damage == "nan":
+        fields[2] = "nan"
+    lines[5] = " ".join(fields)
+    path.write_text("" if damage == "empty" else "\n".join(lines) + "\n")
+    code, values = figures("input-match", tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("low, high", [(57.5, 64.5), (56.5, 63.5)])
+def test_input_match_short_of_the_band(tmp_path, low, high):
+    write_match(tmp_path, (0.35, 0.25), low, high)
+    code, values = figures("input-match", tmp_path)
+    assert code != 0 and not values
+
+
+def test_input_match_grids_differ(tmp_path):
+    write_match(tmp_path, (0.35, 0.25))
+    path = tmp_path / "input_match_word15.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    code, values = figures("input-match", tmp_path)
+    assert code != 0 and not values

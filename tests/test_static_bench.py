@@ -172,6 +172,13 @@ def test_progress_reads_the_last_of_each():
     assert static_bench.progress("no progress here\n", {"trim_resume": 3}) == {"trim_resume": 3}
 
 
+def test_progress_reads_the_input_match_words():
+    text = "trim_code = 9\ninput_match: word 0 written\n"
+    assert static_bench.progress(text, {}) == {"trim_resume": 9, "word_resume": 1}
+    text += "input_match: word 15 written\n"
+    assert static_bench.progress(text, {}) == {"trim_resume": 9, "word_resume": 16}
+
+
 def test_progress_stops_at_the_first_failure():
     text = ("trim_code = 16\nsparam: word 0 written\nError: Transient op failed, timestep too small\n"
             "sp simulation(s) aborted\nsparam: word 1 written\n")
