@@ -6,14 +6,14 @@ The signal path is a balun, a neutralized common-emitter input pair, the interst
 
 | Block | Ports | Contents |
 |---|---|---|
-| input_stage | b1_p b1_n c1_p c1_n vss | three npn13G2 Nx=1 a side, grounded emitters, about 3.3 mA a side |
+| input_stage | b1_p b1_n c1_p c1_n vb1 vss | three npn13G2 Nx=1 a side, grounded emitters, about 3.3 mA a side, and two Nx=1 base diodes at vb1 |
 | vga_stage | b2_p b2_n c2_p c2_n tail_main tail_steer vss | main and steering pairs, seven npn13G2 Nx=2 in parallel at each position, collectors crossed |
 | output_stage | b3_p b3_n c3_p c3_n vss | npn13G2 Nx=5 a side, about 5.5 mA a side |
 | rf_core | b1_p b1_n c1_p c1_n b2_p b2_n c2_p c2_n b3_p b3_n c3_p c3_n code5..code0 code_n5..code_n0 vbn vss | the three stages, tail_dac, CN1 = 4.6 fF and CN3 = 7.7 fF, 3 fF wire estimates on each RF net |
-| balun_in | p1 p2 s1 s2 sct vss | 160 pH / 460 pH |
+| balun_in | p1 p2 s1 s2 sct vss | 160 pH / 430 pH |
 | interstage | p1 p2 pct s1 s2 sct vss | 100 pH / 50 pH, 208 ohm rppd across the primary |
 | balun_out | p1 p2 pct s1 s2 vss | 296 pH / 166 pH, 350 ohm rppd across the primary |
-| stage_bias | iref1 iref3 vb1 vb3 vcc vss | npn13G2 diodes at 1 mA, fed by a 1:5 PMOS mirror from each 0.2 mA reference |
+| stage_bias | iref1 iref3 vb1 vb3 vcc vss | npn13G2 mirrors of each 0.2 mA reference, a 1:10 PMOS mirror into vb1 and a 1:5 one into vb3 |
 
 Each transformer winding is two coupled halves, so that the center tap is a real node. The halves of one winding couple at 0.5 and each half couples at 0.45 to both halves of the other winding, which gives a differential coupling of 0.6. The series resistors give Q = 15 at 60 GHz. They model winding loss and are therefore ideal resistors, while every physical resistor and capacitor is a kit device. Each center tap is bypassed by 1 pF of cap_cmim in series with a 20 ohm rppd, which damps the common mode of the neutralized stages.
 
@@ -23,7 +23,50 @@ The gain stage follows gm_main minus gm_steer. Its phase spread comes mostly fro
 
 The kit draws the mismatch of an npn13G2 as one emitter-area factor for each instance (10 % sigma whatever its Nx), which scales its capacitances, currents and resistances together. Under mismatch the phase error keeps its nominal shape over the words, with the steep rise in the top words, and only its size changes. Re-running the worst of 8 samples at tt (5.4 degrees) with one block's draws removed gave 1.3 degrees without the input pair's, 2.0 without the gain stage's, 4.5 without the DAC's, 4.9 without the output pair's and 4.7 without the bias blocks'. An area error in the input pair leaves its Ccb off the fixed CN on that side, and an area error in the gain stage unbalances main against steering. Each gain-stage position is therefore built from seven Nx=2 instances and each input side from three Nx=1 instances, so that the draws average out. The emitter area, the currents and CN are unchanged.
 
-`stage_bias` sinks iref1 (and iref3) into an Nx=1 diode, copies it with a second Nx=1 device into a PMOS diode, and mirrors it five times into an Nx=1 diode at vb1 (vb3). That diode runs at the same 1 mA per emitter unit as the stage it biases, so the stage gets Nx times 1 mA. The base DC impedance is about 30 ohm. The block draws 2.4 mA from vcc beyond iref1 and iref3.
+`stage_bias` sinks iref1 into four Nx=1 diodes, copies it with four more Nx=1 devices into a PMOS diode, and mirrors it ten times into vb1. The two Nx=1 base diodes in `input_stage` take 1 mA each, the current of each pair device, and the six pair devices carry about 6.8 mA at tt. The output side is the same with iref3, a 1:5 PMOS mirror and one Nx=1 diode at vb3. The base DC impedance at vb1 is about 15 ohm, half that of one diode. The block draws 3.4 mA from vcc beyond iref1 and iref3.
+
+## Input match
+
+The input match is the secondary of `balun_in` (430 pH in all) against the base capacitance of the input pair, with the 160 pH primary on the 50 ohm port, 6.0 fF of cap_cmim across the port (xcp) and 3.3 fF across the secondary (xcs). With a 460 pH secondary, S11 was highest at 64 GHz and lowest near 57 GHz at every corner, so the match sat at the low end of the band, and slow_hot, where the capacitor and HBT corners and the heat pull the tank down most, had the least margin (−8.8 dB). A 430 pH secondary centres the match between slow_hot, whose worst point stays at 64 GHz, and fast_cold, whose worst point moves to 57 GHz. The series resistance of the winding was scaled with it to keep Q = 15 at 60 GHz.
+
+The input stage current moves S11 little. In scratch decks of the static harness (extracted core of the layout of commit 762cab9, trim held at the C6 code of each corner, words 0 and 15), scaling xmp2 by 0.9 and 1.1 moved the highest S11 by −0.24 and +0.21 dB at slow_hot with the 460 pH secondary, and by −0.39 and +0.34 dB with the 430 pH one, about 0.04 dB a percent. At fast_cold, trim 12 against 4 gave 13% more input stage current and moved S11 by 0.35 dB. The input stage current spreads by about 11% at one sigma (the base diodes 7.1%, the 4 + 4 npn mirror of `stage_bias` 7.1% and the six pair instances 4.1%), which is worth about 0.4 dB of S11. A resistive loss to lower the Q of the match was therefore not needed (design failures below).
+
+The base diodes are two Nx=1 instances at 1 mA each, the density of the input pair, fed by a 1:10 PMOS mirror. Against one diode this lowers the spread of the stage current from 12.9% to 10.8% at one sigma. The extra 1 mA raises the power at tt from 44.35 to 45.89 mW in a scratch deck of the static harness (word 0, trim 15), against the 48 mW of the specification. The whole testbench, which gives the power row, was not run with it. A third diode would bring the spread to 10.0% for another 1.4 mW, which buys about 0.03 dB of S11, so it was not taken.
+
+The row s11_mismatch (testbench input_match, 8 samples at slow_hot, at most −7 dB) holds the match under the kit's mismatch draws, which cover every npn of the pair, the base diodes and both mirrors. The testbench runs the trim search and then sweeps S11 from 57 to 64 GHz on the 0.5 GHz grid of the sparam testbench at words 0 and 15 only. The word reaches S11 only through the gain stage's input, which is set by the split of the constant tail, and in the nominal sparam run at slow_hot before the change (commit 762cab9) S11 rose monotonically from word 15 (−8.838 dB) to word 0 (−8.796 dB). At fast_cold word 0 was 0.3 dB above word 15. The two ends of the code range therefore hold the highest S11.
+
+### Figures of the retuned match
+
+The runs after the change are `signoff sim signoff/arrow_taper.toml BENCH --corner CORNER --samples 0 -j 1` on the extracted rf_core of the unchanged layout, with the circuits of commit f53ac59 (430 pH secondary, both base diodes still in `stage_bias`) and the testbenches of commit 94e623c. The runs before are the CI sign-off C6 (commit 35e40e5, whose circuits equal those of commit 762cab9) and, at slow_hot, the same sparam command on commit 762cab9. Each bench ran at the trim code of its own search, which the change left unchanged (15, 25, 26 and 4).
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| S11, every word, 57 to 64 GHz (dB) | at most −7 | −13.46 | −15.48 | −11.02 | −10.72 |
+| The same before | | −10.1 | −11.3 | −8.80 | −9.9 |
+| S21 at the highest gain, 57 to 64 GHz (dB) | at least 6 | 26.28 | 24.59 | 14.33 | 37.19 |
+| The same before | | 25.8 | 24.1 | 13.81 | 36.7 |
+| Gain control range at 60 GHz (dB) | at least 15 | 17.08 | 17.65 | 17.39 | 16.77 |
+| The same before | | 17.1 | 17.6 | 17.39 | 16.8 |
+| RMS phase error over the 16 words (degrees) | at most 5 | 1.80 | 1.86 | 1.81 | 1.86 |
+| The same before | | 1.81 | 1.85 | 1.82 | 1.88 |
+| S22, every word (dB) | at most −7 | −16.35 | −16.74 | −13.25 | −17.29 |
+| Rollett K, lowest | above 1 | 11214 | 3357 | 12624 | 2403 |
+| Edwards–Sinsky mu, lowest | at least 1 | 1.182 | 1.182 | 1.182 | 1.182 |
+| Lowest DAC drain (V) | at least 0.26 | 0.545 | 0.378 | 0.469 | 0.610 |
+| Noise figure at 60 GHz (dB) | at most 12 | | | 6.36 | |
+| The same before | | | | 6.34 | |
+
+S22, mu and the DAC drains are unchanged to the printed digits and K moved by about 5%, because the input stage is isolated from the output by about 113 dB. The noise figure was run at slow_hot alone. The sparam runs after the change took 55.8 s of ngspice CPU at tt, 419.6 s at slow_cold, 869.5 s at slow_hot (715.8 s before) and 32.9 s at fast_cold, and noise at slow_hot 82.3 s.
+
+The row s11_mismatch, `signoff sim signoff/arrow_taper.toml input_match --corner slow_hot --samples 8 -j 2` on the same files, gave −12.86 to −10.00 dB (sigma 1.05 dB) against −11.02 dB for the nominal run, with the highest S11 in sample 7. The trim codes of the samples ran from 24 to 27. The spread is larger than the stage current alone explains (about 0.4 dB), so the area draws of the pair reach the match also through its own base capacitance and resistance.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| trim_code | 25 | 26 | 26 | 27 | 24 | 27 | 26 | 26 |
+| s11_max_db | −12.51 | −12.86 | −12.61 | −10.69 | −11.93 | −10.78 | −10.00 | −11.30 |
+| ngspice CPU (s) | 71 | 570 | 62 | 73 | 76 | 74 | 53 | 320 |
+
+Samples 2 and 8 lost attempts to a failed transient operating point and converged on the fourth and third attempt. The 8 samples took 1301 s of ngspice CPU, and the nominal run 726 s (three attempts).
 
 ## Results
 
@@ -133,3 +176,4 @@ The noise bench drives the input through a noiseless 50 ohm source resistor, and
 | The RF benches ran at trim 14 at every corner, so the tail and both stage currents were about 14% under their calibrated value at slow_hot and 16% over it at fast_cold | the trim was a fixed parameter of the static harness | each bench first searches the trim code on the sense nodes, as the calibration does |
 | The first differential kick, at the supply step, raised the early common-mode slew up to 40 times at c1, so the common-mode ratio read low | the antiphase kick leaks into the common mode through the baluns | the kick comes 2 ns after the step, after the common-mode windows |
 | On the extracted core the operating point diverged in the noise bench at tt, slow_cold and fast_cold and in mismatch samples 1, 4, 6 and 7 of the sparam bench (commit 9cb65f2), with gmin and source stepping failing and the transient operating point stopping in a main-pair npn of the gain stage | not found; the same circuits converged on the schematic core, and the rebuilt bias chain with its many HBT instances came in at the same time | klu and a 1 Tohm shunt on every node for the trim search's operating points let the noise bench converge at tt (4.27 dB), slow_hot and fast_cold, but not at slow_cold; the same settings made the sparam bench's word operating points diverge at tt, so only the noise bench uses them (commit a1d0b68); rows noise_figure, phase_rms_mismatch, common_mode_ringing and differential_ringing stay open; later, longer Newton and gmin-step limits, finer gmin steps and a stricter pivot threshold (`itl1=500 itl2=200 gminfactor=3 pivrel=0.1`), with the DAC drains read at words 0 and 15 only, converged every corner of sparam and cm_stability but not sparam samples 3, 4 and 6, noise at slow_cold and fast_cold or compression at slow_hot (CI sign-off of commit 8d70503); the attempts are recorded under doc/attempts; the static benches now run through a driver (benches/static_bench.py) that stops an attempt at its first failed analysis and resumes in a new ngspice process with the next solver setting, and every corner and sample converged in the CI sign-off of commit 94cf53f (C3), sparam samples 3, 4 and 6 and noise at slow_cold on the second attempt and noise at fast_cold on the third |
+| A resistor across the secondary of balun_in, to lower the Q of the input match, gave −6.6 dB of S11 at 300 ohm and −9.7 dB at 1 kohm at slow_hot, against −11.0 dB without it, and cost 4.5 and 1.6 dB of S21 there (scratch decks with a 440 pH secondary and ideal tuning capacitors) | the input's real part at slow_hot already lies below the port's, so a shunt moves it further off, while at fast_cold it lies above and the 1 kohm shunt helped (−12.3 against −10.6 dB) | no resistor, the secondary was retuned instead, because the stage current moves S11 by only about 0.04 dB a percent |
