@@ -60,7 +60,7 @@ INPUT_ORDER = "pnnppn"
 
 # base diodes, Nx=1 each, at the centre of their pair's row on its emitter strap; LVS merges parallel
 # npns, so a change of count is made here alone
-INPUT_DIODES = 1
+INPUT_DIODES = 2
 OUTPUT_DIODES = 1
 
 # tail dac and the references that copy it: the wide row holds 320 um hv fingers of four units, two
