@@ -9,7 +9,9 @@ calibrated tail and stage currents with the core's ground offset from the bias b
 .csparam level_vddd = {vddd}
 
 * supplies through their board resistance, with meters on the stage rails
-vcc_src vcc_s 0 {vdd}
+* vcc ramps up in a short transient for every point, because a cold operating point of the extracted
+* core with the bias blocks failed at some points with every gmin setting
+vcc_src vcc_s 0 pwl(0 0 1u {vdd})
 vin_meter vcc_s vcc_in_s 0
 vvga_meter vcc_s vcc_vga_s 0
 vout_meter vcc_s vcc_out_s 0
@@ -79,9 +81,7 @@ bref iref_s 0 i = {iref_target} * (1 - exp(-max(v(iref_s), 0) / 0.01))
 
 .control
 set num_threads = 1
-* each op starts cold, and the plain newton start failed at every point before gmin stepping took
-* over, so it is skipped, as in the static testbenches' first setting
-option noopiter gminfactor=10
+save v(sense_rep) v(sense_ref) i(vvga_meter) i(viref_meter) i(vin_meter) i(vout_meter)
 echo > ground_offset_steps.txt
 echo > ground_offset_points.txt
 
@@ -103,9 +103,10 @@ foreach offset 0 10m -10m
       let trim_level = level_vddd * (floor(trim_trial / 2 ^ $trim_pin) - 2 * floor(trim_trial / 2 ^ ($trim_pin + 1)))
       alter vtrim{$trim_pin} dc = $&trim_level
     end
-    op
-    let sense_rep_v = v(sense_rep)
-    let sense_ref_v = v(sense_ref)
+    tran 10n 4u
+    let last = length(time) - 1
+    let sense_rep_v = v(sense_rep)[last]
+    let sense_ref_v = v(sense_ref)[last]
     let sense_finite = 0
     if (abs(sense_rep_v) lt 10) and (abs(sense_ref_v) lt 10)
       let sense_finite = 1
@@ -131,11 +132,16 @@ foreach offset 0 10m -10m
     alter vcode{$code_pin} dc = $&level_vddd
     alter vcode_n{$code_pin} dc = 0
   end
-  op
-  let tail = i(vvga_meter)
-  let reference = i(viref_meter)
-  let input_pair = i(vin_meter)
-  let output_pair = i(vout_meter)
+  tran 10n 4u
+  let last = length(time) - 1
+  let tail = i(vvga_meter)[last]
+  if abs(tail) ge 0.1
+    echo "Error: ground_offset: no finite tail at the calibrated trim, offset $offset"
+    quit 1
+  end
+  let reference = i(viref_meter)[last]
+  let input_pair = i(vin_meter)[last]
+  let output_pair = i(vout_meter)[last]
   echo "$&offset_value $&trim_code $&tail $&reference $&input_pair $&output_pair" >> ground_offset_points.txt
   echo "offset $offset: trim code $&trim_code, tail $&tail A, reference $&reference A, input pair $&input_pair A, output pair $&output_pair A"
   destroy all

@@ -403,12 +403,17 @@ def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, 
                ("each", "e", "vss", f"c={c_p}|{c_n}"), layers="top")
     centre, length, loop, strip_y, width, columns = next(
         item for item, device in zip(emitters, devices) if device[1] == diode)
+    # the extraction merges the side-by-side diodes into one device, so a diode's own straps take
+    # the mean of the diodes' current rather than the largest device's
+    diodes = sum(1 for device in devices if device[1] == diode)
     via_straps(f"{stage} diode riser", "Metal2", "Metal5", centre, y0, (length, 1.5),
-               ("each", "e", "vss", f"c={diode}"), layers="top")
-    via_straps(f"{stage} diode strip", "Metal1", "Metal2", centre, strip_y, (width, 0.3), ("each", "c", diode))
-    strap(f"{stage} diode loop", "Metal2", (loop - 1.0, y0, loop + 1.0, y0), "each", "e", "vss", f"c={diode}")
+               ("sum", "e", "vss", f"c={diode}", diodes), layers="top")
+    via_straps(f"{stage} diode strip", "Metal1", "Metal2", centre, strip_y, (width, 0.3),
+               ("sum", "c", diode, "", diodes))
+    strap(f"{stage} diode loop", "Metal2", (loop - 1.0, y0, loop + 1.0, y0), "sum", "e", "vss", f"c={diode}",
+          diodes)
     via_straps(f"{stage} diode track via", "Metal2", "Metal3", loop, y0 + DIODE_Y, (1.0, 0.8),
-               ("each", "e", "vss", f"c={diode}"))
+               ("sum", "e", "vss", f"c={diode}", diodes))
     strap(f"{stage} {diode} track", "Metal3", (loop, y0 + DIODE_Y - 1, loop, y0 + DIODE_Y + 1),
           "sum", "e", "vss", f"c={diode}")
     strap(f"{stage} emitter strap", "TopMetal1", (middle - 2, y0 - 2, middle - 2, y0 + 2), "sum", "e", "vss", pair)

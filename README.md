@@ -101,11 +101,11 @@ The reference current must be flowing when rst_n rises. A reference that comes u
 
 ## Design
 
-The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
+The signal path is a neutralized common-emitter input pair (three Nx = 1 devices a side, about 3.4 mA), the current-steering gain stage and a neutralized common-emitter output pair (Nx = 5 a side, about 5.8 mA). Each pair's base diodes (two Nx = 1 instances for the input pair, one for the output pair) sit in the drawn core on the pair's emitter strap at its symmetry axis, so the pair and its diodes share one ground. Each gain-stage position is seven separate Nx = 2 devices. The large emitter area lowers the base resistance that sets the phase spread between main and steering currents, and separate devices average the kit's per-device area mismatch, which otherwise dominates the phase error of the mismatch samples. The neutralization capacitors are 0.88 of the measured Ccb, and rppd loading across the interstage and output primaries keeps Rollett K far above 1 as CN/Ccb moves over the crossed capacitor and HBT corners. Each transformer center tap is bypassed through a 20 Ω rppd, which damps the common mode, where CN adds to Ccb.
 
 The tail DAC has 144 units of 55.6 µA of sg13_hv_nmos (80 µm of width a unit), drawn mostly as 320 µm fingers of four units: a fixed 77-unit main part, a fixed 4-unit steering part and six binary bits that go to the main or the steering tail. The fixed parts pass through one switch each whose gate is tied to VDDD, so they never toggle with the code and still see the one switch drop of every other source. Each bit's switch pair is driven make before break by a pair of cross-coupled kit NAND gates, whose feedback runs through an RC delay, so the gate that is to fall is released only once its partner has risen to 97% of VDDD or more at every corner. Every gate is driven through a series rppd that stretches its edge to about 10 ns. The switch sources sit at 0.38 to 0.65 V, so a switch conducts only in the top fifth of its gate swing, and a fast edge couples the gate charge into the tail node. The gain follows I_main − I_steer = (10 + 2·code) units. The ROM in the logic places the 16 words on a 16/15 dB grid, with word 0 rounded down to code 5, so the range on paper is 16.65 dB.
 
-The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica in cal_sense is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy and an npn on vb2. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
+The bias core is a delta-Vbe core at 1:8, built from 32 instances of Nx = 1 against 32 of Nx = 8 because the PDK draws each instance's emitter area with a 10% sigma, with an rsil resistor. The trim mirror scales it by (63.6 + trim)/77.56 through a long-channel PMOS mirror, whose rise with VCC an rppd from VCC into the trimmed sum cancels, and drives vbn through a 680 µA reference device whose drain follows a copy of the DAC drain level. The replica is 9 DAC units made 0.66% small, in the DAC's mix of 320 µm and 80 µm fingers, with an on-state switch copy. It sits in the DAC array of the drawn core with the vbn reference's 12 units and the 3-unit level copy, on the DAC's own source tracks, and its current leaves the core (rep_tail) for an npn on vb2 in cal_sense. A millivolt between the DAC's ground and a reference's would move the tail about 0.8%, and a millivolt under a base diode moves its pair about 4%. A StrongARM comparator with an SR latch compares the replica's and the reference's drops across matched rppd resistors. The supply monitor's stack, copy and Widlar devices are 16, 16 and 8 + 8 instances.
 
 The logic waits until the supply monitor reports bias_ready for 8 clocks, holds trim 31 until the replica reads above the reference, then runs five SAR steps of four clocks each, so the comparator decides 300 ns after each trim change. A normal calibration ends 36 clocks (3.6 µs) after reset is released, and 56 clocks when a result at a range end is searched again. If the replica has not read above the reference 64 clocks into the hold, cal_done and cal_error rise at trim 31, and the logic stays armed, so a late supply or reference still gets a normal search. The DAC code is held at 0 until the calibration has finished, so gain word changes never kick vbn during a decision.
 
@@ -121,6 +121,7 @@ Changes from the plan:
 | The fixed DAC parts pass through one switch each, held on from VDDD | every source then sees one switch drop, as the replica does, and no word change swaps them |
 | The top-code hold is bounded at 64 clocks but stays armed, and the DAC code holds 0 until the calibration has finished | a system can tell a range end from a dead supply, and a code change moves vbn by more than 0.1 code for about 30 ns |
 | The DAC switch pairs are driven make before break through series resistors, not from a buffer and an inverter | edges that cross at VDDD/2 turned both switches of a bit off and dipped the tail by up to 29% at every word change |
+| The replica, the vbn reference and its level copy sit in the DAC array of the drawn core, and each stage's base diodes on its pair's emitter strap, rather than in cal_sense, trim_mirror and stage_bias | with the core's ground 6 mV above the bias blocks' ground the calibrated tail fell 6.2% at tt, because the DAC's sources saw the offset and the replica did not |
 | The vbn reference drain follows a copy of the DAC drain level, and the bias chain's PMOS mirrors are long with an rppd that cancels their rise with VCC | on a slow VCC ramp the search runs at the monitor's trip, and the tail must hold from there to the full supply |
 | Common-emitter stage currents of about 6.9 and 11.6 mA instead of 6 and 10 mA | gain margin at slow_hot within the power limit |
 | The noise testbench's source resistor is noiseless and the figure adds 4kT₀R | ngspice 45 reads a resistor's instance temperature 27 °C high, so the port cannot be held at 290 K that way |
@@ -155,7 +156,7 @@ C6 took 52 minutes of wall time and 307 CPU minutes (user 304.6, system 2.5, fro
 
 Where the time went in C6, and what was tried:
 
-- The static testbenches took 136 CPU minutes. The seed run's initial guess held at every point at tt in the runs that built it, with the buffer and inverter drive of the DAC switches, and cut sparam at tt from 159 to 20 s. With the make-before-break drivers it misses at the first word of code 32 or more at tt and early in most runs at the other corners, and a cold attempt that fails costs 250 to 500 s before the next setting takes over. Three of the eight sparam samples and compression at slow_cold and slow_hot lost such attempts, and compression at slow_hot ran past 30 minutes. The nodesets on the drivers' latch nodes, which follow the code, are the first suspect, and leaving them out of the guess has not been tried.
+- The static testbenches took 136 CPU minutes. The seed run's initial guess held at every point at tt in the runs that built it, with the buffer and inverter drive of the DAC switches, and cut sparam at tt from 159 to 20 s. With the make-before-break drivers it misses at the first word of code 32 or more at tt and early in most runs at the other corners, and a cold attempt that fails costs 250 to 500 s before the next setting takes over. Three of the eight sparam samples and compression at slow_cold and slow_hot lost such attempts, and compression at slow_hot ran past 30 minutes. Leaving the drivers' and the DAC gates' nodes out of the guess was tried and gave the same miss at word 10 at tt (operating-point attempts page), so it was not taken.
 - The DAC switch drivers cost every whole-circuit transient at every time step, also while they do not switch. The first make-before-break driver (26 MOS a bit) made the whole testbench 40% dearer (791 to 1061 s at tt). The one in the IP (10 MOS a bit) brought it to 744 s and a calibration run to 0.76 of the first driver's.
 - Cuts that left every figure unchanged were taken: seeded operating points without rebuilds (noise fell from 17 to 3 CPU minutes), band-only sparam samples, code-end points in the sampled replica runs (22 to 9 CPU minutes), a 20 ns step on the slow startup ramp (4 to 1), and steps of up to 10 ns in the whole testbench's calibration phase (4% of a run).
 - Cuts that moved a figure or stalled a run were not taken: `xtrtol` of 2, 3 or 7 in the calibration testbench (a stall at fast_cold at 2 and in the bias core at 7, replica_tracking_pct moved 1.6e-4 at 3), `xtrtol=3` in the whole testbench (range_db 18.30 against 17.54 dB at tt, 750 against 1061 s), a coarser step in comparator_offset (samples 6 and 7 moved by up to 0.018 mV), shorter replica transients, a slow_ramp stop 2.3 µs after the supply step and shorter compression windows (each moved a printed figure). The records are in the bias, comparator, DAC switch drive and RF path notes.
@@ -167,5 +168,4 @@ Where the time went in C6, and what was tried:
 - CI takes 307 CPU minutes, over what a 2-core machine can finish in 120 minutes (see testbenches and CPU time above).
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C6). A sixth trim bit or a wider LSB would widen it.
-- A millivolt of ground offset between the core and the bias blocks moves the tail by about 0.83% at slow_hot without the replica seeing it (operating-point attempts page), and the core's straps have not been checked for current density. Both belong to the next layout revision.
 - With each VCC pin on its bond wire, the common-mode ringing reaches 0.090 at slow_hot against the 0.1 of the row without bond wires (RF path notes, `make joined-rail`).
