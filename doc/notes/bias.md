@@ -184,6 +184,15 @@ The runs below are `signoff sim signoff/arrow_taper.toml ground_offset --corner 
 
 Before the move, the calibration cannot see the offset: the search ends at the same code at every offset, and the tail moves by about 1% a millivolt while the replica and the vbn reference stay put. After the move the code stays the same because the vbn reference, the DAC and the replica all move together, except at slow_cold and +10 mV, where the search sits at a decision boundary and ends one code higher. That code step moves the tail by 1.1%, and both stage currents, which follow the trim through iref1 and iref3, read about 0.9% high. The remaining 0.0032% a millivolt of tail and 0.025% a millivolt of stage current are of the size that the output conductance of the PMOS outputs gives, in trim_mirror (into vbn) and in stage_bias (into vb1 and vb3), whose drains follow the core's ground. slow_cold and fast_cold were run once outside CI and sit outside the row, because the Metal2 returns that set the offset are about 25% and 40% lower in resistance there than at tt and at 105 °C.
 
+The S-parameters were run once outside CI with the offset, in a scratch copy of commit 8360713 with the core drawn by commit 34f7d9d, whose arrow_taper ties rf_core's vss to vss through a source of `core_offset` (`signoff sim signoff/arrow_taper.toml sparam --corner slow_hot --at core_offset=±0.01`). The run at +10 mV failed the trim search's second point on every solver setting and stopped at the 30-minute limit, so it was run again with the trim held at code 26 (`--at trim_resume=26`), the code that the search reached at −10 mV and that the ground-offset testbench reaches at slow_hot at every offset.
+
+| Offset | Trim | S21, lowest in band (dB) | S11, highest (dB) | S22, highest (dB) | Gain range (dB) | RMS phase (°) | K, lowest | µ, lowest | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| −10 mV | 26, searched | 11.279 | −8.058 | −10.659 | 17.409 | 1.642 | 16611 | 1.182 | 1074 |
+| +10 mV | 26, held | 11.227 | −8.053 | −10.642 | 17.408 | 1.639 | 16497 | 1.182 | 2068 |
+
+Between the two offsets S21 moves by 0.05 dB and S11 by 0.005 dB, and every row is met at both. The runs at zero offset on the same core did not finish: the first stopped at the 30-minute limit at word 2 on the transient fallback of a failed operating point, and two more stalled at the same word. The table therefore holds no reference at 0 mV.
+
 The move changes no node of the bias testbenches that hold the DAC's schematic, whose grounds are all one node. Their figures at tt before (commit 2620eba) and after (commit 8360713), from `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0`:
 
 | Testbench | Figure | Before | After |
