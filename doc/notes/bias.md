@@ -10,7 +10,7 @@
 
 The replica is 9 DAC units made 0.66% small, eight of them in two fingers of 317.88 µm and one in a finger of 79.47 µm, as the DAC mixes its finger widths, and an always-on copy of the 9-unit switch, both in the DAC array. `cal_sense` takes the replica current from rep_tail into an npn13G2 (Nx = 2, 0.25 mA a unit against 0.28 mA a unit in the gain stage at code 63) with its base on vb2. The reference current passes through a matched npn13G2, also based on vb2, before it reaches the iref pin. Both sense resistors then carry alpha times their emitter current, and the comparison is between emitter currents. The sense resistors are rppd of 7 µm by 16 µm (about 600 Ω). The replica's fingers must follow the DAC's, because the current per width of the PSP model falls with the finger width (at tt and a 0.5 V drain, 2.5% from an 80 µm to a 320 µm finger), and a replica of 10 µm fingers against a DAC of 40 µm fingers tracked at −1.4%.
 
-`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and a 1:5 PMOS mirror of l = 1.5 µm each. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The PMOS outputs drive vb1 and vb3 as currents into the base diodes, which sit in input_stage and output_stage on their pair's emitter ground. The base diodes stay single Nx = 1 devices, because they must run at the stage devices' current density, so their 10% area draw still moves each stage current by about 10%.
+`stage_bias` turns iref1 and iref3 into vb1 and vb3 with npn13G2 diodes and PMOS mirrors of l = 1.5 µm, 1:10 for the input stage and 1:5 for the output stage. The npn diode that takes each reference and its copy are 4 Nx = 1 devices each. The PMOS outputs drive vb1 and vb3 as currents into the base diodes, which sit in input_stage (two Nx = 1) and output_stage (one Nx = 1) on their pair's emitter ground. Each diode runs at 1 mA, the stage devices' current density, so the diodes' 10% area draws still move each stage current by several percent.
 
 The core's ground is not the bias blocks' ground. It returns about 30 mA of the three stages and the DAC through its own tracks and exit, so it can sit several millivolts above or below the ground of the blocks around it. Every device whose gate-to-source or base-to-emitter voltage copies one in the core is therefore placed in rf_core on the core's own ground: the replica's sources and switch copy, the vbn reference and its level copy in the DAC array, and each base diode on its pair's emitter ground. Only currents and drain or emitter nodes cross between the two grounds (ref_drain, level, rep_tail, vb1 and vb3), so an offset between them moves no copied voltage.
 
@@ -189,9 +189,12 @@ The S-parameters were run once outside CI with the offset, in a scratch copy of 
 | Offset | Trim | S21, lowest in band (dB) | S11, highest (dB) | S22, highest (dB) | Gain range (dB) | RMS phase (°) | K, lowest | µ, lowest | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | −10 mV | 26, searched | 11.279 | −8.058 | −10.659 | 17.409 | 1.642 | 16611 | 1.182 | 1074 |
+| 0 mV | 26, searched | 11.253 | −8.055 | −10.651 | 17.408 | 1.640 | 16555 | 1.182 | 1360 |
 | +10 mV | 26, held | 11.227 | −8.053 | −10.642 | 17.408 | 1.639 | 16497 | 1.182 | 2068 |
 
-Between the two offsets S21 moves by 0.05 dB and S11 by 0.005 dB, and every row is met at both. The runs at zero offset on the same core did not finish: the first stopped at the 30-minute limit at word 2 on the transient fallback of a failed operating point, and two more stalled at the same word. The table therefore holds no reference at 0 mV.
+Against zero offset S21 moves by −0.026 and +0.026 dB and S11 by at most 0.003 dB, and every row is met at all three. The run at 0 mV is the scratch copy with `--at core_offset=0`, and it needed 90 minutes of patience, because the testbench of commit 8360713 without the source had stopped twice at word 2 on the transient fallback of a failed operating point.
+
+On the merged circuits of commit 462ac34 (two input base diodes and a 1:10 input mirror) the ground-offset testbench gave 0.3906% at tt, and at slow_hot its first operating point at −10 mV failed with every stepping method, which voids the run. The deck has no retry with another solver setting, so row ground_offset can fail at slow_hot on such a point.
 
 The move changes no node of the bias testbenches that hold the DAC's schematic, whose grounds are all one node. Their figures at tt before (commit 2620eba) and after (commit 8360713), from `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0`:
 
@@ -253,6 +256,6 @@ The first comparator's input offset over 8 mismatch samples at tt was −0.8 to 
 
 The trim range rows are met with little room. A sixth trim bit or a wider LSB would widen it, and the core's remaining sigma would need more than 32 devices a side.
 
-stage_bias still rises with VCC, and the base diodes stay single devices, so each stage current keeps about 10% of area sigma.
+stage_bias still rises with VCC, and the base diodes are one or two devices, so each stage current keeps 7 to 10% of area sigma.
 
 The calibration, whole and slow_ramp testbenches run on the current bias chain in every CI sign-off (README results).
