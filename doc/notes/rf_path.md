@@ -33,7 +33,7 @@ The input stage current moves S11 little. In scratch decks of the static harness
 
 The base diodes are two Nx=1 instances at 1 mA each, the density of the input pair, fed by a 1:10 PMOS mirror. Against one diode this lowers the spread of the stage current from 12.9% to 10.8% at one sigma. The extra 1 mA raises the power at tt from 44.35 to 45.89 mW in a scratch deck of the static harness (word 0, trim 15), against the 48 mW of the specification. The whole testbench, which gives the power row, was not run with it. A third diode would bring the spread to 10.0% for another 1.4 mW, which buys about 0.03 dB of S11, so it was not taken.
 
-The row s11_mismatch (testbench input_match, 8 samples at slow_hot, at most −7 dB) holds the match under the kit's mismatch draws, which cover every npn of the pair, the base diodes and both mirrors. The testbench runs the trim search and then sweeps S11 from 57 to 64 GHz on the 0.5 GHz grid of the sparam testbench at words 0 and 15 only. The word reaches S11 only through the gain stage's input, which is set by the split of the constant tail, and in the nominal sparam run at slow_hot before the change (commit 762cab9) S11 rose monotonically from word 15 (−8.838 dB) to word 0 (−8.796 dB). At fast_cold word 0 was 0.3 dB above word 15. The two ends of the code range therefore hold the highest S11.
+The row s11_mismatch (testbench input_match, 8 samples at slow_hot and at fast_cold, at most −7 dB) holds the match under the kit's mismatch draws, which cover every npn of the pair, the base diodes and both mirrors. The testbench runs the trim search and then sweeps S11 from 57 to 64 GHz on the 0.5 GHz grid of the sparam testbench at words 0 and 15 only. The word reaches S11 only through the gain stage's input, which is set by the split of the constant tail, and in the nominal sparam run at slow_hot before the change (commit 762cab9) S11 rose monotonically from word 15 (−8.838 dB) to word 0 (−8.796 dB). At fast_cold word 0 was 0.3 dB above word 15 in the scratch decks. The two ends of the code range therefore hold the highest S11.
 
 ### Figures of the retuned match
 
@@ -58,15 +58,22 @@ The runs after the change are `signoff sim signoff/arrow_taper.toml BENCH --corn
 
 S22, mu and the DAC drains are unchanged to the printed digits and K moved by about 5%, because the input stage is isolated from the output by about 113 dB. The noise figure was run at slow_hot alone. The sparam runs after the change took 55.8 s of ngspice CPU at tt, 419.6 s at slow_cold, 869.5 s at slow_hot (715.8 s before) and 32.9 s at fast_cold, and noise at slow_hot 82.3 s.
 
-The row s11_mismatch, `signoff sim signoff/arrow_taper.toml input_match --corner slow_hot --samples 8 -j 2` on the same files, gave −12.86 to −10.00 dB (sigma 1.05 dB) against −11.02 dB for the nominal run, with the highest S11 in sample 7. The trim codes of the samples ran from 24 to 27. The spread is larger than the stage current alone explains (about 0.4 dB), so the area draws of the pair reach the match also through its own base capacitance and resistance.
+The row s11_mismatch ran as `signoff sim signoff/arrow_taper.toml input_match --corner CORNER --samples 8` on the same files (`-j 2` at slow_hot, `-j 1` at fast_cold), and before the change on the circuits of commit 762cab9 with the same testbench. The nominal input_match run at slow_hot gave −11.02 dB, as sparam did.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| trim_code | 25 | 26 | 26 | 27 | 24 | 27 | 26 | 26 |
-| s11_max_db | −12.51 | −12.86 | −12.61 | −10.69 | −11.93 | −10.78 | −10.00 | −11.30 |
-| ngspice CPU (s) | 71 | 570 | 62 | 73 | 76 | 74 | 53 | 320 |
+| slow_hot, s11_max_db | −12.51 | −12.86 | −12.61 | −10.69 | −11.93 | −10.78 | −10.00 | −11.30 |
+| slow_hot before | −10.06 | −9.90 | −9.72 | −8.43 | −9.33 | −8.74 | −7.94 | −9.12 |
+| slow_hot, trim_code | 25 | 26 | 26 | 27 | 24 | 27 | 26 | 26 |
+| slow_hot, ngspice CPU (s) | 71 | 570 | 62 | 73 | 76 | 74 | 53 | 320 |
+| fast_cold, s11_max_db | −8.61 | −8.31 | −8.49 | −11.69 | −9.32 | −11.36 | −11.81 | −10.33 |
+| fast_cold before | −10.48 | −10.55 | −10.58 | −9.66 | −10.21 | −9.97 | −9.05 | −10.24 |
+| fast_cold, trim_code | 4 | 4 | 4 | 5 | 3 | 5 | 4 | 4 |
+| fast_cold, ngspice CPU (s) | 38 | 21 | 27 | 31 | 26 | 303 | 280 | 421 |
 
-Samples 2 and 8 lost attempts to a failed transient operating point and converged on the fourth and third attempt. The 8 samples took 1301 s of ngspice CPU, and the nominal run 726 s (three attempts).
+Every sample meets −7 dB. The highest S11 lies at 64 GHz in every slow_hot sample and at 57 GHz in seven of the fast_cold samples, and its spread over the samples (sigma 1.05 dB at slow_hot and 1.5 dB at fast_cold) is larger than the stage current alone explains (about 0.4 dB), so the area draws of the pair reach the match also through its own base capacitance and resistance. The retuned secondary gained 2.1 dB in the worst slow_hot sample and lost 0.7 dB in the worst fast_cold sample, whose spread is larger, so the worst of both corners moved from −7.94 to −8.31 dB only. For this reason the row runs at both corners. A 440 pH secondary gave −10.14 dB at slow_hot and −11.45 dB at fast_cold in the scratch decks (against −11.02 and −10.72 dB at 430 pH), which would place the worst sample near −9.1 dB at both corners. It was not run through the testbenches.
+
+Samples whose operating point needed gmin stepping in the seed run or a failed attempt took 280 to 570 s. The 8 samples took 1301 s of ngspice CPU at slow_hot and 1146 s at fast_cold, and the nominal run at slow_hot 726 s (three attempts).
 
 ## Results
 
@@ -172,7 +179,7 @@ The noise bench drives the input through a noiseless 50 ohm source resistor, and
 | K below zero with 10 fF cross-coupled phase capacitors in the gain stage, and 1 fF same-side capacitors were the only useful value | the gain stage's own Ccb cancels, so any added capacitor is pure feedback | no phase capacitors, larger gain-stage devices instead |
 | Mismatch sample 5 at tt gave 5.3 degrees of phase error | single Nx=7 devices, so rb and mismatch both large | two Nx=7 devices at each gain-stage position |
 | Mismatch samples 6 and 8 at tt gave 5.4 and 5.2 degrees of phase error | one area draw per instance, so the single Nx=3 input devices missed CN and the two instances at each gain-stage position left main and steering unbalanced | three Nx=1 instances a side in the input pair, seven Nx=2 at each gain-stage position |
-| slow_hot mismatch sample 8 has no operating point (timestep too small in the input pair) | not resolved; the nominal slow_hot run converges | the sign-off draws its mismatch samples at tt, so this slow_hot sample is not run again; not resolved |
+| slow_hot mismatch sample 8 has no operating point (timestep too small in the input pair) | not resolved; the nominal slow_hot run converges | the static driver's third attempt (`.option noopiter`) converges this sample in the input_match testbench of row s11_mismatch, after the initial guess and the first cold setting have stopped |
 | The RF benches ran at trim 14 at every corner, so the tail and both stage currents were about 14% under their calibrated value at slow_hot and 16% over it at fast_cold | the trim was a fixed parameter of the static harness | each bench first searches the trim code on the sense nodes, as the calibration does |
 | The first differential kick, at the supply step, raised the early common-mode slew up to 40 times at c1, so the common-mode ratio read low | the antiphase kick leaks into the common mode through the baluns | the kick comes 2 ns after the step, after the common-mode windows |
 | On the extracted core the operating point diverged in the noise bench at tt, slow_cold and fast_cold and in mismatch samples 1, 4, 6 and 7 of the sparam bench (commit 9cb65f2), with gmin and source stepping failing and the transient operating point stopping in a main-pair npn of the gain stage | not found; the same circuits converged on the schematic core, and the rebuilt bias chain with its many HBT instances came in at the same time | klu and a 1 Tohm shunt on every node for the trim search's operating points let the noise bench converge at tt (4.27 dB), slow_hot and fast_cold, but not at slow_cold; the same settings made the sparam bench's word operating points diverge at tt, so only the noise bench uses them (commit a1d0b68); rows noise_figure, phase_rms_mismatch, common_mode_ringing and differential_ringing stay open; later, longer Newton and gmin-step limits, finer gmin steps and a stricter pivot threshold (`itl1=500 itl2=200 gminfactor=3 pivrel=0.1`), with the DAC drains read at words 0 and 15 only, converged every corner of sparam and cm_stability but not sparam samples 3, 4 and 6, noise at slow_cold and fast_cold or compression at slow_hot (CI sign-off of commit 8d70503); the attempts are recorded under doc/attempts; the static benches now run through a driver (benches/static_bench.py) that stops an attempt at its first failed analysis and resumes in a new ngspice process with the next solver setting, and every corner and sample converged in the CI sign-off of commit 94cf53f (C3), sparam samples 3, 4 and 6 and noise at slow_cold on the second attempt and noise at fast_cold on the third |
