@@ -75,7 +75,7 @@ Every sample meets −7 dB. The highest S11 lies at 64 GHz in every slow_hot sam
 
 Samples whose operating point needed gmin stepping in the seed run or a failed attempt took 280 to 570 s. The 8 samples took 1301 s of ngspice CPU at slow_hot and 1146 s at fast_cold, and the nominal run at slow_hot 726 s (three attempts).
 
-The core redrawn with the base diodes and the replica inside it pulls the input match down again. `signoff sim signoff/arrow_taper.toml sparam --corner CORNER --samples 0 -j 1` on the extracted core of commit c7ec84c, with the 430 pH secondary, gave S11 of −10.70 dB at tt (−13.46 dB on the earlier core) and −9.99 dB at fast_cold (−10.72 dB), with the highest point at 64 GHz at tt. S21 at the highest gain fell to 23.74 dB at tt and 34.28 dB at fast_cold, and S22 rose to −12.73 and −13.12 dB. In scratch decks on that core, a 410 pH secondary gave −10.51 dB at fast_cold and −11.03 dB at slow_hot, so the secondary must be retuned to about 410 pH for the redrawn core. That retune and the sampled row on the redrawn core were not run through the testbenches.
+The core redrawn with the base diodes and the replica inside it pulls the input match down again. `signoff sim signoff/arrow_taper.toml sparam --corner CORNER --samples 0 -j 1` on the extracted core of commit c7ec84c, with the 430 pH secondary, gave S11 of −10.70 dB at tt (−13.46 dB on the earlier core) and −9.99 dB at fast_cold (−10.72 dB), with the highest point at 64 GHz at tt. The run at slow_hot was stopped after four words, and word 0, whose S11 was the highest of the words at slow_hot on the earlier core, gave −9.32 dB at 64 GHz. S21 at the highest gain fell to 23.74 dB at tt and 34.28 dB at fast_cold, and S22 rose to −12.73 and −13.12 dB. In scratch decks on that core, a 410 pH secondary gave −10.51 dB at fast_cold and −11.03 dB at slow_hot, so the secondary must be retuned to about 410 pH for the redrawn core. That retune and the sampled row on the redrawn core were not run through the testbenches.
 
 ## Results
 
