@@ -43,7 +43,11 @@ SPINE_WIDTH = {"tail_main": 2.0, "tail_steer": 2.6}
 QUAD_PITCH = 10.5
 QUAD_TAIL_Y = {"tail_main": 0.0, "tail_steer": -3.28}
 QUAD_C2 = (QUAD_PITCH / 2 - 0.85 - 1.2, QUAD_PITCH / 2 + 0.85 + 1.2)
-DAC_SOURCE_TRACK = 2.0
+# the source tracks are fed from the row centre, so their drop is parabolic and a common centroid
+# leaves the replica and the reference at the centre about a third of the end drop above the units'
+# mean; 8 um holds the end drop under 0.5 mV at 105 C
+DAC_SOURCE_TRACK = 8.0
+DAC_SOURCE_RAISE = 3.0
 VSS_SPINE = 4.0
 
 # gain-stage quad, two rows of fourteen Nx=2 devices
@@ -486,9 +490,10 @@ def row_cells(x0, groups, per_cell):
 
 def group_tracks(finger, groups):
     """Drain track of every group in the row, near its foot, then a source track at the middle of
-    every 80 um of finger, so each track takes an equal share of the row's current."""
+    every 80 um of finger, raised clear of the drain tracks, so each track takes an equal share of the
+    row's current."""
     drains = {group: 6 + 4.6 * index for index, group in enumerate(groups)}
-    sources = [UNIT_FINGER * (step + 0.5) for step in range(round(finger / UNIT_FINGER))]
+    sources = [UNIT_FINGER * (step + 0.5) + DAC_SOURCE_RAISE for step in range(round(finger / UNIT_FINGER))]
     return drains, sources
 
 
@@ -591,7 +596,9 @@ def dac(x0, y0):
             shape("Metal2", x0, ry + height - DAC_SOURCE_TRACK / 2, x0 + width, ry + height + DAC_SOURCE_TRACK / 2)
             riser("Metal2", centre, ry + height, 4, 4, 2, 2)
         tracks = len(source_y)
-        strap(f"{row} source track", "Metal2", (centre - 3.5, ry + source_y[0] - 2, centre - 3.5, ry + source_y[0] + 2),
+        reach = DAC_SOURCE_TRACK / 2 + 1
+        strap(f"{row} source track", "Metal2", (centre - 3.5, ry + source_y[0] - reach, centre - 3.5,
+                                                 ry + source_y[0] + reach),
               "sum", "s", "vss", unit_select, 2 * tracks)
         via_straps(f"{row} source riser", "Metal2", "Metal5", centre, ry + source_y[0], (2.2, 2.2),
                    ("sum", "s", "vss", unit_select, tracks), layers="top")
