@@ -581,30 +581,30 @@ and under 0.1% after it, and the stage currents' at −32% to +47% before and un
      - major
      - Source tracks drawn to drop under 0.5 mV from feed to end, and the replica and reference units
        placed over the array (tail_dac.spice states the rule beside the devices).
-     - Open until the redrawn core lands.
+     - Source tracks of 8 µm Metal2 (from 1.2 µm), whose end drop at 105 °C is about 0.46 mV by hand from the drawn widths (62.5 µm from the centre riser, 1.06 mA a half track). Not simulated, because the extraction holds no resistance.
    * - G-2
      - A row at 4% through a five-step search can pass a residual sensitivity of 0.3%/mV, and its reading
        jumps by a code near a decision boundary.
      - minor
      - The ground-offset testbench also prints the stage currents' change against zero offset.
-     - Open until the testbench lands.
+     - ground_offset prints input_pair_change_pct and output_pair_change_pct. With each point a transient, tt gave 0.39% of tail and −0.25% and +0.30% of the stage currents, slow_hot 0.26%, −0.21% and −0.23% (commit 965f329, 2 µm source tracks). slow_cold and fast_cold were run once outside the row with the earlier operating-point deck, 0.64% and 0.81%, where slow_cold's search ended one code higher at +10 mV.
    * - G-3
      - A base diode tapped downstream on its pair's emitter track sees the pair's return, −3.9% of pair
        current a square of Metal2 at 10 mA.
      - major
      - Each diode joins its pair's emitter strap on the symmetry axis through a strap of its own
        (input_stage.spice and output_stage.spice state it).
-     - Open until the redrawn core lands.
+     - The diodes sit at the centre of their row, each emitter rising to the TopMetal1 emitter strap through its own via stack (layout notes). Covered by the stage-current figures of G-2.
    * - G-4
      - Three input diodes at the pair's density would take the power to about 47.6 mW against 48 mW.
      - major
      - The diode count is chosen against a power run of the moved core.
-     - Open until the input-match change lands.
+     - Two input diodes (1 mA each). whole at tt on commit dd33498 gave 45.87 mW against 48 mW.
    * - G-5
      - At slow_cold and +10 mV the stage_bias PMOS outputs lose 25 to 38 mV of headroom.
      - minor
      - A run at slow_cold with the offset.
-     - Open.
+     - The slow_cold run of G-2 showed no loss beyond the one-code step.
    * - G-6
      - The extraction is capacitance only, so the offset testbench cannot see a drop inside the core, and
        its offset is an ideal source.
@@ -621,10 +621,54 @@ and under 0.1% after it, and the stage currents' at −32% to +47% before and un
      - A core vss exit sized for electromigration alone can be 1 Ω, 30 mV at 30 mA.
      - minor
      - The exit is sized for at most 0.1 Ω (rf_core.spice states it).
-     - Open until the redrawn core lands.
+     - The vss label is fed by TopMetal1 straps of 3 and 4 µm (layout notes). A figure for the exit's resistance was not computed.
    * - G-9
      - The same parabolic drop puts the binary groups 0.5 to 1 mV off the fixed main units, 0.3 to 0.6 dB
        at the lowest gain.
      - minor
      - As G-1.
      - Stretch row gain_step_rms, with the model.
+
+Cases of the silicon review
+---------------------------
+
+A review of the drawn core as silicon found three classes of failure that pass every simulated row,
+because the extraction is capacitance only and signoff checks no current density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+   * - S-1
+     - Straps over the kit's electromigration limits for 105 °C (SG13G2 Process Specification,
+       section 2.15): output collectors of 0.5 µm Metal3 at 5.8 mA, two Via1 and two Via2 cuts a
+       collector stub, quad tracks of 0.5 µm at about 4 mA, a 2 µm vss spine at over 18 mA.
+     - major
+     - Every strap, via array and contact row redrawn for its DC current, and the layout script writes
+       a table of the straps it draws, with widths and cut counts measured on the finished drawing.
+     - Row current_density (testbench current_density at slow_hot and fast_cold, the worst strap named
+       in its log).
+   * - S-2
+     - The replica and the vbn reference sat on the bias blocks' ground and the base diodes outside the
+       core, so a core ground 6 mV high left the calibrated tail 6.2% low at tt and the stage currents
+       about 4% low a millivolt.
+     - major
+     - The references and base diodes moved into rf_core on its own source and emitter returns, which
+       are fed from the row centres (review G-1 to G-9 above).
+     - Row ground_offset at tt and slow_hot, with the stage currents' change printed beside it.
+   * - S-3
+     - S11 at slow_hot was −8.8 dB against −7 dB, with one Nx = 1 base diode setting the input stage
+       current and the mismatch samples at tt alone.
+     - major
+     - Two base diodes, and the input balun's secondary retuned from 460 to 430 pH, which centres the
+       match between slow_hot (highest at 64 GHz) and fast_cold (highest at 57 GHz). The stage current
+       moved S11 by about 0.04 dB a percent, not 0.3 dB, so no resistive loss was added (RF path
+       notes).
+     - Row s11_mismatch (testbench input_match, 8 samples at slow_hot and fast_cold). On the redrawn
+       core the match sits lower again, and a secondary of about 410 pH would centre it (RF path
+       notes). That retune has not been run.
