@@ -317,7 +317,9 @@ def ptap(x1, x2, y):
 BASE_Y = (-2.15, -4.35)
 COLLECTOR_GAP = 1.7
 PTAP_Y = -6.0
-DIODE_Y = -5.3
+# the diode track carries the whole stage_bias output to every diode of the row
+DIODE_Y = -5.5
+DIODE_TRACK = 1.2
 
 
 def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, vss_x, ports):
@@ -365,7 +367,7 @@ def stage_row(stage, x0, y0, devices, nets, capacitor, collector_width, exit_y, 
 
     # diode track under the base tracks
     loops = [item[2] for item, device in zip(emitters, devices) if device[1] == diode]
-    track(diode, y0 + DIODE_Y, min(loops) - 0.6, max(loops) + 0.6, 0.8)
+    track(diode, y0 + DIODE_Y, min(loops) - 0.6, max(loops) + 0.6, DIODE_TRACK)
     label("Metal3", diode, loops[0], y0 + DIODE_Y)
 
     ptap(left, right, y0 + PTAP_Y)
