@@ -169,3 +169,5 @@ Where the time went in C6, and what was tried:
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C6). A sixth trim bit or a wider LSB would widen it.
 - With each VCC pin on its bond wire, the common-mode ringing reaches 0.090 at slow_hot against the 0.1 of the row without bond wires (RF path notes, `make joined-rail`).
+- The redrawn core (straps sized for their current, the references and base diodes inside) cost 2 to 3 dB of S21 and 3 to 4 dB of S22 margin against the core before it, mostly through capacitance to vss on the collector and base tracks (layout notes). The input balun's secondary was retuned to 430 pH on the earlier core, and on the redrawn one about 410 pH would centre the match again (RF path notes). That retune has not been run.
+- The drops inside the core (source tracks, emitter straps, the vss exit) are held by width and checked by hand from the drawing, because the extraction holds no resistance and no simulation sees them (design review, references on the core's grounds).
