@@ -63,6 +63,10 @@ GUESS_DECK = "initial_guess.spice"
 # because the nodesets then slow every iteration and pull each gmin step back to the guess
 GUESS_MISSED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping|^Note: Transient op started",
                           re.M)
+# a cold operating point that falls back to a transient op is given up at once, because in these
+# benches that fallback has never converged, it ran for up to half an hour, and its solution leaves
+# latches metastable
+TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 # an analysis that did not converge, which the next setting may mend
 CONVERGENCE = re.compile(r"^DC solution failed|simulation\(s\) aborted|Transient op failed"
                          r"|operating point could not be simulated|[Tt]imestep too small"
@@ -241,13 +245,16 @@ def attempt(bench, folder, name, setting, resume, guess=None):
             text = log.read_text(errors="replace")
             failure = failure_lines(text)
             missed = guess and GUESS_MISSED.search(text)
-            if failure or missed or time.monotonic() - started > TIMEOUT:
+            fallback = TRANSIENT_OP.search(text)
+            if failure or missed or fallback or time.monotonic() - started > TIMEOUT:
                 process.kill()
                 process.wait()
                 if failure:
                     reason = f"'{failure[0].strip()}'"
                 elif missed:
                     reason = "the initial guess needed gmin stepping"
+                elif fallback:
+                    reason = "the operating point fell back to a transient op"
                 else:
                     reason = f"timed out after {TIMEOUT} s"
                 return False, log.read_text(errors="replace"), reason
@@ -261,6 +268,8 @@ def attempt(bench, folder, name, setting, resume, guess=None):
         return False, text, f"'{failure[0].strip()}'"
     if guess and GUESS_MISSED.search(text):
         return False, text, "the initial guess needed gmin stepping"
+    if TRANSIENT_OP.search(text):
+        return False, text, "the operating point fell back to a transient op"
     if process.returncode != 0:
         raise BenchError(f"{bench}: ngspice exit status {process.returncode} with no analysis failure in "
                          f"{name}.log")

@@ -2,6 +2,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -14,10 +15,11 @@ import static_bench  # noqa: E402
 
 
 def run_driver(tmp_path, converge, bench="cm_stability", header=CASES / "header.spice", progress="", fatal="",
-               seed="", seed_run="", gmin=""):
+               seed="", seed_run="", gmin="", transient=""):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=str(CASES / "cells.spice"), SIGNOFF_CORNER="tt", SIGNOFF_SEED=seed,
                FAKE_CONVERGE=converge, FAKE_PROGRESS=progress, FAKE_FATAL=fatal, FAKE_SEED=seed_run, FAKE_GMIN=gmin,
+               FAKE_TRANSIENT=transient,
                PATH=f"{CASES}{os.pathsep}{os.environ['PATH']}")
     return subprocess.run([sys.executable, str(DRIVER), bench], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
@@ -105,6 +107,16 @@ def test_guess_that_needs_gmin_stepping_is_given_up(tmp_path):
     assert "cm_ring_max = 0.002" in run.stdout and "cm_ring_max = 0.001" not in run.stdout
     second = (tmp_path / "attempt2.sp").read_text()
     assert ".option noopiter gminfactor=10\n" in second and ".param trim_resume = 9\n" in second
+
+
+def test_transient_op_fallback_takes_the_next_setting_at_once(tmp_path):
+    started = time.monotonic()
+    run = run_driver(tmp_path, "3", transient="2")
+    assert run.returncode == 0, run.stderr
+    assert time.monotonic() - started < 30
+    assert "attempt 2 (.option noopiter gminfactor=10) stopped: the operating point fell back to a transient op" \
+        in run.stdout
+    assert "cm_ring_max = 0.003" in run.stdout
 
 
 def test_cold_attempt_may_use_gmin_stepping(tmp_path):
