@@ -71,3 +71,7 @@ The sweep of the lift also shows what the offset does to the circuit. At code 24
 ## The initial guess with the make-before-break drivers
 
 In the CI sign-off of commit 35e40e5 (C6), with the DAC switch drivers of 10 MOS a bit, the guessed attempt stopped for gmin stepping at word 10 of sparam at tt (code 32, the first word that flips bit 5 against the seed's code 0) and early in most runs at the other corners. Three of the eight sparam samples then lost a cold attempt to 'Transient op failed' before the third setting converged, and compression at slow_hot ran past the sign-off's 30 minutes. Every run that finished gave the figures of the earlier sign-offs. The drivers' cross-coupled NAND and sense nodes follow the code, so the seed's nodesets on them are wrong for every bit that differs from the seed's code, and they are the first suspect, although the words that set only bits 0 to 4 still converged from the guess. Leaving those nodes out of the guess was tried on commit cadadc6 (a copy of 762cab9 with the switch driver in its own file), with `signoff sim signoff/arrow_taper.toml sparam --corner tt --samples 0` run twice side by side, once as committed and once with every node of the drivers and of the DAC gates left out of `initial_guess.spice` (663 nodesets against 573). Both stopped the guessed attempt at word 10 and converged on the first cold setting, with the same figures, and ngspice took 66.5 s without the change and 80.0 s with it. The drivers' nodes are therefore not the cause, and the change was not taken. Seeding again at each word has not been tried.
+
+## The transient-op fallback
+
+When dynamic gmin stepping, true gmin stepping and source stepping all fail, ngspice falls back to a transient operating point. In the runs of this revision (the static testbenches, current_density and input_match in the build folders of 2026-12-21 and 2026-12-22) the fallback started in 18 attempt logs. It ended in 'Transient op failed, timestep too small' in 12 of them, and the other 6 were stopped while it still ran, one of them (current_density at slow_hot on commit 8440b2a) after 18 minutes. None converged. The driver therefore gives an attempt up as soon as its log shows the fallback and resumes from that point with the next setting (commit 3ade843). An attempt whose log shows the fallback is not accepted even if it finishes, because a transient operating point can leave latches metastable.
