@@ -430,7 +430,7 @@ The sparam testbench on the extracted core (`signoff sim signoff/arrow_taper.tom
 | fast_cold, C6 | before the redraw | 36.7 | 16.8 | 1.88 | −9.9 | −17.3 | 2,540 | 1.18 | 0.610 | |
 | fast_cold, commit 300ada9 | as drawn now | 34.0 | 16.9 | 1.74 | −8.6 | −13.1 | 3,880 | 1.18 | 0.610 | 35 |
 
-The runs of commit c71e10e were made before `circuits/arrow_taper.spice` connects the core's new ports, so they used that file with the five new ports of the core on ground, not committed. The replica, reference, level copy and base diodes of the core then carry no current, and the bias blocks keep their own copies, so these runs show the redrawn signal path at the bias of C6. Commit 300ada9 draws the same cell as c71e10e. Every row is still met, but the redraw costs 2.1 to 2.7 dB of S21, S11 rises by 0.7 to 1.3 dB and S22 by 2.6 to 4.2 dB, and S11 at slow_hot is 1.1 dB inside its limit of −7 dB. Most of the added capacitance is to vss (b1 4.3 and 5.7 fF, c1 6.1 and 6.4 fF, c2 13.7 fF, c3 6.9 fF), and which of the new vss metals near the tracks (the TopMetal1 emitter straps, the emitter risers, the wider collector stubs) takes most of it has not been measured. A trial layout with the c2 tracks at 1.2 µm, which ports at the middle of the tracks would allow, extracted 26.7 fF on c2 against 32.1 fF (extraction only, the trial was not kept, because the strap table cannot yet express the current of half a track whose devices differ by tail). The mismatch samples were not run on the redrawn core.
+The runs of commit c71e10e were made before `circuits/arrow_taper.spice` connects the core's new ports, so they used that file with the five new ports of the core on ground, not committed. The replica, reference, level copy and base diodes of the core then carry no current, and the bias blocks keep their own copies, so these runs show the redrawn signal path at the bias of C6. Commit 300ada9 draws the same cell as c71e10e. Every row is still met, but the redraw costs 2.1 to 2.7 dB of S21, S11 rises by 0.7 to 1.3 dB and S22 by 2.6 to 4.2 dB, and S11 at slow_hot is 1.1 dB inside its limit of −7 dB. Most of the added capacitance is to vss (b1 4.3 and 5.7 fF, c1 6.1 and 6.4 fF, c2 13.7 fF, c3 6.9 fF), and which of the new vss metals near the tracks (the TopMetal1 emitter straps, the emitter risers, the wider collector stubs) takes most of it has not been measured. A trial layout with the c2 tracks at 1.2 µm, which ports at the middle of the tracks would allow, extracted 26.7 fF on c2 against 32.1 fF (extraction only, the trial was not kept, because the strap table cannot yet express the current of half a track whose devices differ by tail). With the ports connected, the two input diodes and the 430 pH input secondary (`signoff sim signoff/arrow_taper.toml sparam --corner CORNER --samples 0 -j 1` on commit 15c3644), tt gave S21 23.74 dB, S11 −10.70 dB, S22 −12.73 dB and 1.69° of RMS phase, and slow_hot 12.00 dB, −9.32 dB, −10.68 dB and 1.67°. The README's results table holds the figures of the CI run on the final drawing.
 
 The extracted netlist keeps the seven Nx = 2 devices of each gain-stage position and the three Nx = 1 devices of each input side as separate npn13G2 instances, so each keeps its own mismatch draw. Their instance names are lost. Inner nets are renamed from x1.n to x1_n, so the sparam testbench probes `v(xdut.xcore.xdac_d0)` and so on, and it no longer runs with `--schematic`.
 
