@@ -99,32 +99,7 @@ def main():
         writer.writerows(devices)
     os.environ["SIGNOFF_NETLIST"] = str(metered)
 
-    # the seed run, then each solver setting in turn from the trim code that the earlier attempts found
-    guess = static_bench.seed(BENCH, folder)
-    plan = [(static_bench.GUESS_SETTING, guess)] if guess else []
-    settings = static_bench.SETTINGS
-    skipped = 0 if guess else settings.index(static_bench.SEED_SETTING) + 1
-    resume = {}
-    failures_here = skipped
-    number = 0
-    while True:
-        if number < len(plan):
-            options, with_guess = plan[number]
-        else:
-            options, with_guess = settings[(number - len(plan) + skipped) % len(settings)], None
-        number += 1
-        converged, log, reason = static_bench.attempt(BENCH, folder, f"attempt{number}", options, resume, with_guess)
-        if converged:
-            break
-        fatal = static_bench.fatal_message(log)
-        if fatal:
-            raise BenchError(f"attempt{number}.log: {fatal}")
-        print(f"current_density: attempt {number} stopped: {reason}", flush=True)
-        reached = static_bench.progress(log, resume)
-        failures_here = 0 if with_guess else 1 if reached != resume else failures_here + 1
-        resume = reached
-        if failures_here >= len(settings):
-            raise BenchError(f"the same point failed with all {len(settings)} solver settings")
+    log, number = static_bench.run_attempts(BENCH, folder)
     for line in log.splitlines():
         if re.match(r"^(trim_code|trim_at_end|current_density:)", line):
             print(line, flush=True)

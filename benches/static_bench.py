@@ -300,14 +300,8 @@ def seed(bench, folder):
     return guess
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        raise BenchError(f"usage: static_bench.py {'|'.join(BENCHES)}")
-    bench = sys.argv[1]
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set to a folder")
-
+def run_attempts(bench, folder):
+    """The seed run and the attempts, until one converges; returns its log and the number of attempts."""
     # the project's options with the initial guess first, then every setting in turn from the
     # point that the earlier attempts reached; a point that fails with every setting ends the run
     # a seed run that failed counts as the first setting's failure at the search's first point
@@ -340,7 +334,18 @@ def main():
         resume = reached
         if failures_here >= len(SETTINGS):
             raise BenchError(f"{bench}: the same point failed with all {len(SETTINGS)} solver settings")
+    return text, number
 
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise BenchError(f"usage: static_bench.py {'|'.join(BENCHES)}")
+    bench = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set to a folder")
+
+    text, number = run_attempts(bench, folder)
     print(text, flush=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"static_bench: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s over {number} attempts and the seed run",
