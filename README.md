@@ -148,7 +148,7 @@ Runs a sign-off is the number of simulations that `signoff run` makes of the tes
 | calibration | whole circuit with the logic: supply ramp, reset, wait, search, halted at cal_done and read 850 ns later, at reltol 1e-3 | tail_error_pct, code, replica_tracking_pct, vbn_strobe_codes | 203, 225 | 16 | 54.1 |
 | whole | calibration, the 16 words, a 60 GHz tone at words 15 and 0 | range_db, power_mw, tail_dip_pct, vbn_recovery_ns, vbn_mv_per_code | 772, 927 | 4 | 51.4 |
 | slow_ramp | calibration with VCC held at the monitor's trip, then raised to the corner supply, at reltol 1e-3 | tail_error_pct, search_vcc_v | 493, 547 | 4 | 32.8 |
-| current_density | trim search, then operating points at words 15, 0 and 8 with a meter on every device terminal of the extracted core, against the strap table of `make layout` | trim_code, current_density_ratio | 262 (slow_hot, commit 3ade843), 421 (fast_cold, commit 8440b2a), ngspice alone | 2 | |
+| current_density | trim search, then operating points at words 15, 0 and 8 with a meter on every device terminal of the extracted core, against the strap table of `make layout` | trim_code, current_density_ratio | 262 (slow_hot, commit 3ade843), 140 (fast_cold, commit 14de889), ngspice alone | 2 | |
 | ground_offset | bias blocks and the extracted core with the core's ground at 0, +10 and −10 mV, five search steps and the calibrated point, each a 4 µs transient from a VCC ramp | tail_error_pct, tail_error_zero_pct, input_pair_change_pct, output_pair_change_pct | 116 a corner (tt and slow_hot, commit 965f329, user time of `signoff sim`) | 2 | |
 | input_match | trim search, then S11 from 57 to 64 GHz at words 0 and 15 | trim_code, s11_max_db | 177 a sample at slow_hot, 69 at fast_cold (commit 15c3644, user time of `signoff sim`) | 16 | |
 | logic | Icarus testbench of the RTL and its reset test | failures, reset_unknowns | a few | 1 | |

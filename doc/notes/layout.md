@@ -83,6 +83,7 @@ Results of `signoff sim signoff/arrow_taper.toml current_density --corner CORNER
 | fast_cold, commit bd1fecc | 0.865 | input c1_p track, two devices' 2.42 mA on 1.4 µm of Metal3 | 23 |
 | fast_cold, commit 8440b2a (references and diodes connected, 8 µm source tracks, 1.2 µm diode tracks) | 0.878 | input vb1 track at word 8, both input diodes' 2.11 mA on 1.2 µm of Metal3 | 421 |
 | slow_hot, commit 3ade843 (the same drawing, driver that gives up a transient-op fallback) | 0.857 | input vb1 track at word 8, 2.06 mA | 262 |
+| fast_cold, commit 14de889 (the same drawing and driver, one attempt loop shared with the static testbenches) | 0.878 | input vb1 track at word 8, 2.11 mA | 140 |
 
 The runs of commit 2ee0264 took words 15 and 0 only. The trim search ended at code 26 at slow_hot and at code 4 at fast_cold, as in C6. The slow_hot run of commit bd1fecc lost its second attempt to a transient operating point after about 12 minutes and converged in the third. The runs of commit bd1fecc, like the sparam runs below, used `circuits/arrow_taper.spice` with the core's new ports on ground, so the straps of the replica, the vbn reference, the level copy and the base diodes carried no current in them. At their design currents (1 mA a diode, 0.68 mA for the reference, 0.50 mA for the replica and 0.17 mA for the level copy) the highest of those straps are a diode's collector Via1 row, its Metal2 loop and its vb track, at 0.63 of their limits. With the ports connected (commit 8440b2a and later) these straps carry their currents. The extraction merges the two side-by-side input diodes into one device of Nx = 2, so the first such run (commit dd33498) read 1.32 at fast_cold on a diode's own Metal2 loop, whose rule took the largest device's current, 2.1 mA for both diodes. A diode's own straps now take the mean of the diodes' current. The next run (commit 15c3644) read 1.32 again on the input diodes' Metal3 track, which was 0.8 µm wide and does carry both diodes' current, so the diode tracks were widened to 1.2 µm. The slow_hot run of commit 8440b2a stalled for 18 minutes in ngspice's transient-op fallback and was stopped, and the run of commit 3ade843 gave the fallback up at once and converged on the fourth attempt.
 
