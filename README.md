@@ -21,54 +21,57 @@ rf_core holds the three stages, the neutralization capacitors and the tail DAC, 
 
 ## Results
 
-The figures below come from C6, `bash .ci/run` in a clean clone of commit 35e40e5 on the 8-core chip machine on 2026-12-21, which ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. Every RF and whole-circuit figure is from the extracted rf_core. The sign-off labels the figures of the decks "on the schematic" and those of the static RF testbenches, which run as commands, "configured", because the blocks around the core are schematics. startup, replica and supply_monitor use the DAC's schematic, and comparator_offset holds no part of the core. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V. The earlier sign-offs are listed in the page CI sign-off runs.
+The figures below come from C7, `bash .ci/run` in a clean clone of commit 3ade843 on the 8-core chip machine on 2026-12-22, which ended in SIGNOFF OPEN for arrow_taper, whose only open item is the model's agreement row, and SIGNOFF PASS for rf_core. Every RF and whole-circuit figure is from the extracted rf_core, which since this revision holds the replica, the vbn reference, its level copy and the stage base diodes. The sign-off labels the figures of the decks "on the schematic" and those of the command testbenches "configured", because the blocks around the core are schematics. startup, replica and supply_monitor use the DAC's schematic, and comparator_offset holds no part of the core. ground_offset holds the extracted core, and current_density reads its currents from the extracted core and its widths from the drawing. Where a cell holds two values, they are the two VDDD values of 1.08 and 1.32 V. The earlier sign-offs are listed in the page CI sign-off runs.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | Trim code of the trim search (trim_code) | | 15 | 25 | 26 | 4 |
-| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 25.8 | 24.1 | 13.8 | 36.7 |
-| Gain control range at 60 GHz | at least 15 dB | 17.1 | 17.6 | 17.4 | 16.8 |
-| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.81 | 1.85 | 1.82 | 1.88 |
-| RMS phase error, mismatch samples at tt | at most 5° | 1.66 to 2.89 | | | |
-| S11, every word, 57 to 64 GHz | at most −7 dB | −10.1 | −11.3 | −8.8 | −9.9 |
-| S22, every word, 57 to 64 GHz | at most −7 dB | −16.4 | −16.7 | −13.3 | −17.3 |
-| Rollett K, every word, 1 to 100 GHz | above 1 | 11800 | 3520 | 13200 | 2540 |
+| S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 23.7 | 22.2 | 12.0 | 34.3 |
+| Gain control range at 60 GHz | at least 15 dB | 17.2 | 17.7 | 17.4 | 16.9 |
+| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.69 | 1.74 | 1.67 | 1.71 |
+| RMS phase error, mismatch samples at tt | at most 5° | 1.54 to 2.80 | | | |
+| S11, every word, 57 to 64 GHz | at most −7 dB | −10.7 | −12.2 | −9.3 | −10.0 |
+| S11 at words 0 and 15, 8 mismatch samples (s11_mismatch) | at most −7 dB | | | −11.6 to −8.8 | −10.4 to −8.8 |
+| S22, every word, 57 to 64 GHz | at most −7 dB | −12.7 | −13.1 | −10.7 | −13.1 |
+| Rollett K, every word, 1 to 100 GHz | above 1 | 13600 | 3520 | 14900 | 3740 |
 | Edwards–Sinsky µ, every word, 1 to 100 GHz | above 1 | 1.18 | 1.18 | 1.18 | 1.18 |
 | Lowest DAC drain, words 0 and 15 | at least 0.26 V | 0.545 | 0.378 | 0.469 | 0.610 |
-| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.28 | 4.12 | 6.34 | 2.84 |
+| Noise figure at the highest gain, 60 GHz | at most 12 dB | 4.27 | 4.13 | 6.41 | 2.85 |
 | Bias core settling after the fast supply ramp (the slow ramp settles at once) | at most 2 µs | 0.70 | 0.68 | 0.88 | 0.54 |
-| Tail error after calibration | at most 4% | 0.34, 0.45 | 0.58, 0.62 | 0.29, 0.35 | 0.72, 0.85 |
-| Tail error after calibration, mismatch samples at tt | at most 4% | 0.21 to 0.61 | | | |
-| vbn distance from its settled value at each strobe | at most 0.1 code | 0.041 | 0.034 | 0.083 | 0.030 |
-| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | 0.43 | 0.62 | 0.85 | 0.85 |
-| Whole circuit, gain range from the transient | at least 15 dB | 17.5 | 18.2 | 18.1 | 16.9 |
-| Tail dip at the 16 word changes of the whole circuit (tail_dip) | at most 5% | 1.68 | 1.36 | 1.27 | 2.20 |
-| Time until vbn is back within 0.1 code after a word change (vbn_recovery_ns, no row) | | 28.7 ns | 37.3 ns | 42.3 ns | 21.7 ns |
-| Power, highest over the 16 words, tt | at most 48 mW | 44.4 | | | |
-| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00021 | 0.00025 | 0.00049 | 0.00033 |
-| Differential ringing, late over early peak slew | at most 0.1 | 1.2e-10 | 1.1e-10 | 1.1e-10 | 1.7e-10 |
+| Tail error after calibration | at most 4% | 0.27, 0.38 | 0.51, 0.54 | 0.23, 0.30 | 0.64, 0.77 |
+| Tail error after calibration, mismatch samples at tt | at most 4% | 0.08 to 0.87 | | | |
+| Tail error after calibration with the core's ground 10 mV above and below the bias blocks' ground (ground_offset) | at most 4% | 0.39 | | 0.26 | |
+| vbn distance from its settled value at each strobe | at most 0.1 code | 0.042 | 0.034 | 0.084 | 0.030 |
+| Tail error after a calibration at the monitor's trip (slow_ramp) | at most 4% | 0.36 | 0.70 | 0.91 | 0.77 |
+| Whole circuit, gain range from the transient | at least 15 dB | 17.8 | 18.3 | 18.0 | 17.1 |
+| Tail dip at the 16 word changes of the whole circuit (tail_dip) | at most 5% | 1.68 | 1.35 | 1.26 | 2.19 |
+| Time until vbn is back within 0.1 code after a word change (vbn_recovery_ns, no row) | | 29.3 ns | 37.8 ns | 42.9 ns | 22.4 ns |
+| Power, highest over the 16 words, tt | at most 48 mW | 45.9 | | | |
+| Common-mode ringing, late over early peak slew | at most 0.1 | 0.00018 | 0.00022 | 0.00044 | 0.00028 |
+| Differential ringing, late over early peak slew | at most 0.1 | 1.1e-10 | 1.0e-10 | 9.7e-11 | 1.2e-10 |
+| Highest strap current of the drawn core over its electromigration limit at 105 °C (current_density) | at most 1 | | | 0.857 | 0.878 |
 | Logic testbench, failed checks; outputs unknown after reset | 0 | 0, 0 | | | |
 | Logic setup and hold slack, slow and fast corners | at least 0 ns | 9.84, 0.20 | | | |
 | Logic routing, DRC and antenna violations | 0 | 0 | | | |
-| rf_core DRC errors, LVS, tail split (signoff/rf_core.toml) | 0, match, ±0.5 unit | 0, match, within ±0.28 unit at every corner | | | |
+| rf_core DRC errors, LVS, tail split (signoff/rf_core.toml) | 0, match, ±0.5 unit | 0, match, −0.08 to −0.27 unit over the corners | | | |
 
 The rows of the design review and the bias chain, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tail over 16 times the replica, against the design ratio, after calibration (replica_tracking) | within ±0.5% | −0.15% | slow_cold, VDDD 1.32 V |
-| The same in the replica bench, worst code (replica_tracking_block) | within ±0.5% | −0.12% | fast_cold |
+| Tail over 16 times the replica, against the design ratio, after calibration (replica_tracking) | within ±0.5% | −0.072% | slow_cold, VDDD 1.32 V |
+| The same in the replica bench, worst code (replica_tracking_block) | within ±0.5% | 0.15% | slow_hot |
 | Tail change per 100 mV of VCC from 1.2 to 1.5 V at a fixed trim (tail_supply_sensitivity) | within ±0.45% | 0.40% | slow_cold |
 | Lowest DAC drain over the codes (dac_headroom_calibration) | at least 0.26 V | 0.385 V | slow_cold |
-| Supply monitor trip under 1.3 V (monitor_supply_margin), 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 78.6 mV, 29.2 mV | tt, slow_hot sample 8 |
+| Supply monitor trip under 1.3 V (monitor_supply_margin), 8 samples (monitor_supply_margin_mismatch) | at least 0 mV | 79.2 mV, 58.6 mV | tt, slow_hot sample 4 |
 | Comparator offset, 8 samples | within ±2.7 mV | 0.64 mV | sample 2 |
-| Trim factor needed, 8 samples (trim_range_mismatch) | 0.8458 to 1.1939 | 0.852, 1.186 | fast_cold, slow_hot |
-| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 7.6 and 29.8 | fast_cold, slow_hot |
-| The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.5 | slow_cold |
+| Trim factor needed, 8 samples (trim_range_mismatch) | 0.8458 to 1.1939 | 0.852, 1.181 | fast_cold, slow_hot |
+| Three sigma of the trim code needed (trim_range_sigma) | 0 to 31 | 0.86 to 7.2, 22.1 to 29.4 | fast_cold, slow_hot |
+| The same at the monitor's lowest trip, 1.18 V (trim_range_trip) | 0 to 31 | 30.0 | slow_cold |
 
-The three planted faults were caught in C6: the bias fault (replica width typo) by row replica_tracking_block and the logic fault (range end typed 30 instead of 31) by row logic_bench in the arrow_taper configuration, and the layout fault (steering collectors left uncrossed) by LVS in the rf_core configuration.
+The three planted faults were caught in C7: the bias fault (replica width typo) by row replica_tracking_block and the logic fault (range end typed 30 instead of 31) by row logic_bench in the arrow_taper configuration, and the layout fault (steering collectors left uncrossed) by LVS in the rf_core configuration.
 
-The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −27.0 dBm at tt, −25.8 dBm at slow_cold and −38.4 dBm at fast_cold against −15 dBm, because the gain is 14 to 37 dB. At slow_hot the compression testbench ran past the sign-off's 30-minute limit in C6 and gave no figure (−16.5 dBm in C3), which a stretch row does not gate.
+The rows that are not met are on the pending list with their figures. The stretch row input_p1db is missed: −26.2 dBm at tt, −24.7 dBm at slow_cold, −15.4 dBm at slow_hot and −37.1 dBm at fast_cold against −15 dBm, because the gain is 12 to 34 dB.
 
 ## Running
 
@@ -157,6 +160,8 @@ Runs a sign-off is the number of simulations that `signoff run` makes of the tes
 
 C6 took 52 minutes of wall time and 307 CPU minutes (user 304.6, system 2.5, from `time bash .ci/run`), of which ngspice took 298. B0, the same `bash .ci/run` of commit 4077ebb in a clean clone on the same machine about three hours earlier, took 289 CPU minutes (user 286.7, system 2.4). The ratio is 1.06 against the aim of 0.6, which is not met, and a 2-core machine would need about 155 minutes, over CI's 120. B0 under-counts its own cost: for its first hour three other simulations shared the machine outside its scheduling group, and its whole run at tt and its compression run at slow_hot were stopped by the 30-minute limit before they finished.
 
+C7, the same command on commit 3ade843 in a clean clone on the same machine on 2026-12-22, about five hours after C6, took 35.6 minutes of wall time and 248.9 CPU minutes (user 247.1, system 1.8), a ratio of 0.81 to C6, although it adds three testbenches (current_density, ground_offset and input_match, about 60 runs). A current_density run of about 3 CPU minutes shared the machine for its last 11 minutes. The per-testbench CPU column above is from C6, because C7 was not sampled by testbench. The largest change between the two is that an attempt whose operating point falls back to ngspice's transient op is now given up at once, where it used to run for 4 to 30 minutes and then fail (operating-point attempts page), and compression at slow_hot, which ran past 30 minutes in C6, finished in C7. The aim of 0.6 is still not met, and a 2-core machine would need about 125 minutes.
+
 Where the time went in C6, and what was tried:
 
 - The static testbenches took 136 CPU minutes. The seed run's initial guess held at every point at tt in the runs that built it, with the buffer and inverter drive of the DAC switches, and cut sparam at tt from 159 to 20 s. With the make-before-break drivers it misses at the first word of code 32 or more at tt and early in most runs at the other corners, and a cold attempt that fails costs 250 to 500 s before the next setting takes over. Three of the eight sparam samples and compression at slow_cold and slow_hot lost such attempts, and compression at slow_hot ran past 30 minutes. Leaving the drivers' and the DAC gates' nodes out of the guess was tried and gave the same miss at word 10 at tt (operating-point attempts page), so it was not taken.
@@ -168,7 +173,7 @@ Where the time went in C6, and what was tried:
 
 `signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet and the model fault are not built.
 
-- CI takes 307 CPU minutes, over what a 2-core machine can finish in 120 minutes (see testbenches and CPU time above).
+- CI takes 249 CPU minutes (C7), over what a 2-core machine can finish in 120 minutes (see testbenches and CPU time above).
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C6). A sixth trim bit or a wider LSB would widen it.
 - With each VCC pin on its bond wire, the common-mode ringing reaches 0.090 at slow_hot against the 0.1 of the row without bond wires (RF path notes, `make joined-rail`).

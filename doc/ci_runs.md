@@ -13,7 +13,10 @@ Each run is `bash .ci/run` in a clean clone on the 8-core chip machine, timed wi
 | C5 | 05ef721 | planted logic fault | as C3, faults 2 of 2 caught | 42 | 285 (user) |
 | B0 | 4077ebb | C5 and documents, run again as the reference for the CPU ratio | arrow_taper FAIL (two runs stopped at 30 minutes), rf_core PASS | 90 | 289 (user 286.7, system 2.4) |
 | C6 | 35e40e5 | make-before-break DAC switch drivers, tail_dip row, figures gated on a finished calibration, static testbench driver with seeded operating points | arrow_taper OPEN (model_agreement only), rf_core PASS, faults 3 of 3 caught | 52 | 307 (user 304.6, system 2.5) |
+| C7 | 3ade843 | references and base diodes in the drawn core, straps sized for their current, current_density, ground_offset and s11_mismatch rows, transient-op fallback given up at once | arrow_taper OPEN (model_agreement only), rf_core PASS, faults 3 of 3 caught | 36 | 249 (user 247.1, system 1.8) |
 
 C1 and C2 gave the same figures wherever both found an operating point. C3 to C5 gave the same figures, with slow_ramp within 0.0002 percentage points after the longer stop of C4. The benches that C4 shares unchanged with C2 (replica, comparator_offset, startup) ran 12 to 22% slower in C4, so part of the difference between runs is the machine's speed on the day.
 
 B0 and C6 ran on the same machine on 2026-12-21, B0 from 16:05 and C6 from 19:16 UTC. During B0's first hour three other simulations ran on the machine in their own scheduling groups, which the kernel shares out by group, so B0's simulations got about a third of a core each until those were set to the lowest priority. Its whole run at tt and its compression run at slow_hot hit the sign-off's 30-minute limit, so B0 failed and its CPU time under-counts the full run. C6 ran with the machine otherwise idle. Its ratio to B0 is 1.06. Its figures equal those of C3 to C5 to the digits in the README, apart from the new tail dip (1.27 to 2.20% against 25.6 to 29.2%), the common-mode ringing (0.00021 against 0.00018 at tt, with the new drivers on VDDD) and compression at slow_hot, which ran past 30 minutes and gave no figure.
+
+C7 ran on 2026-12-22 from 00:29 UTC. A first start on commit 7cc982f was stopped after 13 minutes, because a side run of current_density at slow_hot on the same drawing had stalled for 18 minutes in ngspice's transient-op fallback, which the 30-minute limit of the sign-off would have turned into a failed row. The driver change of 3ade843 was made, tested and run at slow_hot (0.857) before C7 started. A current_density check at fast_cold (about 3 CPU minutes) ran beside C7 for 11 minutes. C7's ratio to C6 is 0.81. Its figures differ from C6 where the drawn core changed (S21 2 to 3 dB lower, S22 3 to 4 dB higher, S11 from the retuned input balun and the redrawn core, power 45.9 against 44.4 mW from the second input base diode) and equal C6 to the README's digits in the bias testbenches that the move left unchanged (startup, replica at trim 14, comparator_offset).
