@@ -19,4 +19,4 @@ C1 and C2 gave the same figures wherever both found an operating point. C3 to C5
 
 B0 and C6 ran on the same machine on 2026-12-21, B0 from 16:05 and C6 from 19:16 UTC. During B0's first hour three other simulations ran on the machine in their own scheduling groups, which the kernel shares out by group, so B0's simulations got about a third of a core each until those were set to the lowest priority. Its whole run at tt and its compression run at slow_hot hit the sign-off's 30-minute limit, so B0 failed and its CPU time under-counts the full run. C6 ran with the machine otherwise idle. Its ratio to B0 is 1.06. Its figures equal those of C3 to C5 to the digits in the README, apart from the new tail dip (1.27 to 2.20% against 25.6 to 29.2%), the common-mode ringing (0.00021 against 0.00018 at tt, with the new drivers on VDDD) and compression at slow_hot, which ran past 30 minutes and gave no figure.
 
-C7 ran on 2026-12-22 from 00:29 UTC. A first start on commit 7cc982f was stopped after 13 minutes, because a side run of current_density at slow_hot on the same drawing had stalled for 18 minutes in ngspice's transient-op fallback, which the 30-minute limit of the sign-off would have turned into a failed row. The driver change of 3ade843 was made, tested and run at slow_hot (0.857) before C7 started. A current_density check at fast_cold (about 3 CPU minutes) ran beside C7 for 11 minutes. C7's ratio to C6 is 0.81. Its figures differ from C6 where the drawn core changed (S21 2 to 3 dB lower, S22 3 to 4 dB higher, S11 from the retuned input balun and the redrawn core, power 45.9 against 44.4 mW from the second input base diode) and equal C6 to the README's digits in startup and comparator_offset, which the change left alone. The replica testbench moved by up to 0.27 percentage points (replica_tracking_block 0.15% at slow_hot against −0.12% at fast_cold), because the DAC now draws five main units in 80 µm fingers instead of one.
+C7 ran on 2026-12-22 from 00:29 UTC. A first start on commit 7cc982f was stopped after 13 minutes, because a side run of current_density at slow_hot on the same drawing had stalled for 18 minutes in ngspice's transient-op fallback, which the 30-minute limit of the sign-off would have turned into a failed row. The driver change of 3ade843 was made and tested, and C7 started together with a current_density run at slow_hot on the same commit (0.857). That run and a later one at fast_cold (about 8 CPU minutes in all) shared the machine during C7's first 25 minutes. C7's ratio to C6 is 0.81. Its figures differ from C6 where the drawn core changed (S21 2 to 3 dB lower, S22 3 to 4 dB higher, S11 from the retuned input balun and the redrawn core, power 45.9 against 44.4 mW from the second input base diode) and equal C6 to the README's digits in startup and comparator_offset, which the change left alone. The replica testbench moved by up to 0.27 percentage points (replica_tracking_block 0.15% at slow_hot against −0.12% at fast_cold), because the DAC now draws five main units in 80 µm fingers instead of one.
