@@ -581,7 +581,7 @@ and under 0.1% after it, and the stage currents' at −32% to +47% before and un
      - major
      - Source tracks drawn to drop under 0.5 mV from feed to end, and the replica and reference units
        placed over the array (tail_dac.spice states the rule beside the devices).
-     - Source tracks of 8 µm Metal2 (from 1.2 µm), whose end drop at 105 °C is about 0.46 mV by hand from the drawn widths (62.5 µm from the centre riser, 1.06 mA a half track). Not simulated, because the extraction holds no resistance.
+     - Source tracks of 8 µm Metal2 (1.2 µm before the redraw and 2 µm in its first cut), whose end drop at 105 °C is about 0.46 mV by hand from the drawn widths (62.5 µm from the centre riser, 1.06 mA a half track). Not simulated, because the extraction holds no resistance.
    * - G-2
      - A row at 4% through a five-step search can pass a residual sensitivity of 0.3%/mV, and its reading
        jumps by a code near a decision boundary.
@@ -652,7 +652,7 @@ because the extraction is capacitance only and signoff checks no current density
      - Every strap, via array and contact row redrawn for its DC current, and the layout script writes
        a table of the straps it draws, with widths and cut counts measured on the finished drawing.
      - Row current_density (testbench current_density at slow_hot and fast_cold, the worst strap named
-       in its log).
+       in its log), 0.857 and 0.878 in C7, on the input diodes' track.
    * - S-2
      - The replica and the vbn reference sat on the bias blocks' ground and the base diodes outside the
        core, so a core ground 6 mV high left the calibrated tail 6.2% low at tt and the stage currents
@@ -660,7 +660,8 @@ because the extraction is capacitance only and signoff checks no current density
      - major
      - The references and base diodes moved into rf_core on its own source and emitter returns, which
        are fed from the row centres (review G-1 to G-9 above).
-     - Row ground_offset at tt and slow_hot, with the stage currents' change printed beside it.
+     - Row ground_offset at tt and slow_hot, with the stage currents' change printed beside it: 0.39% and
+       0.26% of tail, and at most 0.30% of stage current, in C7.
    * - S-3
      - S11 at slow_hot was −8.8 dB against −7 dB, with one Nx = 1 base diode setting the input stage
        current and the mismatch samples at tt alone.
@@ -669,6 +670,7 @@ because the extraction is capacitance only and signoff checks no current density
        match between slow_hot (highest at 64 GHz) and fast_cold (highest at 57 GHz). The stage current
        moved S11 by about 0.04 dB a percent, not 0.3 dB, so no resistive loss was added (RF path
        notes).
-     - Row s11_mismatch (testbench input_match, 8 samples at slow_hot and fast_cold). On the redrawn
+     - Row s11_mismatch (testbench input_match, 8 samples at slow_hot and fast_cold), worst −8.82 and
+       −8.78 dB in C7. On the redrawn
        core the match sits lower again, and a secondary of about 410 pH would centre it (RF path
        notes). That retune has not been run.

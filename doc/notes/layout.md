@@ -452,3 +452,5 @@ The extracted netlist keeps the seven Nx = 2 devices of each gain-stage position
 | Output collectors of 0.5 µm Metal3 at 5.8 mA, two Via1 and two Via2 cuts a collector stub, quad collector and tail tracks of 0.5 µm at about 4 mA, a tail line of 1 µm Metal4 at 7.8 mA, the vss spine of 2 µm at over 18 mA, and the DAC's source returns on four Metal2 tracks of 1.2 by 120 µm at up to 1.9 mA each into one end of the row | the straps were drawn for capacitance and never compared with the kit's current density limits, which neither the capacitance-only extraction nor signoff checks | every strap sized for its current, vss brought out on TopMetal1 from the row centres and the DAC centre, and the strap table with the current_density row |
 | The first redraw for current density cost 6.5 dB of S21 at tt (19.3 against 25.8 dB) and moved S22 from −16.4 to −9.0 dB | collector tracks of 2.4 to 4.4 µm and quad tail tracks of 2.4 µm on Metal3 over the collector and base stubs, which raised c2 from 23 to 56 fF (26 fF of it to tail_main) and c3 from 5 to 15 fF | quad tails on TopMetal1 with the main tail over the emitters, quad collector tracks on Metal5 between the rows, output ports on pads above each device so that the output tracks carry no DC current, input tracks of 1.4 µm with the port at the row centre (c2 32 fF, c3 9 fF) |
 | LVS found the replica's two wide fingers on nets of their own | the wide row drew drain tracks only for the groups of its finger list, and the replica's centre cell is not in it | drain tracks for every group of the row, the centre cell's included |
+| The input diodes' Metal3 track read 1.32 of its limit at fast_cold once the ports were connected | it was drawn for one diode and carries both diodes' 2.1 mA from the port | diode tracks of 1.2 µm, 0.88 |
+| The DAC's centre-fed source tracks of 2 µm dropped about 1.9 mV to their ends at 105 °C, by hand from the drawn widths, with the replica and the vbn reference near the centre | a parabolic drop, which a common centroid does not cancel, sets the references about 1.2 mV below the units' mean, about 1% of tail that the capacitance-only extraction cannot show | source tracks of 8 µm, under 0.5 mV to the ends |
