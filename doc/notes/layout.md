@@ -6,7 +6,7 @@
 
 ![rf_core layout](../rf_core_layout.png)
 
-The picture is written by `layout/plot_rf_core.py` from the GDS of `make layout` (`$PYTHON_EXE layout/plot_rf_core.py`).
+The picture is written by `layout/plot_rf_core.py` from the GDS of `make layout` (`$PYTHON_EXE layout/plot_rf_core.py`, run on 2026-12-22 on the drawing of commit 8440b2a, which later commits leave unchanged).
 
 ## Floorplan
 
