@@ -173,7 +173,7 @@ Where the time went in C6, and what was tried:
 
 `signoff/pending` lists every row that is not met yet and every part of the specification not built yet, with its figure or reason. At this stage the Python model with its agreement row, the datasheet and the model fault are not built.
 
-- CI takes 238 CPU minutes (C8), over what a 2-core machine can finish in 120 minutes (see testbenches and CPU time above).
+- CI takes 238 CPU minutes (C8), about all that a 2-core machine can give in CI's 120 minutes (see testbenches and CPU time above).
 - The slow-ramp calibration over 8 mismatch samples at tt and fast_cold runs outside CI (`make slow-ramp-mismatch`). Its last run ended within 1.51% in every sample (bias notes).
 - The trim range holds the corners and three sigma of the bias core with little margin (rows trim_range_sigma and trim_range_trip, 30.5 of 31 at slow_cold and 1.18 V in C6). A sixth trim bit or a wider LSB would widen it.
 - With each VCC pin on its bond wire, the common-mode ringing reaches 0.090 at slow_hot against the 0.1 of the row without bond wires (RF path notes, `make joined-rail`).
