@@ -7,6 +7,9 @@ usage: ground_offset_figures.py [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR)
 from figure_io import FigureError, read_table, run
 
 TRIM_BITS = (16, 8, 4, 2, 1)
+# the logic repeats a search that ends at a range end and then raises cal_error, so such an end is
+# no finished calibration
+RANGE_ENDS = (0, 31)
 TAIL_OVER_REFERENCE = 16
 
 
@@ -55,6 +58,10 @@ def figures(points, steps):
         if min(tail, reference, input_pair, output_pair) <= 0:
             raise FigureError(f"offset {offset} V: a current is not positive")
         rows[offset] = (int(code), tail, reference, input_pair, output_pair)
+    for offset, code in codes.items():
+        if code in RANGE_ENDS:
+            raise FigureError(f"offset {offset} V: the search ended at trim {code}, a range end, where the logic "
+                              "raises cal_error")
     if set(rows) != set(codes):
         raise FigureError("an offset was searched but not read")
     if 0 not in rows:

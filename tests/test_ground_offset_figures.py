@@ -152,3 +152,11 @@ def test_failed_point_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 1
     assert " = " not in result.stdout
+
+
+def test_search_at_a_range_end_is_no_finished_calibration():
+    for end in (0, 31):
+        steps = steps_for(0.0, 15) + steps_for(0.01, end) + steps_for(-0.01, 15)
+        points = [point(0.0, 15, 0.3), point(0.01, end, 0.2), point(-0.01, 15, 0.4)]
+        with pytest.raises(figures.FigureError, match="range end"):
+            figures.figures(points, steps)
