@@ -165,7 +165,7 @@ The bias blocks drew 2.4 mA from VCC at tt at trim 14, including the 0.5 mA repl
 
 ### Ground offset
 
-Testbench `ground_offset` holds bias_core, trim_mirror, stage_bias, cal_sense and rf_core, whose vss is tied to the bias blocks' ground through a source of 0, +10 and −10 mV in turn. The transformer windings are left out, so each pair's bases sit on vb1, vb2 or vb3 and its collectors on their supply, and vb2 is fed through the rppd from vcc_vga as in arrow_taper. At each offset the deck runs the five SAR steps, MSB first, as operating points with the DAC code at 0, and keeps a bit while sense_rep is at or above sense_ref, as the logic does. It then reads the tail (the vcc_vga current), the reference and the input and output pair currents at code 63. `ground_offset_figures.py` checks each offset's trials against that rule and prints the tail error against 16 times the reference, worst over ±10 mV (tail_error_pct), the same at zero offset (tail_error_zero_pct), and each pair's change against zero offset, worst over ±10 mV with its sign (input_pair_change_pct, output_pair_change_pct). Row ground_offset holds tail_error_pct at most 4% at tt and slow_hot. The bench runs 18 operating points, 28 s of ngspice CPU at tt and 73 s at slow_hot on the redrawn core.
+Testbench `ground_offset` holds bias_core, trim_mirror, stage_bias, cal_sense and rf_core, whose vss is tied to the bias blocks' ground through a source of 0, +10 and −10 mV in turn. The transformer windings are left out, so each pair's bases sit on vb1, vb2 or vb3 and its collectors on their supply, and vb2 is fed through the rppd from vcc_vga as in arrow_taper. At each offset the deck runs the five SAR steps, MSB first, each as a 4 µs transient from a VCC ramp with the DAC code at 0, and keeps a bit while sense_rep is at or above sense_ref, as the logic does. It then reads the tail (the vcc_vga current), the reference and the input and output pair currents at code 63. `ground_offset_figures.py` checks each offset's trials against that rule and prints the tail error against 16 times the reference, worst over ±10 mV (tail_error_pct), the same at zero offset (tail_error_zero_pct), and each pair's change against zero offset, worst over ±10 mV with its sign (input_pair_change_pct, output_pair_change_pct). A search that ends at trim 0 or 31 gives no figure, because the logic would raise cal_error there. Row ground_offset holds tail_error_pct at most 4% at tt and slow_hot. The bench runs 18 points, about 116 s of CPU a corner as transients (commit 965f329), against 28 s at tt and 73 s at slow_hot as operating points.
 
 The runs below are `signoff sim signoff/arrow_taper.toml ground_offset --corner CORNER` on 2026-12-21. Before is commit 2620eba (the circuits of commit 762cab9) on its extracted rf_core. After is commit 8360713, once on the schematic rf_core (a scratch copy of the configuration without rf_core's layout key, because the drawn core of that commit still had the old ports) and once on the extracted rf_core drawn by commit 34f7d9d. Tail errors are signed here, and tail_error_pct is the largest magnitude at ±10 mV.
 
@@ -194,7 +194,7 @@ The S-parameters were run once outside CI with the offset, in a scratch copy of 
 
 Against zero offset S21 moves by −0.026 and +0.026 dB and S11 by at most 0.003 dB, and every row is met at all three. The run at 0 mV is the scratch copy with `--at core_offset=0`, and it needed 90 minutes of patience, because the testbench of commit 8360713 without the source had stopped twice at word 2 on the transient fallback of a failed operating point.
 
-On the merged circuits of commit 462ac34 (two input base diodes and a 1:10 input mirror) the ground-offset testbench gave 0.3906% at tt, and at slow_hot its first operating point at −10 mV failed with every stepping method, which voids the run. The deck has no retry with another solver setting, so row ground_offset can fail at slow_hot on such a point.
+On the merged circuits of commit 462ac34 (two input base diodes and a 1:10 input mirror) the ground-offset testbench gave 0.3906% at tt, and at slow_hot its first operating point at −10 mV failed with every stepping method, which voids the run. A retry with other gmin settings converged, but the failed attempt's errors in the log void the run, so each point is now a 4 µs transient from a VCC ramp (commit 965f329), as in the replica testbench. C7 and C8 measured 0.39% at tt and 0.26% at slow_hot.
 
 The move changes no node of the bias testbenches that hold the DAC's schematic, whose grounds are all one node. Their figures at tt before (commit 2620eba) and after (commit 8360713), from `signoff sim signoff/arrow_taper.toml BENCH --corner tt --samples 0`:
 
