@@ -28,8 +28,8 @@ The figures below come from C7, `bash .ci/run` in a clean clone of commit 3ade84
 | Trim code of the trim search (trim_code) | | 15 | 25 | 26 | 4 |
 | S21 at the highest gain, 57 to 64 GHz | at least 6 dB | 23.7 | 22.2 | 12.0 | 34.3 |
 | Gain control range at 60 GHz | at least 15 dB | 17.2 | 17.7 | 17.4 | 16.9 |
-| RMS phase error over the 16 words, 57 to 64 GHz | at most 5° | 1.69 | 1.74 | 1.67 | 1.71 |
-| RMS phase error, mismatch samples at tt | at most 5° | 1.54 to 2.80 | | | |
+| RMS phase error over the 16 words, about their mean phase, 57 to 64 GHz | at most 5° | 1.69 | 1.74 | 1.67 | 1.71 |
+| RMS phase error about the mean phase, mismatch samples at tt | at most 5° | 1.54 to 2.80 | | | |
 | S11, every word, 57 to 64 GHz | at most −7 dB | −10.7 | −12.2 | −9.3 | −10.0 |
 | S11 at words 0 and 15, 8 mismatch samples (s11_mismatch) | at most −7 dB | | | −11.6 to −8.8 | −10.4 to −8.8 |
 | S22, every word, 57 to 64 GHz | at most −7 dB | −12.7 | −13.1 | −10.7 | −13.1 |
