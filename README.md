@@ -160,7 +160,7 @@ Runs a sign-off is the number of simulations that `signoff run` makes of the tes
 
 C6 took 52 minutes of wall time and 307 CPU minutes (user 304.6, system 2.5, from `time bash .ci/run`), of which ngspice took 298. B0, the same `bash .ci/run` of commit 4077ebb in a clean clone on the same machine about three hours earlier, took 289 CPU minutes (user 286.7, system 2.4). The ratio is 1.06 against the aim of 0.6, which is not met, and a 2-core machine would need about 155 minutes, over CI's 120. B0 under-counts its own cost: for its first hour three other simulations shared the machine outside its scheduling group, and its whole run at tt and its compression run at slow_hot were stopped by the 30-minute limit before they finished.
 
-C7, the same command on commit 3ade843 in a clean clone on the same machine on 2026-12-22, about five hours after C6, took 35.6 minutes of wall time and 248.9 CPU minutes (user 247.1, system 1.8), a ratio of 0.81 to C6, although it adds three testbenches (current_density, ground_offset and input_match, about 60 runs). Two current_density runs (about 8 CPU minutes in all) shared the machine during its first 25 minutes. The per-testbench CPU column above is from C6, because C7 was not sampled by testbench. The largest change between the two is that an attempt whose operating point falls back to ngspice's transient op is now given up at once, where it used to run for 4 to 30 minutes and then fail (operating-point attempts page), and compression at slow_hot, which ran past 30 minutes in C6, finished in C7. C8, the same command on commit 36fdd0f right after C7 with the machine otherwise idle, gave every figure of C7 and took 33.1 minutes of wall time and 238.3 CPU minutes (user 236.6, system 1.6). The aim of 0.6 is still not met, and a 2-core machine would need about 120 to 125 minutes.
+C7, the same command on commit 3ade843 in a clean clone on the same machine on 2026-12-22, about five hours after C6, took 35.6 minutes of wall time and 248.9 CPU minutes (user 247.1, system 1.8), a ratio of 0.81 to C6, although it adds three testbenches (current_density, ground_offset and input_match, about 60 runs). Two current_density runs (about 8 CPU minutes in all) shared the machine during its first 25 minutes. The per-testbench CPU column above is from C6, because C7 was not sampled by testbench. The largest change between the two is that an attempt whose operating point falls back to ngspice's transient op is now given up at once, where it used to run for 4 to 30 minutes and then fail (operating-point attempts page), and compression at slow_hot, which ran past 30 minutes in C6, finished in C7. C8, the same command on commit 36fdd0f right after C7 with the machine otherwise idle, gave every figure of C7 and took 33.1 minutes of wall time and 238.3 CPU minutes (user 236.6, system 1.6). The aim of 0.6 is still not met, and a 2-core machine would need about 120 to 125 minutes. C9, the same command on commit 62eb774 in a clean clone on a machine of the same kind, not known to be that of C8, later on 2026-12-22, ended as C8 and took 31.6 minutes of wall time and 227.1 CPU minutes (user 225.5, system 1.6); it has no ratio, because no run was made beside it on that machine.
 
 Where the time went in C6, and what was tried:
 
